@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON := .venv/bin/python
 VA := $(wildcard model/va/*.va)
 OSDI := $(patsubst model/va/%.va,build/osdi/%.osdi,$(VA))
-RTL := rtl/mash3.sv rtl/spread_profile.sv rtl/ravspread_logic.sv
+RTL := $(sort $(wildcard rtl/*.sv))
 COSIM := build/cosim/ravspread_cosim.vvp
 
 .PHONY: all venv osdi cosim loop loop-whole model analysis drift pump-mismatch startup test clean

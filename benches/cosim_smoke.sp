@@ -13,13 +13,14 @@ aclocks [rst fb ref] [d_rst d_fb d_ref] clock_in
 * d_cosim maps the first node of a bracket to the most significant bit, and
 * Icarus opens the image relative to the folder that ngspice runs in, so run
 * this deck from build/cosim.
-alogic [d_rst d_fb d_ref] [d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic
+alogic [d_rst d_fb d_ref]
++ [d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic
 .model logic d_cosim(simulation="ivlng" delay=10p
 + sim_args=["ravspread_cosim.vvp" "+n_frac=32768" "+band=21" "+icp=5"])
 
 * Convert the outputs
-alevels [d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [o19 o18 o17 o16 o15 o14 o13 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] level_out
+alevels [d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [o21 o20 o19 o18 o17 o16 o15 o14 o13 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] level_out
 .model level_out dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=10p t_fall=10p)
 
 .control
@@ -28,6 +29,7 @@ let modulus = (v(o0) + 2*v(o1) + 4*v(o2) + 8*v(o3) + 16*v(o4)) / 0.7
 let band = (v(o5) + 2*v(o6) + 4*v(o7) + 8*v(o8) + 16*v(o9)) / 0.7
 let icp = (v(o10) + 2*v(o11) + 4*v(o12)) / 0.7
 let flags = (v(o13) + 2*v(o14) + 4*v(o15) + 8*v(o16) + 16*v(o17) + 32*v(o18) + 64*v(o19)) / 0.7
+let status = (v(o20) + 2*v(o21)) / 0.7
 meas tran modulus_reset find modulus at=10n
 meas tran modulus_mean avg modulus from=100.5n to=420.5n
 meas tran modulus_min min modulus from=100n to=420n
@@ -35,5 +37,6 @@ meas tran modulus_max max modulus from=100n to=420n
 meas tran band_code find band at=400n
 meas tran icp_code find icp at=400n
 meas tran flag_bits find flags at=400n
+meas tran status_bits find status at=400n
 .endc
 .end

@@ -1,47 +1,58 @@
-// Logic core testbench
+// Logic top testbench
 
-`timescale 1ps / 1ps
+`timescale 1ps / 1fs
 
 module ravspread_logic_tb;
 
   localparam int PERIOD = 8064;
-  localparam int PERIODS = 8;
+  localparam real TREF = 4000.0;
+  localparam real WINDOW = 0.0675;
+  localparam real GAIN = 0.45 * 0.7;
+
+  localparam logic [6:0] CONTROL = 7'h00;
+  localparam logic [6:0] RATIO_INT = 7'h01;
+  localparam logic [6:0] RATIO_FRAC = 7'h02;
+  localparam logic [6:0] RING_HOLD = 7'h03;
+  localparam logic [6:0] MANUAL = 7'h04;
+  localparam logic [6:0] GAIN_TARGET = 7'h05;
+  localparam logic [6:0] STATUS = 7'h08;
+  localparam logic [6:0] RESULT = 7'h09;
+  localparam logic [6:0] BAND_COUNT = 7'h0A;
+  localparam logic [6:0] GAIN_DELTA = 7'h0B;
 
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic [4:0]  preset_band = 5'd9;
-  logic [2:0]  preset_icp = 3'd6;
-  logic        preset_pump_en = 1'b1;
-  logic        preset_force_en = 1'b1;
-  logic [1:0]  preset_force_sel = 2'd2;
-  logic        preset_bias_en = 1'b1;
-  logic        preset_vco_en = 1'b1;
-  logic        preset_ring_fast = 1'b1;
-  logic [4:0]  preset_n_int = 5'd12;
-  logic [15:0] preset_n_frac = 16'd12345;
-  logic        preset_spread_en = 1'b0;
-  logic        table_write = 1'b0;
-  logic [5:0]  table_addr = '0;
-  logic [15:0] table_data = '0;
-
+  logic        rst_n = 1'b1;
+  logic        bus_sel = 1'b0;
+  logic        bus_write = 1'b0;
+  logic [6:0]  bus_addr = '0;
+  logic [15:0] bus_wdata = '0;
+  logic [15:0] bus_rdata;
+  logic        lock, cal_fail;
   logic [4:0]  modulus, band;
   logic [2:0]  icp;
   logic [1:0]  force_sel;
-  logic        pump_en, force_en, bias_en, vco_en, ring_fast, spread_busy;
+  logic        pump_en, force_en, bias_en, vco_en, ring_fast;
+
+  ravspread_logic dut (.*);
+
+  // Oscillator and divider of the testbench
+  real top = 4.6e9;
+  real bottom = 1.7e9;
+  real drift = 0.0;
+  real error = 0.0;
+  real n_target = 12.0;
+  bit  dead = 1'b0;
+  bit  dither = 1'b1;
+  bit  phase_locked = 1'b0;
 
   int entry [64];
   int passed = 0;
   int failed = 0;
-  int out_of_range = 0;
-  int lowest = 99;
-  int highest = 0;
-  bit watching = 1'b0;
+  int cycle = 0;
 
-  ravspread_logic dut (.*);
-
-  always #2000 ref_clk = ~ref_clk;
-  always #507 fb_clk = ~fb_clk;
+  always #(TREF / 2) ref_clk = ~ref_clk;
+  always @(posedge ref_clk) cycle++;
 
   task automatic check(input bit condition, input string name);
     if (condition) passed++;
@@ -51,49 +62,171 @@ module ravspread_logic_tb;
     end
   endtask
 
-  // Watch the modulus range
-  always @(posedge fb_clk) begin
-    #1;
-    if (watching && (modulus < 4 || modulus > 31 || (^modulus === 1'bx))) out_of_range++;
-    if (watching && modulus < lowest) lowest = modulus;
-    if (watching && modulus > highest) highest = modulus;
+  function automatic real centre(input int code);
+    return top * ((bottom / top) ** (code / 31.0)) * (1.0 + drift);
+  endfunction
+
+  // The loop holds the target when the band's control window reaches it, and
+  // otherwise rails at the window's nearer end
+  function automatic real frequency();
+    real level, target;
+    if (force_en) begin
+      level = force_sel == 2'd0 ? 0.36 : force_sel == 2'd2 ? 0.64 : 0.50;
+      return centre(band) * (1.0 + GAIN * (level - 0.5));
+    end
+    if (!pump_en) return centre(band);
+    target = n_target * 1.0e12 / TREF;
+    if (target > centre(band) * (1.0 + WINDOW)) return centre(band) * (1.0 + WINDOW);
+    if (target < centre(band) * (1.0 - WINDOW)) return centre(band) * (1.0 - WINDOW);
+    return target;
+  endfunction
+
+  function automatic bit in_window();
+    real target;
+    target = n_target * 1.0e12 / TREF;
+    return pump_en && !force_en && target <= centre(band) * (1.0 + WINDOW) && target >= centre(band) * (1.0 - WINDOW);
+  endfunction
+
+  // Make the divided clock
+  // In lock the divided edges sit on the reference edges, moved by the
+  // modulator's dither and slipped by any frequency error; otherwise each
+  // divided cycle lasts modulus oscillator cycles.
+  initial begin : oscillator
+    real edge_time, period;
+    int seed;
+    seed = 7;
+    edge_time = 0.0;
+    forever begin
+      if (bias_en !== 1'b1 || vco_en !== 1'b1 || (^modulus === 1'bx) || dead) begin
+        fb_clk = 1'b0;
+        phase_locked = 1'b0;
+        #1000;
+      end else if (in_window()) begin
+        if (!phase_locked) edge_time = TREF * $ceil($realtime / TREF) + 50.0;
+        phase_locked = 1'b1;
+        edge_time += TREF / (1.0 + error);
+        period = dither ? ($dist_uniform(seed, -700, 700) * 1.0) : 0.0;
+        #(edge_time + period - $realtime) fb_clk = 1'b1;
+        #1000 fb_clk = 1'b0;
+      end else begin
+        phase_locked = 1'b0;
+        period = modulus * 1.0e12 / frequency();
+        #(period / 2.0) fb_clk = 1'b1;
+        #(period / 2.0) fb_clk = 1'b0;
+      end
+    end
   end
 
-  task automatic write_entry(input int index, input int value);
+  // Drive the register bus
+  task automatic write(input logic [6:0] addr, input int data);
     @(negedge ref_clk);
-    table_write = 1'b1;
-    table_addr = 6'(index);
-    table_data = 16'(value);
+    bus_sel = 1'b1;
+    bus_write = 1'b1;
+    bus_addr = addr;
+    bus_wdata = 16'(data);
     @(negedge ref_clk);
-    table_write = 1'b0;
+    bus_sel = 1'b0;
+    bus_write = 1'b0;
   endtask
 
-  task automatic wait_for_phase_zero();
-    do @(posedge fb_clk); while (!(dut.profile.running && dut.profile.segment == 0 && dut.profile.position == 0));
+  task automatic read(input logic [6:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    bus_sel = 1'b1;
+    bus_addr = addr;
+    #1;
+    data = bus_rdata;
+    @(negedge ref_clk);
+    bus_sel = 1'b0;
+  endtask
+
+  task automatic set_ratio(input real n);
+    int word;
+    n_target = n;
+    word = $rtoi(n * 65536.0 + 0.5);
+    write(RATIO_INT, word >> 16);
+    write(RATIO_FRAC, word & 16'hffff);
+  endtask
+
+  function automatic int expected_band(input real n);
+    int best;
+    real distance, best_distance;
+    best_distance = 1.0e9;
+    for (int code = 0; code < 32; code++) begin
+      distance = $ln(centre(code) / (n * 1.0e12 / TREF));
+      if (distance < 0) distance = -distance;
+      if (distance < best_distance) begin
+        best = code;
+        best_distance = distance;
+      end
+    end
+    return best;
+  endfunction
+
+  // Watch the modulus in each calibration state
+  int band_modulus_bad = 0;
+  int gain_modulus_bad = 0;
+  int band_samples = 0;
+  int gain_samples = 0;
+  always @(posedge fb_clk) begin
+    #1;
+    if (dut.state == 4'd4 && dut.count_open) begin
+      band_samples++;
+      if (modulus != 5'd8) band_modulus_bad++;
+    end
+    if (dut.state == 4'd6 && dut.count_open) begin
+      gain_samples++;
+      if (modulus != 5'd4) gain_modulus_bad++;
+    end
+  end
+
+  // Note when each step of the sequence begins
+  int step_cycle [16];
+  int mark = 0;
+  logic [3:0] last_state = 4'd0;
+  always @(posedge ref_clk) begin
+    if (dut.state !== last_state && dut.state !== 4'bx && step_cycle[dut.state] < mark) step_cycle[dut.state] = cycle;
+    last_state <= dut.state;
+  end
+
+  // Catch a profile that runs before the first lock
+  bit ever_locked = 1'b0;
+  int early_spread = 0;
+  always @(posedge lock) ever_locked = 1'b1;
+  always @(posedge fb_clk) if (dut.profile.running && !ever_locked) early_spread++;
+
+  task automatic wait_status(input int limit, output int cycles);
+    int start;
+    start = cycle;
+    while (!lock && !cal_fail && cycle - start < limit) @(posedge ref_clk);
+    cycles = cycle - start;
+  endtask
+
+  task automatic power_down();
+    write(CONTROL, 0);
+    repeat (4) @(posedge ref_clk);
   endtask
 
   // Sum the modulus over whole profile periods and compare with the ratio
-  task automatic check_mean(input string label, input longint table_sum);
-    longint total, ideal, error;
+  task automatic check_mean(input string label, input real n, input longint table_sum, input int periods);
+    longint total, ideal, error_counts;
     int cycles;
-    cycles = PERIODS * PERIOD;
+    cycles = periods * PERIOD;
     total = 0;
     for (int i = 0; i < cycles; i++) begin
       @(posedge fb_clk);
       #1;
       total += modulus;
     end
-    ideal = longint'(cycles) * (longint'(preset_n_int) * 65536 + preset_n_frac) + PERIODS * 126 * table_sum;
-    error = total * 65536 - ideal;
-    $display("%s: mean modulus %0.6f, programmed %0.6f, error %0.3f counts in %0d cycles",
-             label, real'(total) / cycles, real'(ideal) / 65536.0 / cycles, real'(error) / 65536.0, cycles);
-    // A MASH 1-1-1 leaves under 4 counts at the ends of any window, and the
-    // interpolation rounds by at most half an LSB a cycle.
-    check(error < 5 * 65536 && error > -5 * 65536, {label, " mean equals the programmed ratio"});
+    ideal = longint'(cycles) * longint'($rtoi(n * 65536.0 + 0.5)) + periods * 126 * table_sum;
+    error_counts = total * 65536 - ideal;
+    $display("%s: mean modulus %0.6f, programmed %0.6f", label, real'(total) / cycles, real'(ideal) / 65536.0 / cycles);
+    check(error_counts < 5 * 65536 && error_counts > -5 * 65536, {label, " mean equals the programmed ratio"});
   endtask
 
   initial begin
+    logic [15:0] data;
     longint table_sum;
+    int cycles, start, rise, best;
 
     // Make an uneven triangle so that its mean is not zero
     table_sum = 0;
@@ -105,67 +238,159 @@ module ravspread_logic_tb;
       table_sum += entry[i];
     end
 
-    $display("ravspread_logic_tb: reset");
+    $display("ravspread_logic_tb: reset values");
+    #1 rst_n = 1'b0;
     repeat (4) @(negedge ref_clk);
     rst_n = 1'b1;
-    repeat (8) @(negedge ref_clk);
-    check(band == preset_band && icp == preset_icp && pump_en && force_en && force_sel == preset_force_sel
-          && bias_en && vco_en && ring_fast, "presets reach the outputs");
+    repeat (4) @(negedge ref_clk);
+    check(!bias_en && !vco_en && !pump_en && !force_en && !ring_fast && !lock && !cal_fail && modulus == 5'd12,
+          "powered down after reset");
+    read(CONTROL, data);     check(data == 16'd0, "CONTROL resets to 0");
+    read(RATIO_INT, data);   check(data == 16'd12, "RATIO_INT resets to 12");
+    read(RATIO_FRAC, data);  check(data == 16'd0, "RATIO_FRAC resets to 0");
+    read(RING_HOLD, data);   check(data == 16'd80, "RING_HOLD resets to 80");
+    read(MANUAL, data);      check(data == 16'd0, "MANUAL resets to 0");
+    read(GAIN_TARGET, data); check(data == 16'd361, "GAIN_TARGET resets to 361");
+    read(STATUS, data);      check(data == 16'd0, "STATUS resets to 0");
+    read(RESULT, data);      check(data == 16'd0, "RESULT resets to 0");
+    read(7'h40, data);       check(data == 16'd0, "TABLE reads 0");
 
-    $display("ravspread_logic_tb: load table");
-    for (int i = 0; i < 64; i++) write_entry(i, entry[i]);
-    check(dut.profile.entry[37] == 16'(entry[37]), "table written through the port");
+    $display("ravspread_logic_tb: table through the bus");
+    for (int i = 0; i < 64; i++) write(7'h40 + 7'(i), entry[i]);
+    check(dut.profile.entry[37] == 16'(entry[37]) && dut.profile.entry[63] == 16'(entry[63]), "table written at 0x40 to 0x7F");
 
-    watching = 1'b1;
-    $display("ravspread_logic_tb: spread off");
-    check_mean("spread off", 0);
+    $display("ravspread_logic_tb: cold start at 3.0 GHz with spread requested");
+    set_ratio(12.0);
+    write(CONTROL, 3);
+    start = cycle;
+    mark = cycle;
+    @(posedge ring_fast);
+    rise = cycle;
+    @(negedge ring_fast);
+    check(cycle - rise == 80, $sformatf("ring_fast held %0d cycles", cycle - rise));
+    wait_status(5000, cycles);
+    best = expected_band(12.0);
+    read(RESULT, data);
+    $display("lock after %0d cycles, band %0d (nearest %0d), code %0d", cycle - start, data[4:0], best, data[10:8]);
+    $display("from enable: start at %0d, settle at %0d, band search at %0d, gain at %0d, trim at %0d, loop closed at %0d cycles",
+             step_cycle[1] - start, step_cycle[2] - start, step_cycle[3] - start, step_cycle[5] - start,
+             step_cycle[7] - start, step_cycle[8] - start);
+    check(lock && !cal_fail && cycle - start < 4000, "locks within 4000 cycles of enable");
+    check(data[4:0] == 5'(best) && band == 5'(best), "band nearest the target");
+    check(band_samples > 100 && band_modulus_bad == 0, "modulus 8 throughout the band counts");
+    check(gain_samples > 100 && gain_modulus_bad == 0, "modulus 4 throughout the gain counts");
+    read(GAIN_DELTA, data);
+    $display("gain delta %0d", data);
+    check(data > 16'd25 && data < 16'd45, "gain delta near 32 f dK / fref");
+    read(BAND_COUNT, data);
+    check(data >= 16'd90 && data <= 16'd102, "band count near 96");
+    read(STATUS, data);
+    check(data[0] && !data[1] && data[6:3] == 4'd9, "STATUS shows lock in the running state");
+    check(dut.profile.running && dut.profile.segment == 0, "spread starts after lock at the zero crossing");
+    check(early_spread == 0, "spread never ran before lock");
 
-    $display("ravspread_logic_tb: spread on");
-    @(negedge ref_clk);
-    preset_spread_en = 1'b1;
-    wait_for_phase_zero();
-    check_mean("spread on", table_sum);
+    $display("ravspread_logic_tb: spread in lock");
+    do @(posedge fb_clk); while (!(dut.profile.running && dut.profile.segment == 0 && dut.profile.position == 0));
+    check_mean("spread at N = 12", 12.0, table_sum, 2);
+    write(7'h45, 12345);
+    check(dut.profile.entry[5] == 16'(entry[5]), "table write dropped while spread runs");
 
-    // Drop table writes while spread runs
-    write_entry(5, 12345);
-    check(dut.profile.entry[5] == 16'(entry[5]), "table write ignored while spread is on");
+    $display("ravspread_logic_tb: loss of lock without recal");
+    error = 0.005;
+    start = cycle;
+    while (lock && cycle - start < 3000) @(posedge ref_clk);
+    $display("0.5%% error flagged after %0d cycles", cycle - start);
+    check(!lock && cycle - start < 600, "0.5% error drops lock");
+    read(STATUS, data);
+    check(data[2] && data[6:3] == 4'd9 && pump_en, "loss_seen set and the loop left closed");
+    error = 0.0;
+    start = cycle;
+    while (!lock && cycle - start < 3000) @(posedge ref_clk);
+    check(lock, "lock returns once the error goes");
+    error = 0.001;
+    start = cycle;
+    while (lock && cycle - start < 4000) @(posedge ref_clk);
+    $display("0.1%% error flagged after %0d cycles", cycle - start);
+    check(!lock && cycle - start <= 2100, "0.1% error drops lock within 8.4 us");
+    error = 0.0;
+    while (!lock) @(posedge ref_clk);
 
-    $display("ravspread_logic_tb: new ratio while spreading");
-    @(negedge ref_clk);
-    preset_n_int = 5'd10;
-    preset_n_frac = 16'd60000;
-    repeat (20) @(posedge ref_clk);
-    wait_for_phase_zero();
-    check_mean("ratio 10 + 60000/65536", table_sum);
+    $display("ravspread_logic_tb: drift out of the window with recal");
+    write(CONTROL, 7);
+    drift = -0.08;
+    start = cycle;
+    while (dut.state != 4'd3 && cycle - start < 4000) @(posedge ref_clk);
+    check(dut.state == 4'd3 && !pump_en && force_en, "loss starts a new band search");
+    wait_status(5000, cycles);
+    read(RESULT, data);
+    best = expected_band(12.0);
+    $display("relock after %0d cycles on band %0d (nearest %0d)", cycles, data[4:0], best);
+    check(lock && data[4:0] == 5'(best), "recalibration relocks on the nearest band");
+    read(STATUS, data);
+    check(data[2], "loss_seen stays set");
+    repeat (3 * PERIOD) @(posedge fb_clk);
+    check(dut.profile.running, "spread resumes after recalibration");
+    drift = 0.0;
+    power_down();
+    read(STATUS, data);
+    check(data == 16'd0 && !bias_en && !vco_en && !pump_en, "power-down clears the status");
 
-    $display("ravspread_logic_tb: disable");
-    @(negedge ref_clk);
-    preset_spread_en = 1'b0;
-    repeat (PERIOD + 20) @(posedge fb_clk);
+    $display("ravspread_logic_tb: failures");
+    repeat (PERIOD) @(posedge ref_clk);
+    set_ratio(20.0);
+    write(CONTROL, 1);
+    wait_status(5000, cycles);
+    read(STATUS, data);
+    check(cal_fail && !lock && data[9:8] == 2'd1 && data[6:3] == 4'd10 && band == 5'd0, "band 0 too slow fails");
+    repeat (2) @(posedge ref_clk);
+    check(!pump_en && force_en, "failure leaves the pump off and the loop open");
+    power_down();
+    check(!cal_fail, "enable low clears cal_fail");
+    set_ratio(6.0);
+    write(CONTROL, 1);
+    wait_status(5000, cycles);
+    read(STATUS, data);
+    check(cal_fail && data[9:8] == 2'd1 && band == 5'd31, "band 31 too fast fails");
+    power_down();
+    set_ratio(12.0);
+    write(GAIN_TARGET, 4095);
+    write(CONTROL, 1);
+    wait_status(5000, cycles);
+    read(STATUS, data);
+    check(cal_fail && data[9:8] == 2'd2, "pump code out of range fails");
+    power_down();
+    write(GAIN_TARGET, 361);
+    error = 0.02;
+    write(CONTROL, 1);
+    start = cycle;
+    wait_status(5000, cycles);
+    read(STATUS, data);
+    $display("time-out after %0d cycles", cycle - start);
+    check(cal_fail && data[9:8] == 2'd3 && cycle - start >= 3999 && cycle - start <= 4006, "lock time-out at 4000 cycles");
+    power_down();
+    error = 0.0;
+    dead = 1'b1;
+    write(CONTROL, 1);
+    wait_status(5000, cycles);
+    read(STATUS, data);
+    check(cal_fail && data[9:8] == 2'd1 && band == 5'd0, "dead oscillator fails on band 0");
+    power_down();
+    dead = 1'b0;
+
+    $display("ravspread_logic_tb: manual mode");
+    set_ratio(10.0 + 60000.0 / 65536.0);
+    write(MANUAL, 16'h9000 | (5'd18) | (3'd6 << 8));
+    write(CONTROL, 8);
     repeat (4) @(posedge ref_clk);
-    check(!spread_busy && !dut.profile.running, "spread stops within a period");
-    check_mean("spread off again", 0);
-
-    // Clamp the modulus at both ends of the divider range
-    $display("ravspread_logic_tb: range limits");
-    for (int i = 0; i < 64; i++) write_entry(i, i == 0 ? 0 : -20000);
-    @(negedge ref_clk);
-    preset_n_int = 5'd4;
-    preset_n_frac = 16'd0;
-    preset_spread_en = 1'b1;
-    repeat (2 * PERIOD) @(posedge fb_clk);
-    preset_spread_en = 1'b0;
-    repeat (PERIOD + 20) @(posedge fb_clk);
-    for (int i = 0; i < 64; i++) write_entry(i, i == 0 ? 0 : 30000);
-    @(negedge ref_clk);
-    preset_n_int = 5'd31;
-    preset_n_frac = 16'd65535;
-    preset_spread_en = 1'b1;
-    repeat (2 * PERIOD) @(posedge fb_clk);
-
-    $display("modulus from %0d to %0d, outside 4 to 31 on %0d cycles", lowest, highest, out_of_range);
-    check(out_of_range == 0, "modulus stays within 4 to 31");
-    check(lowest == 4 && highest == 31, "modulus reaches both ends of the range");
+    check(band == 5'd18 && icp == 3'd6 && pump_en && !force_en && force_sel == 2'd2 && bias_en && vco_en && !ring_fast,
+          "manual codes reach the outputs");
+    wait_status(3000, cycles);
+    check(lock, "lock detected in manual mode");
+    write(CONTROL, 10);
+    repeat (10) @(posedge ref_clk);
+    check(dut.profile.running, "spread runs in manual mode");
+    do @(posedge fb_clk); while (!(dut.profile.running && dut.profile.segment == 0 && dut.profile.position == 0));
+    check_mean("manual spread at N = 10.9155", 10.0 + 60000.0 / 65536.0, table_sum, 1);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

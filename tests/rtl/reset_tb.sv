@@ -7,26 +7,19 @@ module reset_tb;
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
   logic        rst_n = 1'b1;
-  logic [4:0]  preset_band = 'x;
-  logic [2:0]  preset_icp = 'x;
-  logic        preset_pump_en = 'x;
-  logic        preset_force_en = 'x;
-  logic [1:0]  preset_force_sel = 'x;
-  logic        preset_bias_en = 'x;
-  logic        preset_vco_en = 'x;
-  logic        preset_ring_fast = 'x;
-  logic [4:0]  preset_n_int = 'x;
-  logic [15:0] preset_n_frac = 'x;
-  logic        preset_spread_en = 'x;
-  logic        table_write = 'x;
-  logic [5:0]  table_addr = 'x;
-  logic [15:0] table_data = 'x;
+  logic        bus_sel = 'x;
+  logic        bus_write = 'x;
+  logic [6:0]  bus_addr = 'x;
+  logic [15:0] bus_wdata = 'x;
 
-  logic [4:0]  modulus, band;
-  logic [2:0]  icp;
-  logic [1:0]  force_sel;
-  logic        pump_en, force_en, bias_en, vco_en, ring_fast, spread_busy;
-  wire  [19:0] dout;
+  logic [15:0] bus_rdata, preset_rdata;
+  logic        lock, cal_fail, preset_lock, preset_cal_fail;
+  logic [4:0]  modulus, band, preset_modulus, preset_band;
+  logic [2:0]  icp, preset_icp;
+  logic [1:0]  force_sel, preset_force_sel;
+  logic        pump_en, force_en, bias_en, vco_en, ring_fast;
+  logic        preset_pump_en, preset_force_en, preset_bias_en, preset_vco_en, preset_ring_fast;
+  wire  [21:0] dout;
 
   int passed = 0;
   int failed = 0;
@@ -35,13 +28,27 @@ module reset_tb;
   bit watching = 1'b0;
 
   ravspread_logic dut (.*);
+
+  // The preset image that the transistor runs use
+  ravspread_logic #(.RESET_BAND(5'd19), .RESET_ICP(3'd6), .RESET_MANUAL(1'b1), .RESET_PUMP_EN(1'b1)) preset (
+    .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n), .bus_sel(1'b0), .bus_write(1'b0), .bus_addr(7'd0),
+    .bus_wdata(16'd0), .bus_rdata(preset_rdata), .lock(preset_lock), .cal_fail(preset_cal_fail),
+    .modulus(preset_modulus), .band(preset_band), .icp(preset_icp), .pump_en(preset_pump_en),
+    .force_en(preset_force_en), .force_sel(preset_force_sel), .bias_en(preset_bias_en), .vco_en(preset_vco_en),
+    .ring_fast(preset_ring_fast)
+  );
+
   ravspread_cosim cosim (.din({rst_n, fb_clk, ref_clk}), .dout(dout));
 
   bit clocks_on = 1'b0;
 
   // Hold both clocks until reset has been checked without them
   always #2000 if (clocks_on) ref_clk = ~ref_clk;
-  always #1000 if (clocks_on) fb_clk = ~fb_clk;
+  initial begin
+    wait (clocks_on);
+    #700;
+    forever #2000 fb_clk = ~fb_clk;
+  end
 
   task automatic check(input bit condition, input string name);
     if (condition) passed++;
@@ -51,57 +58,78 @@ module reset_tb;
     end
   endtask
 
+  function automatic logic outputs_unknown();
+    return (^{bus_rdata, lock, cal_fail, modulus, band, icp, pump_en, force_en, force_sel, bias_en, vco_en,
+              ring_fast, preset_rdata, preset_lock, preset_cal_fail, preset_modulus, preset_band, preset_icp,
+              preset_pump_en, preset_force_en, preset_force_sel, preset_bias_en, preset_vco_en, preset_ring_fast,
+              dout}) === 1'bx;
+  endfunction
+
   // Look for x or z on every output
-  always @(fb_clk) begin
+  always @(fb_clk or ref_clk) begin
     #1;
     if (watching) begin
       samples++;
-      if ((^{modulus, band, icp, pump_en, force_en, force_sel, bias_en, vco_en, ring_fast,
-                      spread_busy, dout}) === 1'bx) begin
+      if (outputs_unknown()) begin
         if (unknown < 5)
-          $display("unknown output at %0t: modulus %b band %b icp %b flags %b%b%b%b%b%b%b dout %b", $time,
-                   modulus, band, icp, pump_en, force_en, force_sel, bias_en, vco_en, ring_fast, spread_busy, dout);
+          $display("unknown output at %0t: rdata %h modulus %b band %b icp %b lock %b cal_fail %b dout %b", $time,
+                   bus_rdata, modulus, band, icp, lock, cal_fail, dout);
         unknown++;
       end
     end
   end
 
+  task automatic write(input logic [6:0] addr, input int data);
+    @(negedge ref_clk);
+    bus_sel = 1'b1;
+    bus_write = 1'b1;
+    bus_addr = addr;
+    bus_wdata = 16'(data);
+    @(negedge ref_clk);
+    bus_sel = 1'b0;
+    bus_write = 1'b0;
+    bus_addr = 7'h08;
+  endtask
+
   initial begin
-    $display("reset_tb: assert reset with unknown presets and no clocks");
+    $display("reset_tb: assert reset with an unknown bus and no clocks");
     #3000;
     rst_n = 1'b0;
     #1;
-    check((^{modulus, band, icp, pump_en, force_en, force_sel, bias_en, vco_en, ring_fast, spread_busy, dout})
-          !== 1'bx, "outputs known in reset before any clock edge");
+    check(!outputs_unknown(), "outputs known in reset before any clock edge");
+    check(preset_band == 5'd19 && preset_icp == 3'd6 && preset_pump_en && preset_bias_en && preset_vco_en
+          && !preset_force_en && !preset_ring_fast && preset_modulus == 5'd12,
+          "RESET_MANUAL image carries the preset codes from reset");
+    check(!bias_en && !vco_en && !pump_en && !ring_fast && modulus == 5'd12, "default image powered down in reset");
     clocks_on = 1'b1;
     watching = 1'b1;
     repeat (10) @(posedge ref_clk);
 
-    $display("reset_tb: release reset and run with spread on");
+    $display("reset_tb: release reset, calibrate and spread");
     @(negedge ref_clk);
-    preset_band = 5'd16;
-    preset_icp = 3'd3;
-    preset_pump_en = 1'b1;
-    preset_force_en = 1'b0;
-    preset_force_sel = 2'd1;
-    preset_bias_en = 1'b1;
-    preset_vco_en = 1'b1;
-    preset_ring_fast = 1'b0;
-    preset_n_int = 5'd12;
-    preset_n_frac = 16'd777;
-    preset_spread_en = 1'b1;
-    table_write = 1'b0;
-    table_addr = '0;
-    table_data = '0;
+    bus_sel = 1'b0;
+    bus_write = 1'b0;
+    bus_addr = 7'h08;
+    bus_wdata = 16'd0;
     rst_n = 1'b1;
+    for (int i = 0; i < 64; i++) write(7'h40 + 7'(i), (i % 32) * 500 - 8000);
+    write(7'h02, 777);
+    write(7'h00, 16'h0003);
+    repeat (5000) @(posedge ref_clk);
+    check(cal_fail, "calibration on a fixed divided clock fails");
+    write(7'h04, 16'h1010);
+    write(7'h00, 16'h000a);
     repeat (20000) @(posedge fb_clk);
+    check(dut.profile.running, "spread runs in manual mode");
 
     $display("reset_tb: reset again while running");
     @(negedge fb_clk);
     rst_n = 1'b0;
+    #1;
+    check(modulus == 5'd12 && !pump_en && !bias_en && !vco_en && !lock && !cal_fail && !dut.profile.running,
+          "outputs take reset values at once");
+    check(dout[4:0] == 5'd12 && dout[21:17] == 5'd0 && !dout[14] && !dout[13], "co-simulation top takes reset values");
     repeat (5) @(posedge ref_clk);
-    check(modulus == 5'd12 && !pump_en && !bias_en && !vco_en && !spread_busy, "outputs take reset values");
-    check(dout[4:0] == 5'd12, "co-simulation top takes reset values");
     rst_n = 1'b1;
     repeat (1000) @(posedge fb_clk);
 

@@ -1,0 +1,22 @@
+// Reset synchroniser
+
+module reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic sync_rst_n
+);
+
+  logic meta;
+
+  // Assert at once and release on the clock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      meta <= 1'b0;
+      sync_rst_n <= 1'b0;
+    end else begin
+      meta <= 1'b1;
+      sync_rst_n <= meta;
+    end
+  end
+
+endmodule
