@@ -6,11 +6,15 @@ bias start-up from a supply ramp
 vramp vdd 0 pwl(0 0 500n {vdd})
 xb vdd 0 vdd iref bias
 
-* load of one pump mirror input
+* load of the pump mirror input, pump on and idle
 vm iref l 0
-Nla l l lb 0 nmos_lvt nfin=4 l=20n
-Nlb lb l lc 0 nmos_lvt nfin=4 l=20n
-Nlc lc vdd 0 0 nmos_lvt nfin=4 l=20n
+vpe pump_en 0 pwl(0 0 500n {vdd})
+vup up 0 0
+vupb up_b 0 pwl(0 0 500n {vdd})
+vdn dn 0 0
+vdnb dn_b 0 pwl(0 0 500n {vdd})
+xp vdd 0 l up up_b dn dn_b pump_en 0 0 0 vc cp
+vvc vc 0 0.35
 
 .options method=trap xmu=0.3 gmin=1e-10 rshunt=1e10
 .tran 1p 800n 0 100p

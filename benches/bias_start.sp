@@ -8,11 +8,15 @@ ven en 0 pulse(0 {vdd} 200n 50p 50p 10u 20u)
 
 xb vdd 0 en iref bias
 
-* load of one pump mirror input
+* load of the pump mirror input, pump on and idle
 vm iref l 0
-Nla l l lb 0 nmos_lvt nfin=4 l=20n
-Nlb lb l lc 0 nmos_lvt nfin=4 l=20n
-Nlc lc vdd 0 0 nmos_lvt nfin=4 l=20n
+vpe pump_en 0 pwl(0 0 50n {vdd})
+vup up 0 0
+vupb up_b 0 pwl(0 0 50n {vdd})
+vdn dn 0 0
+vdnb dn_b 0 pwl(0 0 50n {vdd})
+xp vdd 0 l up up_b dn dn_b pump_en 0 0 0 vc cp
+vvc vc 0 0.35
 
 * gmin of 1e-10 and xmu of 0.3 keep the enable edge from stalling the step control
 .options method=trap xmu=0.3 gmin=1e-10 rshunt=1e10

@@ -17,6 +17,7 @@ OUT = ROOT / "build" / "pump_mismatch"
 SIGMA = 6.7e-3
 SAMPLES = 30
 CELLS = ("bias", "cp")
+FIGURES = ("iup_ua", "idn_ua", "icpr_up_pct", "icpr_dn_pct")
 
 # Code rounding 6%, gain count 4% and tap span 5%, summed as in the loop
 # analysis. The sampled Icp x R multiplies them, low by 0.85 and high by 1/0.85,
@@ -50,6 +51,23 @@ def with_offsets(text, offsets):
     return "\n".join(lines)
 
 
+def pump_figures(text, folder):
+    """The deck's four figures, or SimulationFailed when any is missing."""
+    figures = ngrun.measures(text)
+    missing = [key for key in FIGURES if key not in figures]
+    if missing:
+        raise ngrun.SimulationFailed(f"pump_mismatch: {folder} printed no {', '.join(missing)}")
+    return figures
+
+
+def locked_ua(figures):
+    """Current of the weaker source, which sets the gain in lock."""
+    missing = [key for key in ("iup_ua", "idn_ua") if key not in figures]
+    if missing:
+        raise ngrun.SimulationFailed(f"pump_mismatch: no {', '.join(missing)} to pick the locked current from")
+    return min(figures["iup_ua"], figures["idn_ua"])
+
+
 def simulate(folder, corner, offsets=None, single=None):
     """One operating-point pair of the pump at code 4; returns the Icp x R deviations."""
     ngrun.prepare(folder, corner)
@@ -60,11 +78,40 @@ def simulate(folder, corner, offsets=None, single=None):
         offsets = [single[1] if (cell, name) == single[0] else 0.0 for _, cell, name in found]
     if offsets is not None:
         cells.write_text(with_offsets(text, offsets))
-    figures = ngrun.measures(ngrun.run(DECK, folder))
-    missing = [key for key in ("iup_ua", "idn_ua", "icpr_up_pct", "icpr_dn_pct") if key not in figures]
-    if missing:
-        raise ngrun.SimulationFailed(f"pump_mismatch: {folder} printed no {', '.join(missing)}")
-    return figures, len(found)
+    return pump_figures(ngrun.run(DECK, folder), folder), len(found)
+
+
+def icpr_samples(folder, found, seeds):
+    """Nominal currents and each seed's locked Icp x R over the nominal one, in a prepared run folder."""
+    folder = Path(folder)
+    absent = [name for name in ("header.spice", "cells.spice", ".spiceinit") if not (folder / name).is_file()]
+    if absent:
+        raise ngrun.SimulationFailed(f"pump_mismatch: {folder} has no {', '.join(absent)}; prepare it first")
+    text = (folder / "cells.spice").read_text()
+    _, listed = devices(text)
+    if not listed:
+        raise ngrun.SimulationFailed(f"pump_mismatch: {folder}/cells.spice holds no bias or cp devices")
+
+    # run one copy of the folder
+    def run(name, cells):
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        for extra in ("header.spice", ".spiceinit"):
+            (place / extra).write_text((folder / extra).read_text())
+        (place / "cells.spice").write_text(cells)
+        return pump_figures(ngrun.run(DECK, place), place)
+
+    # nominal, then every seed against it
+    print(f"pump Icp x R at {found['name']}: nominal and {len(seeds)} seeds", flush=True)
+    nominal = run("icpr_nominal", text)
+    samples = []
+    for seed in seeds:
+        offsets = np.random.default_rng(seed).normal(0.0, SIGMA, len(listed))
+        figures = run(f"icpr_seed{seed:02d}", with_offsets(text, offsets))
+        samples.append((seed, locked_ua(figures) / locked_ua(nominal)))
+        print(f"  seed {seed}: up {figures['iup_ua']:.3f} uA, down {figures['idn_ua']:.3f} uA, "
+              f"locked Icp x R {samples[-1][1]:.4f} of nominal", flush=True)
+    return {"nominal": {"iup_ua": nominal["iup_ua"], "idn_ua": nominal["idn_ua"]}, "samples": samples}
 
 
 def check_parameter(out):
@@ -72,17 +119,17 @@ def check_parameter(out):
     print("checking delvtrand on the pump mirror input (tt)", flush=True)
     base, count = simulate(out / "check_tt_zero", "tt", offsets=None)
     zero, _ = simulate(out / "check_tt_zero_all", "tt", offsets=[0.0] * count)
-    shifted, _ = simulate(out / "check_tt_nr1_20mv", "tt", single=(("cp", "Nr1"), 0.02))
+    shifted, _ = simulate(out / "check_tt_nra1_20mv", "tt", single=(("cp", "Nra1"), 0.02))
     print(f"  {count} devices in bias and cp", flush=True)
     print(f"  nominal {base['idn_ua']:.4f} uA down, delvtrand=0 on all {zero['idn_ua']:.4f} uA, "
-          f"+20 mV on Nr1 {shifted['idn_ua']:.4f} uA", flush=True)
+          f"+20 mV on Nra1 {shifted['idn_ua']:.4f} uA", flush=True)
     if abs(zero["idn_ua"] - base["idn_ua"]) > 1e-6 * base["idn_ua"]:
         raise ngrun.SimulationFailed("pump_mismatch: delvtrand=0 changed the nominal current")
     change = shifted["idn_ua"] / base["idn_ua"] - 1
     if abs(change) < 1e-3:
-        raise ngrun.SimulationFailed("pump_mismatch: +20 mV delvtrand on Nr1 left the pump current unchanged")
-    print(f"check_nr1_20mv_dn_pct = {100 * change:.4g}")
-    print(f"check_nr1_20mv_up_pct = {100 * (shifted['iup_ua'] / base['iup_ua'] - 1):.4g}")
+        raise ngrun.SimulationFailed("pump_mismatch: +20 mV delvtrand on Nra1 left the pump current unchanged")
+    print(f"check_nra1_20mv_dn_pct = {100 * change:.4g}")
+    print(f"check_nra1_20mv_up_pct = {100 * (shifted['iup_ua'] / base['iup_ua'] - 1):.4g}")
     return count
 
 
@@ -155,6 +202,7 @@ def main(argv=None):
         # small-signal gain of each sample.
         locked = np.minimum(np.append(up, nominal["icpr_up_pct"]), np.append(down, nominal["icpr_dn_pct"]))
         low, high = locked.min(), locked.max()
+        ratio = np.array([locked_ua(row) / locked_ua(nominal) for row in rows])
 
         lows.append(min(up.min(), down.min()))
         highs.append(max(up.max(), down.max()))
@@ -176,6 +224,7 @@ def main(argv=None):
             "updown_min_pct": split.min(), "updown_max_pct": split.max(),
             "icpr_min_pct": min(up.min(), down.min()), "icpr_max_pct": max(up.max(), down.max()),
             "icpr_locked_min_pct": low, "icpr_locked_max_pct": high,
+            "icpr_locked_min_rel_pct": 100 * (ratio.min() - 1), "icpr_locked_max_rel_pct": 100 * (ratio.max() - 1),
             "gain_low": low_gain, "gain_high": high_gain,
             "bandwidth_min_mhz": min(bandwidth), "bandwidth_max_mhz": max(bandwidth),
             "peaking_max_db": max(peaking), "phase_margin_min_deg": min(margin),
