@@ -72,6 +72,18 @@ def phase_ppm(time, phase, start, stop, nominal):
     return cycles / (stop - start) / nominal * 1e6
 
 
+def worst_deviation(time, frequency, nominal, start):
+    """Largest relative deviation of a frequency record from nominal at or after start, with its sign."""
+    time, frequency = _check(time, frequency)
+    if not nominal > 0:
+        raise ValueError("the nominal frequency must be positive")
+    inside = time >= start
+    if not inside.any():
+        raise ValueError(f"the frequency record ends before {start:g} s")
+    deviation = frequency[inside] / nominal - 1
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
 def read_columns(path, names):
     """Read an ngspice wrdata file (time and value pairs) into {name: (time, value)}."""
     try:

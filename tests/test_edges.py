@@ -107,3 +107,32 @@ def test_edge_differences_pair_each_reference_edge_with_its_nearest():
     assert np.allclose(edges.edge_differences(reference, feedback), [10e-12, -20e-12, 0, 30e-12, -5e-12])
     with pytest.raises(ValueError):
         edges.edge_differences(reference, [])
+
+
+def test_worst_deviation_reads_only_after_the_start_with_its_sign():
+    time = np.linspace(0, 500e-9, 501)
+    frequency = 3.0e9 * (1 + 0.02 * (time < 380e-9) + 0.003 * (time > 400e-9) - 0.004 * (time > 450e-9))
+    worst = edges.worst_deviation(time, frequency, 3.0e9, 384e-9)
+    assert worst == pytest.approx(0.003, rel=1e-9)
+    assert edges.worst_deviation(time, frequency, 3.0e9, 460e-9) == pytest.approx(-0.001, rel=1e-9)
+    assert edges.worst_deviation(time, frequency, 3.0e9, 0) == pytest.approx(0.02, rel=1e-9)
+
+
+def test_worst_deviation_picks_the_worst_in_either_order():
+    time = np.linspace(0, 10e-9, 11)
+    first = np.full(11, 3.0e9)
+    first[3], first[7] = 3.0e9 * 1.004, 3.0e9 * 0.995
+    second = first.copy()
+    second[3], second[7] = first[7], first[3]
+    assert edges.worst_deviation(time, first, 3.0e9, 0) == pytest.approx(-0.005, rel=1e-9)
+    assert edges.worst_deviation(time, second, 3.0e9, 0) == pytest.approx(-0.005, rel=1e-9)
+
+
+def test_worst_deviation_refuses_a_short_or_garbled_record():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        edges.worst_deviation(time, np.full(11, 3.0e9), 3.0e9, 20e-9)
+    with pytest.raises(ValueError):
+        edges.worst_deviation(time, np.full(11, np.nan), 3.0e9, 0)
+    with pytest.raises(ValueError):
+        edges.worst_deviation(time, np.full(11, 3.0e9), 0.0, 0)

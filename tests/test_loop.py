@@ -183,3 +183,74 @@ def test_corners_script_fails_without_limits(tmp_path):
     print(f"missing limits file: exit {code}")
     assert code != 0
     assert not document.exists()
+
+
+# Loop bench measures
+
+from benches import loop as bench  # noqa: E402
+
+
+def test_params_are_set_line_by_line():
+    deck = ".param stop=5n\n.param step=3p\nr1 a 0 {rline}\n.param rline=1k\n"
+    text = bench.set_params(deck, {"stop": 4.02e-08, "rline": 5000})
+    print(text)
+    assert ".param stop=4.02e-08\n" in text and ".param rline=5000\n" in text and ".param step=3p\n" in text
+    assert "r1 a 0 {rline}" in text
+
+
+@pytest.mark.parametrize("deck", [".param stop=5n\n", ".param stop=5n\n.param rline=1k\n.param rline=2k\n",
+                                  "* .param rline=1k\n"])
+def test_params_missing_or_doubled_fail(deck):
+    print(f"setting rline in {deck!r} must fail")
+    with pytest.raises(ValueError):
+        bench.set_params(deck, {"rline": 1e3})
+
+
+def test_phase_errors_read_each_cycle_with_its_sign():
+    reference = 1e-9 + 4e-9 * np.arange(12)
+    lag = np.linspace(100e-12, -20e-12, 12)
+    feedback = reference + lag
+    errors = bench.phase_errors(reference, feedback)
+    print("errors (ps): " + " ".join(f"{value * 1e12:+.1f}" for value in errors))
+    assert len(errors) == 10
+    assert np.allclose(errors, lag[:10], atol=1e-16)
+    early = bench.phase_errors(reference, reference - 30e-12)
+    assert np.allclose(early, -30e-12, atol=1e-16)
+
+
+def test_phase_errors_need_ten_reference_edges():
+    reference = 4e-9 * np.arange(9)
+    with pytest.raises(SystemExit):
+        bench.phase_errors(reference, reference + 1e-12)
+
+
+def test_check_passes_a_right_correction():
+    print("12 output cycles in each of 10 divided cycles, late edge and positive charge")
+    bench.judge_check([12] * 10, 60e-12, 4e-15)
+    bench.judge_check([12] * 10, -60e-12, -4e-15)
+
+
+@pytest.mark.parametrize("counts", [[12] * 9, [12] * 9 + [11], [13] + [12] * 9, []])
+def test_check_stops_on_a_miscount(counts):
+    print(f"counts {counts} must stop the bench")
+    with pytest.raises(SystemExit):
+        bench.judge_check(counts, 60e-12, 4e-15)
+
+
+@pytest.mark.parametrize("lag, charge", [(60e-12, -4e-15), (-60e-12, 4e-15), (60e-12, 0.0)])
+def test_check_stops_on_a_wrong_sign(lag, charge):
+    print(f"lag {lag * 1e12:+.0f} ps with {charge * 1e15:+.1f} fC must stop the bench")
+    with pytest.raises(SystemExit):
+        bench.judge_check([12] * 10, lag, charge)
+
+
+def test_pump_charge_adds_both_capacitors():
+    time = np.linspace(0, 40e-9, 401)
+    plate = 0.35 + 1e-3 * (time > 10e-9)
+    control = 0.35 + 2e-3 * (time > 10e-9)
+    waves = {"plate": (time, plate), "vctrl": (time, control)}
+    charge = bench.pump_charge(waves, 5e-9, 1.0)
+    print(f"charge {charge * 1e15:.3f} fC (32 pF x 1 mV + 1.6 pF x 2 mV = 35.2 fC)")
+    assert charge == pytest.approx(35.2e-15, rel=1e-9)
+    assert bench.pump_charge(waves, 20e-9, 1.0) == pytest.approx(0.0, abs=1e-20)
+    assert bench.pump_charge(waves, 5e-9, 1.2) == pytest.approx(1.2 * 35.2e-15, rel=1e-9)

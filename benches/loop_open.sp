@@ -1,0 +1,130 @@
+ravspread transistor loop with the pump off
+.include header.spice
+.include cells.spice
+.include $ROOT/benches/refdrv.sp
+.include $ROOT/circuits/mmd.sp
+.include $ROOT/circuits/ravspread.sp
+
+* run length, step cap and control-line driver
+.param stop=5n
+.param step=5p
+.param refstart=1n
+.param rline=1k
+.param cline=5f
+
+* preset codes, one bit a line
+.param band0=1
+.param band1=1
+.param band2=0
+.param band3=1
+.param band4=0
+.param icp0=1
+.param icp1=1
+.param icp2=0
+
+* running values of the ring bias, ring supply and control voltage
+.param vbp0=0.2
+.param vtop0=0.5
+.param vctrl0=0.35
+
+vsup vdd 0 {vdd}
+
+* reference driver, its edge delay read in this run
+vref refsrc 0 pulse(0 {vdd} {refstart} 20p 20p 1.98n 4n)
+rref refsrc refin 200
+xref vdd 0 refin ref_clk refdrv
+
+* static control lines, modulus 12, pump off
+vring_fast a_ring_fast 0 0
+vvco_en a_vco_en 0 {vdd}
+vbias_en a_bias_en 0 {vdd}
+vpump_en a_pump_en 0 0
+vforce_en a_force_en 0 0
+vforce_sel0 a_force_sel0 0 {vdd}
+vforce_sel1 a_force_sel1 0 0
+vicp0 a_icp0 0 {icp0*vdd}
+vicp1 a_icp1 0 {icp1*vdd}
+vicp2 a_icp2 0 {icp2*vdd}
+vband0 a_band0 0 {band0*vdd}
+vband1 a_band1 0 {band1*vdd}
+vband2 a_band2 0 {band2*vdd}
+vband3 a_band3 0 {band3*vdd}
+vband4 a_band4 0 {band4*vdd}
+vm0 a_m0 0 0
+vm1 a_m1 0 0
+vm2 a_m2 0 {vdd}
+vm3 a_m3 0 {vdd}
+vm4 a_m4 0 0
+
+* driver resistance and wire of each line
+rd_ring_fast a_ring_fast ring_fast {rline}
+cd_ring_fast ring_fast 0 {cline}
+rd_vco_en a_vco_en vco_en {rline}
+cd_vco_en vco_en 0 {cline}
+rd_bias_en a_bias_en bias_en {rline}
+cd_bias_en bias_en 0 {cline}
+rd_pump_en a_pump_en pump_en {rline}
+cd_pump_en pump_en 0 {cline}
+rd_force_en a_force_en force_en {rline}
+cd_force_en force_en 0 {cline}
+rd_force_sel0 a_force_sel0 force_sel0 {rline}
+cd_force_sel0 force_sel0 0 {cline}
+rd_force_sel1 a_force_sel1 force_sel1 {rline}
+cd_force_sel1 force_sel1 0 {cline}
+rd_icp0 a_icp0 icp0 {rline}
+cd_icp0 icp0 0 {cline}
+rd_icp1 a_icp1 icp1 {rline}
+cd_icp1 icp1 0 {cline}
+rd_icp2 a_icp2 icp2 {rline}
+cd_icp2 icp2 0 {cline}
+rd_band0 a_band0 band0 {rline}
+cd_band0 band0 0 {cline}
+rd_band1 a_band1 band1 {rline}
+cd_band1 band1 0 {cline}
+rd_band2 a_band2 band2 {rline}
+cd_band2 band2 0 {cline}
+rd_band3 a_band3 band3 {rline}
+cd_band3 band3 0 {cline}
+rd_band4 a_band4 band4 {rline}
+cd_band4 band4 0 {cline}
+rd_m0 a_m0 m0 {rline}
+cd_m0 m0 0 {cline}
+rd_m1 a_m1 m1 {rline}
+cd_m1 m1 0 {cline}
+rd_m2 a_m2 m2 {rline}
+cd_m2 m2 0 {cline}
+rd_m3 a_m3 m3 {rline}
+cd_m3 m3 0 {cline}
+rd_m4 a_m4 m4 {rline}
+cd_m4 m4 0 {cline}
+
+* analog top, and the clock tree's first inverter and wire
+xtop vdd 0 ref_clk clk_out fb_clk bias_en vco_en ring_fast pump_en force_en force_sel0 force_sel1
++ band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4 ravspread
+Ntreen tree clk_out 0 0 nmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
+Ntreep tree clk_out vdd vdd pmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
+ctreeout tree 0 20f
+ctree clk_out 0 20f
+
+* start from the running state
+.ic v(xtop.vctrl)={vctrl0} v(xtop.xlpf.c1top)={vctrl0} v(xtop.xvco.a1)={vdd} v(xtop.xvco.vtop)={vtop0}
++ v(xtop.xvco.vbp)={vbp0}
+.ic v(xtop.xmmd.xc0.qm)=0 v(xtop.xmmd.xc0.mm)=0 v(xtop.xmmd.xc1.qm)=0 v(xtop.xmmd.xc1.mm)=0
++ v(xtop.xmmd.xc2.qm)=0 v(xtop.xmmd.xc2.mm)=0 v(xtop.xmmd.xc3.qm)=0 v(xtop.xmmd.xc3.mm)=0
++ v(xtop.xmmd.xr0.mm)=0 v(xtop.xmmd.xr1.mm)=0 v(xtop.xmmd.xr2.mm)=0 v(xtop.xmmd.xr3.mm)=0 v(xtop.xmmd.xr4.mm)=0
+.ic v(xtop.xmmd.xc0.qs)={vdd} v(xtop.xmmd.xc0.ms)={vdd} v(xtop.xmmd.xc1.qs)={vdd} v(xtop.xmmd.xc1.ms)={vdd}
++ v(xtop.xmmd.xc2.qs)={vdd} v(xtop.xmmd.xc2.ms)={vdd} v(xtop.xmmd.xc3.qs)={vdd} v(xtop.xmmd.xc3.ms)={vdd}
++ v(xtop.xmmd.xr0.ms)={vdd} v(xtop.xmmd.xr1.ms)={vdd} v(xtop.xmmd.xr2.ms)={vdd} v(xtop.xmmd.xr3.ms)={vdd}
++ v(xtop.xmmd.xr4.ms)={vdd}
+
+.options klu method=trap gmin=1e-10 rshunt=1e10 abstol=1e-10
+
+.meas tran vtop avg v(xtop.xvco.vtop) from={stop/3} to={stop}
+.tran {step} {stop} 0 {step}
+.control
+save v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) v(xtop.xlpf.c1top) v(xtop.xvco.vtop)
+run
+wrdata loop.dat v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) v(xtop.xlpf.c1top)
+rusage totcputime traniter accept rejected
+.endc
+.end
