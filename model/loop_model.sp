@@ -1,31 +1,40 @@
 * ravspread behavioural loop
 
-.model vco ravspread_vco fcenter=$fcenter bcenter=$bcenter vcenter=$vcenter gain=$gain curve=$curve
-+ bank=$bank band=$band vhigh=$vdd fnom=$fout
-.model div ravspread_div fref=$fref fnom=$fout modulus=$modulus vhigh=$vdd
-.model cp ravspread_cp fref=$fref unit=$unit code=$code mismatch=$mismatch vhigh=$vdd vdd=$vdd
-.model lpf ravspread_lpf r=$r c1=$c1 c2=$c2 rscale=$rscale cscale=$cscale
+* Blocks, each with the values fitted at the corner
+.model vco ravspread_vco $vco_values band=$band vhigh=$vdd fnom=$fout
+.model div ravspread_div fref=$fref fnom=$fout modulus=$modulus vhigh=$vdd wrap=1 sharpness=$sharpness
++ open=$open close=$close track=$track
+.model cp ravspread_cp fref=$fref code=$code vhigh=$vdd vdd=$vdd $cp_values
+.model lpf ravspread_lpf r=$r c1=$c1 c2=$c2 rscale=$rscale cscale=$cscale vdd=$vdd vhigh=$vdd rforce=$rforce
 
 * Loop
 nvco vctrl b0 b1 b2 b3 b4 vcoen band freq phase vco
 ndiv freq m0 m1 m2 m3 m4 frac error held fbclk div
 ncp error vctrl c0 c1 c2 en cp
-nlpf vctrl plate lpf
+nlpf vctrl plate fen fs0 fs1 lpf
 
-* Reference, its first rising edge at one period
-vref refclk 0 pulse(0 $vdd $ref_delay 20p 20p $ref_high $ref_period)
+* Output phase against N times the reference, in cycles, counted while the pump runs
+* It starts at zero when the loop closes, so it stays small and its time-step error with it.
+bphase 0 ophase i=v(en)/$vdd*v(freq)*1e-6
+cphase ophase 0 1p
+
+* Reference for the logic, rising through mid-supply at each whole period
+* A sine has no corners, so it sets no breakpoints and the time step stays long between the logic's edges.
+vref refclk 0 sin($vmid $vmid $fref 0 0 0)
 
 $logic
 
-* Start near lock, the reference early by the start error
-.ic v(vctrl)=$vstart v(plate)=$vstart v(error)=$error_start v(held)=$ratio v(band)=$band_start v(phase)=0
+* Start state
+.ic v(vctrl)=$vstart v(plate)=$vstart v(error)=$error_start v(held)=$held_start v(band)=$bank_start v(phase)=0
++ v(ophase)=0
 
-.options method=trap reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-20
+.options method=$method reltol=$reltol abstol=1e-15 vntol=1e-7 chgtol=1e-20
 
 .control
 set filetype=binary
+save $saved
 tran $step $stop 0 $step uic
-write $raw v(freq) v(phase) v(error) v(vctrl) v(fbclk)
+write $raw $saved
 rusage totiter traniter tranpoints accept rejected time
 .endc
 

@@ -191,3 +191,103 @@ def lock_figures(time, error, phase, at, fref, fout):
     drift = np.interp(at, time, phase) - np.interp(at - 32 * cycle, time, phase)
     ppm = float(drift / (32 * cycle) / fout * 1e6)
     return error_ps, ppm
+
+
+def step_response_figures(time, response, points=8000, tail_share=0.1, settled_share=0.02):
+    """Closed-loop bandwidth in Hz and peaking in dB from a step response that settles to 1.
+
+    The transfer function is H(f) = 1 - j 2 pi f E(f), where E is the transform of 1 - response over the record,
+    so the record must run until the response has settled. Returns the bandwidth, the peaking and the response.
+    """
+    time, response = check_record(time, response, "step response")
+    start, stop = time[0], time[-1]
+    grid, sampled = resample(time, response, start, stop, (stop - start) / points)
+    error = 1.0 - sampled
+    peak = float(np.max(np.abs(error)))
+    if peak <= 0:
+        raise MeasurementError("step response shows no step")
+    tail = grid >= stop - tail_share * (stop - start)
+    if np.max(np.abs(error[tail])) > settled_share * peak:
+        raise MeasurementError(f"step response has not settled: {np.max(np.abs(error[tail])):.3g} of a unit step "
+                               f"over the last {100 * tail_share:.0f}% of the record")
+    moment = grid - start
+    spacing = moment[1] - moment[0]
+    frequency = np.logspace(4, np.log10(0.1 / spacing), 600)
+    weights = np.full(moment.size, spacing)
+    weights[[0, -1]] *= 0.5
+    transform = np.exp(-2j * np.pi * np.outer(frequency, moment)) @ (error * weights)
+    magnitude = np.abs(1.0 - 2j * np.pi * frequency * transform)
+    top = int(np.argmax(magnitude))
+    peaking = max(0.0, 20 * float(np.log10(magnitude[top])))
+    level = 1 / np.sqrt(2)
+    below = np.nonzero(magnitude[top:] < level)[0]
+    if below.size == 0:
+        raise MeasurementError("closed loop never falls 3 dB within the record's resolution")
+    index = top + int(below[0])
+    if index == 0:
+        raise MeasurementError("closed loop is 3 dB down at the lowest frequency")
+    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    share = (magnitude[index - 1] - level) / (magnitude[index - 1] - magnitude[index])
+    bandwidth = float(10 ** (low + share * (high - low)))
+    return bandwidth, peaking, response
+
+
+def lock_time(time, phase, flag, enabled, fref, fout, window=2e-6, phase_limit=20e-12, ppm_limit=100.0,
+              average_cycles=8, frequency_cycles=32):
+    """Lock time from enable, the later of the lock flag and the settling of phase and frequency.
+
+    phase is the output's excess phase over fout in cycles, which is the output phase against N times the
+    reference phase, and flag the lock flag as booleans on the same time axis. The phase, averaged over
+    average_cycles reference cycles, must stay within phase_limit of its final value, and the frequency, averaged
+    over frequency_cycles, within ppm_limit, from the lock moment to the end of the record, which must run at
+    least window longer.
+    """
+    time, phase = check_record(time, phase, "phase record")
+    flag = np.asarray(flag)
+    if flag.shape != time.shape:
+        raise MeasurementError(f"lock flag has {flag.size} samples for {time.size} times")
+    flag = flag.astype(bool)
+    cycle = 1.0 / fref
+    first = enabled + frequency_cycles * cycle
+    if enabled < time[0] or first >= time[-1]:
+        raise MeasurementError("record does not cover the start from enable")
+
+    # Average phase and frequency on a grid of eight points a reference cycle
+    step = cycle / 8
+    grid, sampled = resample(time, phase, enabled, time[-1], step)
+    width = int(round(average_cycles * cycle / step))
+    span = int(round(frequency_cycles * cycle / step))
+    seconds = sampled / fout
+    averaged = np.convolve(seconds, np.ones(width) / width, mode="full")[:seconds.size]
+    ppm = np.full(seconds.size, np.inf)
+    ppm[span:] = (sampled[span:] - sampled[:-span]) / (span * step) / fout * 1e6
+    keep = grid >= first
+    grid, averaged, ppm = grid[keep], averaged[keep], ppm[keep]
+    final = float(np.mean(averaged[grid >= grid[-1] - 0.5e-6]))
+    good = (np.abs(averaged - final) <= phase_limit) & (np.abs(ppm) <= ppm_limit)
+    if not good[-1]:
+        raise MeasurementError("phase and frequency are not settled at the end of the record")
+    bad = np.nonzero(~good)[0]
+    settled = grid[bad[-1] + 1] if bad.size else grid[0]
+
+    # Take the flag's last rise
+    if not flag[-1]:
+        raise MeasurementError("lock flag is low at the end of the record")
+    low = np.nonzero(~flag)[0]
+    if low.size == 0:
+        raise MeasurementError("lock flag is high from the start of the record")
+    index = low[-1]
+    share = 0.5
+    raised = time[index] + share * (time[index + 1] - time[index])
+    locked = max(raised, settled)
+    if time[-1] - locked < window:
+        cause = ""
+        if bad.size:
+            last = bad[-1]
+            cause = (f"; the last miss at {(grid[last] - enabled) * 1e6:.3f} us after enable had the phase "
+                     f"{(averaged[last] - final) * 1e12:+.1f} ps from its final value and the frequency "
+                     f"{ppm[last]:+.1f} ppm")
+        raise MeasurementError(f"record ends {(time[-1] - locked) * 1e6:.2f} us after lock, "
+                               f"not the {window * 1e6:.1f} us needed{cause}")
+    return {"lock_time_us": (locked - enabled) * 1e6, "flag_us": (raised - enabled) * 1e6,
+            "settled_us": (settled - enabled) * 1e6, "enabled_s": enabled}
