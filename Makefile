@@ -30,8 +30,8 @@ $(COSIM): $(RTL) rtl/cosim/ravspread_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-loop: venv osdi
-	$(PYTHON) benches/loop.py --corner $(CORNER)
+loop: venv osdi cosim
+	$(PYTHON) model/bench.py --loop --corner $(CORNER)
 
 loop-whole: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER) --whole
@@ -40,7 +40,7 @@ analysis: venv
 	$(PYTHON) -m model.corners
 
 model: venv osdi cosim
-	$(PYTHON) model/run_model.py --corner $(CORNER)
+	$(PYTHON) model/bench.py --corner $(CORNER)
 
 drift: venv
 	$(PYTHON) benches/drift.py

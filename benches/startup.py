@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngrun  # noqa: E402
+from edges import worst_deviation  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "startup.sp"
 OUT = ngrun.ROOT / "build" / "startup"
@@ -22,13 +23,18 @@ PPM_TOLERANCE = 1000.0
 FILTER_TAU = 1e6 * 6e-12
 SLOPE_SPAN = 20e-3
 SEARCH = 1.92e-6
+RING_HOLD = 80 * 4e-9
+SEARCH_START = 96 * 4e-9
+SEARCH_TOLERANCE = 0.5e-2
+TRAN_ABORTED = re.compile(r"doAnalyses: TRAN|tran simulation\(s\) aborted")
 
 
-def deck_text(stop, step, release):
+def deck_text(stop, step, release, sparse=0):
     text = DECK.read_text()
+    text = re.sub(r"(?m)^\.param sparse=.*$", f".param sparse={sparse}", text)
     text = re.sub(r"(?m)^\.param tbias=.*$", f".param tbias={TBIAS:.4g} tring={TBIAS + 4e-9:.4g} "
                   f"release={release:.6g} edge=20p", text)
-    return re.sub(r"(?m)^tran .*$", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", text)
+    return re.sub(r"(?m)^tran .*$", f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic", text)
 
 
 def rising_edges(time, wave, level):
@@ -67,7 +73,14 @@ def measure(corner, step, release, after, reuse=False):
         print(f"running start-up at {corner}: release {release * 1e9:g} ns, stop {stop * 1e9:g} ns, "
               f"step {step * 1e12:g} ps, in {folder}", flush=True)
         found = ngrun.prepare(folder, corner)
-        log = ngrun.run(DECK, folder, text=deck_text(stop, step, release))
+        try:
+            log = ngrun.run(DECK, folder, text=deck_text(stop, step, release))
+        except ngrun.SimulationFailed as failure:
+            # Rerun only a transient that KLU stopped, since the operating point after it is solved sparse anyway
+            if not TRAN_ABORTED.search((folder / "startup.log").read_text()):
+                raise
+            print(f"startup: KLU stopped the run at {corner}, rerunning with the sparse solver ({failure})", flush=True)
+            log = ngrun.run(DECK, folder, text=deck_text(stop, step, release, sparse=1))
     operating = ngrun.measures(log)
     data = np.loadtxt(folder / "startup.txt", skiprows=1)
     time, ring, vbp, iref = data[:, 0], data[:, 1], data[:, 2], data[:, 6]
@@ -85,7 +98,9 @@ def measure(corner, step, release, after, reuse=False):
     figures["startup_vbp_ns"] = (last_outside(time, vbp - held_vbp, VBP_TOLERANCE, release) - TBIAS) * 1e9
 
     # Settle the frequency with the bypass on
+    # Skip the crossing of the supply ramp before the bias starts
     edges = rising_edges(time, ring, found["vdd"] / 2)
+    edges = edges[edges > TBIAS]
     middle = 0.5 * (edges[AVERAGE:] + edges[:-AVERAGE])
     frequency = AVERAGE / (edges[AVERAGE:] - edges[:-AVERAGE])
     held = mean_frequency(edges, release - SPAN, release)
@@ -127,6 +142,21 @@ def measure(corner, step, release, after, reuse=False):
     figures["open_within_tolerance"] = float(abs(figures["open_offset_ppm"] + figures["release_step_ppm"])
                                              < PPM_TOLERANCE)
 
+    # Judge the ring from the start of the band search on
+    # The settled frequency is the held one moved along the fitted slope to the
+    # open-filter bias, and every 32-cycle window after the search starts is held
+    # against it. After the run the frequency only relaxes toward that value.
+    settled = held * (1 + figures["ppm_per_mv"] * (operating["vbp_open"] - held_vbp) * 1e3 * 1e-6)
+    figures["f_settled_ghz"] = settled * 1e-9
+    window_start = middle - AVERAGE / (2 * held)
+    try:
+        worst = worst_deviation(window_start, frequency, settled, TBIAS + SEARCH_START)
+    except ValueError as error:
+        raise ngrun.SimulationFailed(f"startup: {error} at {corner}") from None
+    figures["search_worst_pct"] = worst * 100
+    figures["search_end_pct"] = (frequency[-1] / settled - 1) * 100
+    figures["search_within_tolerance"] = float(abs(worst) < SEARCH_TOLERANCE)
+
     np.savetxt(folder / "frequency.txt", np.column_stack([middle, error]), header="time ppm_from_held")
     return figures
 
@@ -157,7 +187,7 @@ def main():
     parser = argparse.ArgumentParser(description="Bias and ring start-up at each corner.")
     parser.add_argument("--corner", action="append", help="tt, ss or ff (default all three)")
     parser.add_argument("--step", type=float, default=5e-12, help="max time step in s (10 ps stops the run)")
-    parser.add_argument("--release", type=float, default=400e-9, help="ring_fast release in s")
+    parser.add_argument("--release", type=float, default=TBIAS + RING_HOLD, help="ring_fast release in s")
     parser.add_argument("--after", type=float, default=100e-9, help="simulated time after release in s")
     parser.add_argument("--reuse", action="store_true", help="read the run folder of an earlier run")
     parser.add_argument("--check", type=float, help="compare the step with half of it over this many s, and stop")
@@ -166,10 +196,18 @@ def main():
         for name, value in check_step((args.corner or ["tt"])[0], args.step, args.check).items():
             print(f"{name} = {value:.6g}", flush=True)
         return
+    missed = []
     for corner in args.corner or ["tt", "ss", "ff"]:
         figures = measure(corner, args.step, args.release, args.after, args.reuse)
         for name, value in figures.items():
             print(f"{corner}_{name} = {value:.6g}", flush=True)
+        if not figures["search_within_tolerance"]:
+            missed.append(f"{corner} ({figures['search_worst_pct']:+.3f}%)")
+
+    # Stop on a ring outside the tolerance once the band search starts
+    if missed:
+        sys.exit(f"startup: the ring is more than {SEARCH_TOLERANCE * 100:g}% from its settled frequency after "
+                 f"the band search starts at {', '.join(missed)}")
 
 
 if __name__ == "__main__":
