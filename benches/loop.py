@@ -29,6 +29,9 @@ AIM_PPM = 200
 AIM_TRIES = 3
 RING_STEPS = [5e-12, 4e-12, 3e-12]
 SETTLE_STEPS = [6e-12, 4e-12, 3e-12]
+# Start ff at the caps that completed there. Its ring runs stopped at 5 and 4 ps and its settling run at 6 ps in
+# every ff loop run so far, and each stopped attempt cost up to 300 CPU seconds.
+FIRST_STEP = {"ff": {"ring": 3e-12, "settle": 4e-12}}
 SETTLE_STOP = 0.3e-6
 WHOLE_STOP = 1.0e-6
 LINE = {"rline": 1e3, "cline": 5e-15}
@@ -86,7 +89,9 @@ def oscillator(folder, band, vctrl):
     try:
         log, _ = run_deck("loop_preset.sp", folder, values)
     except ngrun.SimulationFailed as failure:
-        print(f"loop: trapezoidal run stopped at band {band}, rerunning with Gear ({failure})", flush=True)
+        if "timestep too small" not in str(failure).lower():
+            raise
+        print(f"loop: trapezoidal run stopped on the time step at band {band}, rerunning with Gear", flush=True)
         log, _ = run_deck("loop_preset.sp", folder, values | {"gear": 1})
     figures = ngrun.measures(log)
     if not {"t1", "t2"} <= set(figures) or not figures["t2"] > figures["t1"]:
@@ -221,6 +226,12 @@ def phase_errors(reference, feedback, count=CYCLES):
     return [float(value) for value in edges.edge_differences(reference[:count], feedback)]
 
 
+def steps(found, run, caps):
+    """The step caps to try in turn for one kind of run at this corner, longest first."""
+    first = FIRST_STEP.get(found["process"], {}).get(run, caps[0])
+    return [cap for cap in caps if cap <= first]
+
+
 def settle(folder, found, band, code, shape, vctrl, stop):
     """The settling run: transistor bias, detector, pump and filter with the fitted oscillator and divider.
 
@@ -235,12 +246,15 @@ def settle(folder, found, band, code, shape, vctrl, stop):
     print(f"loop: settling run of {stop * 1e6:.2f} us with the oscillator fitted at {shape['FCENTER'] / 1e9:.5f} GHz, "
           f"Kvco/f {shape['GAIN']:.3f} /V at {shape['VCENTER']:.4f} V, from {vctrl:.4f} V", flush=True)
     # repeat a run that stops at the next shorter step cap
-    for step in SETTLE_STEPS:
+    for step in steps(found, "settle", SETTLE_STEPS):
         try:
             _, seconds = run_deck("loop_settle.sp", folder, values | {"maxstep": step})
             break
         except ngrun.SimulationFailed as failure:
-            print(f"loop: the settling run stopped with its step capped at {step * 1e12:g} ps ({failure})", flush=True)
+            if "timestep too small" not in str(failure).lower():
+                raise
+            print(f"loop: the settling run stopped on the time step with its cap at {step * 1e12:g} ps, so it is repeated "
+                  f"at the next shorter cap", flush=True)
     else:
         fail(f"the settling run stopped at every step cap of {[value * 1e12 for value in SETTLE_STEPS]} ps")
     print(f"loop: settling run took {seconds:.0f} CPU seconds", flush=True)
@@ -321,7 +335,7 @@ def transistor_runs(folder, found, band, code, shape, vctrl):
     # from the aim at the next shorter step.
     vbp = ring_bias(folder)
     fitted_shape, fitted_vctrl = shape, vctrl
-    for step in RING_STEPS:
+    for step in steps(found, "ring", RING_STEPS):
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         try:
             vctrl, vtop, shape, opened = aim(folder, found, band, code, fitted_shape, fitted_vctrl, vbp, step)
@@ -332,7 +346,10 @@ def transistor_runs(folder, found, band, code, shape, vctrl):
             checked = check_cycles(folder, found, band, code, vctrl, vtop, vbp, opened, step)
             break
         except ngrun.SimulationFailed as failure:
-            print(f"loop: the ring runs stopped at {step * 1e12:g} ps steps ({failure})", flush=True)
+            if "timestep too small" not in str(failure).lower():
+                raise
+            print(f"loop: the ring runs stopped on the time step at {step * 1e12:g} ps steps, so they are repeated from "
+                  f"the aim at the next shorter step", flush=True)
     else:
         fail(f"the ring runs stopped at every step of {[value * 1e12 for value in RING_STEPS]} ps")
     judge_check(checked["counts"], checked["lag"], checked["charge"])

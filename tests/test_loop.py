@@ -254,3 +254,10 @@ def test_pump_charge_adds_both_capacitors():
     assert charge == pytest.approx(35.2e-15, rel=1e-9)
     assert bench.pump_charge(waves, 20e-9, 1.0) == pytest.approx(0.0, abs=1e-20)
     assert bench.pump_charge(waves, 5e-9, 1.2) == pytest.approx(1.2 * 35.2e-15, rel=1e-9)
+
+
+def test_step_caps_start_lower_at_ff_only():
+    assert bench.steps({"process": "ff"}, "ring", bench.RING_STEPS) == [3e-12]
+    assert bench.steps({"process": "ff"}, "settle", bench.SETTLE_STEPS) == [4e-12, 3e-12]
+    assert bench.steps({"process": "tt"}, "ring", bench.RING_STEPS) == bench.RING_STEPS
+    assert bench.steps({"process": "ss"}, "settle", bench.SETTLE_STEPS) == bench.SETTLE_STEPS
