@@ -26,6 +26,8 @@ SEARCH = 1.92e-6
 RING_HOLD = 80 * 4e-9
 SEARCH_START = 96 * 4e-9
 SEARCH_TOLERANCE = 0.5e-2
+# The run from zero supply stops on the time step at ff as the ring starts with a 5 ps cap, and completes at 4 ps
+STEP = {"ff": 4e-12}
 TRAN_ABORTED = re.compile(r"doAnalyses: TRAN|tran simulation\(s\) aborted")
 
 
@@ -186,19 +188,20 @@ def check_step(corner, step, stop):
 def main():
     parser = argparse.ArgumentParser(description="Bias and ring start-up at each corner.")
     parser.add_argument("--corner", action="append", help="tt, ss or ff (default all three)")
-    parser.add_argument("--step", type=float, default=5e-12, help="max time step in s (10 ps stops the run)")
+    parser.add_argument("--step", type=float, help="max time step in s (default 5 ps, 4 ps at ff; 10 ps stops the run)")
     parser.add_argument("--release", type=float, default=TBIAS + RING_HOLD, help="ring_fast release in s")
     parser.add_argument("--after", type=float, default=100e-9, help="simulated time after release in s")
     parser.add_argument("--reuse", action="store_true", help="read the run folder of an earlier run")
     parser.add_argument("--check", type=float, help="compare the step with half of it over this many s, and stop")
     args = parser.parse_args()
     if args.check:
-        for name, value in check_step((args.corner or ["tt"])[0], args.step, args.check).items():
+        corner = (args.corner or ["tt"])[0]
+        for name, value in check_step(corner, args.step or STEP.get(corner, 5e-12), args.check).items():
             print(f"{name} = {value:.6g}", flush=True)
         return
     missed = []
     for corner in args.corner or ["tt", "ss", "ff"]:
-        figures = measure(corner, args.step, args.release, args.after, args.reuse)
+        figures = measure(corner, args.step or STEP.get(corner, 5e-12), args.release, args.after, args.reuse)
         for name, value in figures.items():
             print(f"{corner}_{name} = {value:.6g}", flush=True)
         if not figures["search_within_tolerance"]:

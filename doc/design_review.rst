@@ -28,8 +28,11 @@ First review
      - Analysis run ``python -m model.corners`` (model): over tt, ss and ff,
        2.4 to 3.6 GHz and loop gain -25% to +33%, bandwidth 4.64 to
        8.54 MHz, peaking at most 1.76 dB, phase margin at least 53.0 degrees
-       (see the loop analysis page). The model bench rows bandwidth and
-       peaking are not yet run.
+       (see the loop analysis page). Model bench (model fitted to each
+       corner's block benches, phase steps at the lowest and highest of ten
+       seeded Icp x R samples at 2.4, 3.0 and 3.6 GHz): bandwidth 5.29 to
+       7.73 MHz and peaking at most 1.45 dB over tt, ss and ff. The
+       passives-against-transistors crossing is not yet run.
    * - 2
      - At ff band 31 stayed above 2.35 GHz, and at ss band 0 fell below
        3.65 GHz, when the ring current followed 1/R.
@@ -44,7 +47,14 @@ First review
        and band 0 was never counted.
      - serious
      - A sixth step counts the neighbouring band and keeps the nearer.
-     - Not yet run: the band search is not built.
+     - Logic bench (Icarus, the logic closed around a behavioural loop with
+       the ss, tt and ff oscillators typed from an osc bench run): the
+       sixth_step case picks targets at 20% and 80% between two bands and
+       passes, band_0 and band_31 pass, and cold starts at 2.4, 3.0 and
+       3.6 GHz with the ss and ff oscillators lock on the nearest band. The
+       planted fault that keeps the farther band is caught (28 failures).
+       The model bench's cold starts choose the band that its own fit
+       predicts at tt and ff.
    * - 4
      - The ring's bias reference noise alone gave 8 to 29 ps rms at ss.
      - serious
@@ -58,7 +68,10 @@ First review
        exact-count lock detector waited too long or never locked.
      - serious
      - Running count difference at contiguous window boundaries.
-     - Not yet run: the lock detector is not built.
+     - Logic bench: lock at N = 9.6 and 14.4 with +-1% spread holds, a
+       0.5% and a 0.1% offset are flagged 1.50 and 4.83 us after they
+       start, one edge of slip keeps lock and two drop it. Model bench:
+       the lock flag rises about 5.0 us after enable at every corner.
    * - 6
      - 6 mV of reference ripple on vctrl gave -31.6 dBc at 2.2 GHz/V.
      - moderate
@@ -118,26 +131,150 @@ when they were raised.
      - Analog start-up is never simulated, and a bypass released early makes
        the band search read a slow ring.
      - serious
-     - Hold ring_fast for at least 80 reference cycles (320 ns), and stop
-       the off-state leakage of the ring's power-down pull-up from biasing
-       the filtered node (a stacked or longer pull-up, or a pull-up on the
-       unfiltered side). Neither the sequencer nor the circuit fix is built.
-     - Still open. startup bench (schematic, from power-down at tt, ss and
-       ff): the bias starts at every corner, and the ring is within
-       1000 ppm with the bypass on 132, 235 and 76 ns after bias_en, so the
-       planned release at 256 ns leaves 21 ns at ss. After release, about
-       10.5 nA of leakage into vbp through the 1.2 MOhm filter at ss moves
-       vbp 13.6 mV (operating point with the bypass open), which slows the
-       ring by an estimated 4.3%, about one band step, over some 9 us after
-       the band search has ended. Listed in the pending list.
+     - ring_fast is held for RING_HOLD reference cycles (80 by default) by
+       the sequencer, and the ring's power-down pull-up is split in two
+       with its middle on the unfiltered side, so its off-state leakage no
+       longer reaches the filtered bias.
+     - startup bench (schematic, ``make startup``): from the start of the
+       band search on, the ring stays within +0.181% (tt), +0.352% (ss)
+       and +0.090% (ff) of its settled frequency, from zero supply with
+       the rebuilt bias and pump, and the filtered bias moves 1.10 mV at ss
+       once the bypass opens (13.6 mV before). The logic bench's ring_hold
+       case holds ring_fast for 80 and 300 cycles.
    * - 3
      - Threshold mismatch in the pump mirrors is missing from the loop gain,
        so the bandwidth can fall below 4 MHz unseen.
      - serious
-     - Cut the spread of the mirror input and the replica units about 2.3
-       times, or let the trim measure the pump current as well. Neither is
-       built.
-     - Still open. pump_mismatch bench (schematic, 30 seeded samples at
-       each of tt, ss and ff): Icp x R -30.5% to +57.0%. The loop analysis
-       at those extremes (model) gives 3.66 to 10.39 MHz and at most
-       2.05 dB of peaking. Listed in the pending list.
+     - Every mirror unit of bias and pump is a three-high stack over a
+       degeneration resistor, and the mirror input, replica and amplifier
+       pair are built of many units so their offsets average.
+     - pump_mismatch bench (schematic, 30 seeded samples at each of tt, ss
+       and ff, ``make pump-mismatch``): the locked Icp x R stays within
+       -6.1% and +2.8% of each corner's nominal (-9.8% to +8.9% against
+       the 0.7 V ideal). The loop analysis at those extremes with the rest
+       of the trim's stack (model) gives 4.77 to 8.20 MHz and at most
+       1.63 dB. The model bench's phase steps run at the lowest and highest
+       of ten seeded samples at each corner.
+
+Review of the first closed loop
+-------------------------------
+
+These findings came from a review of the first closed loop and from a
+reading of the plan that follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The sign-off cost 155 CPU-minutes for the osc and loop benches alone,
+       so with the benches still to come it would pass CI's limit on a
+       2-core machine.
+     - serious
+     - vco_en and the band bits restored inside the oscillator, static
+       lines through 1 kOhm and 5 fF, the detector and the reference driver
+       of the project's own transistors, a 6 ps cap on the settling run and
+       0.3 us of it, and a faster oscillator bench.
+     - The README's CPU table of the sign-off run, bench by bench: 92.6
+       CPU-minutes in all, of which the loop bench 68.8 and the osc bench
+       8.0 (it was 155 for osc and loop alone). The 90 CPU-minute ceiling
+       of this stage is not met and is listed in the pending list.
+   * - 11
+     - Icp x R spread -30.5% to +57.0% over 30 seeded samples, which gave
+       3.66 to 10.39 MHz of bandwidth.
+     - serious
+     - Degenerated mirrors with units as separate instances (second review,
+       case 3).
+     - ``make pump-mismatch`` (schematic): the locked Icp x R within -6.1%
+       and +2.8% of each corner's nominal, 4.77 to 8.20 MHz and at most
+       1.63 dB in the loop analysis (model). Model bench rows bandwidth and
+       peaking at every corner, at the seeded extremes.
+   * - 12
+     - The ring settled 21 ns before a release at 256 ns at ss, and
+       leakage of its pull-up into the filtered bias moved it by about one
+       band step after the search.
+     - serious
+     - RING_HOLD of 80 reference cycles, and the split pull-up (second
+       review, case 2).
+     - ``make startup`` (schematic): within +0.181%, +0.352% and +0.090%
+       of the settled ring from the start of the band search at tt, ss and
+       ff. Logic bench case ring_hold.
+   * - 13
+     - A held band drifts -25% to +37% over supply and temperature, beyond
+       the control window.
+     - serious for a product
+     - CONTROL.recal starts a new calibration on loss of lock. A
+       compensated ring supply is later work.
+     - Logic bench cases loss_no_recal, loss_recal, ratio_step and
+       spread_recal. The drift itself is still open (second review,
+       case 1).
+   * - 14
+     - The ring followed the drive of vco_en, -1709 ppm between 1 kOhm and
+       5 kOhm drivers.
+     - moderate
+     - An inverter pair inside the oscillator on vco_en and on every band
+       bit. The band lines, whose switch gates the ring's nodes load, were
+       the larger path.
+     - Open-loop runs of the whole loop at tt (schematic): +1420.2 ppm
+       behind 1 kOhm and behind 5 kOhm, under 0.1 ppm apart. Before the
+       band bits were buffered the difference was -1205 ppm.
+   * - 15
+     - The whole loop had not been run on transistors into lock.
+     - moderate
+     - ``make loop-whole`` once at tt after the speed-up, and the settling
+       run's transient beside the model's.
+     - ``make loop-whole`` at tt: a 1.0 us run started after the speed-up
+       was ended with its session before it finished, and a 0.3 us run
+       had not finished when this table was written (see the README). The
+       settling run's lock transient is plotted beside the model's in
+       doc/plots/loop_lock.png.
+   * - 16
+     - The CPU targets summed to 152 to 182 CPU-minutes against the 160
+       ceiling.
+     - serious
+     - Ceilings by stage (90, 140 and 160 CPU-minutes), loop bench 15 a
+       corner, osc bench 4, model bench 5.
+     - The README's CPU table: osc bench 139 to 172 CPU seconds a corner
+       (under 4 minutes), model bench 255 to 352 (over 5 minutes at ff),
+       loop bench 1,300 to 1,425 with its model part (over 15 minutes).
+   * - 17
+     - model_error_pct compared the model with the settling run, which
+       shares its fitted oscillator and divider.
+     - serious
+     - The model is compared cycle by cycle with the ten-cycle
+       all-transistor run from the same 100 ps step.
+     - Loop bench row model_agreement in the sign-off run: 13.3% (tt),
+       10.5% (ss) and 11.3% (ff, rerun at commit 009d44c) of the
+       transistor response's peak. The model decays a little more slowly
+       than the all-transistor run at every corner. Against the settling
+       run the model agrees within 4.0% to 7.2%.
+   * - 18
+     - A single worst sample could not judge both bandwidth limits, and
+       degeneration spends the pump's compliance.
+     - serious
+     - Phase steps at the lowest and highest sampled Icp x R, and the pump
+       checked at the window ends at ss, 0.665 V and -40 C.
+     - Model bench rows bandwidth and peaking. cp_dc (schematic) at ss,
+       0.665 V and -40 C: the pump's current at 0.20 V and at vdd - 0.20 V
+       within -1.42% and -0.11% of mid-window, and up within 0.06% of down.
+   * - 19
+     - The logic bench has no corners, yet its cases need the ss and ff
+       oscillators.
+     - moderate
+     - The oscillators are typed inputs in tests/cases, each naming its
+       run.
+     - Bench logic (25 cases, 0 failures).
+   * - 20
+     - The power row's logic share needs a synthesised netlist, and the
+       new measurements need short tests.
+     - minor
+     - Synthesis by yosys with the kit's Liberty (the logic tests already
+       synthesise it), and short tests of every new measurement.
+     - Python tests of the lock time, the bandwidth and peaking from a
+       step, the cycle-by-cycle agreement and each worst-of pick. The power
+       bench is not yet built.

@@ -31,10 +31,9 @@ solver only when KLU aborts the transient itself.
 At ff the transient that starts from zero collapses its time step at 26.8 ns,
 as the ring starts, with KLU and with the sparse solver, at the default
 largest step of 5 ps (trouble reported at iref). Gear integration collapsed at
-33.6 ns instead. With a largest step of 4 ps (``--step 4e-12``) the ff run got past the ring
-start, but it did not finish within the time available, so the start-up
-figures at ff are still missing.
+33.6 ns instead. With a largest step of 4 ps the ff run completes, so the
+bench caps the step at 4 ps at ff and at 5 ps elsewhere.
 
 With these changes the start-up bench (schematic) keeps the ring within 0.5%
 of its settled frequency from the start of the band search at tt (+0.181%)
-and at ss (+0.352%), at the default step.
+and at ss (+0.352%) at a 5 ps cap, and at ff (+0.090%) at a 4 ps cap.

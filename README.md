@@ -21,31 +21,40 @@ The spread is made in the feedback path. A third-order MASH modulator, clocked b
                            ^------------ ring                 fb_clk
 ```
 
+## Calibration
+
+After CONTROL.enable is set, the logic powers the bias and the ring with the ring's bias filter bypassed for 80 reference cycles, finds the band by a counting binary search with a sixth step to the nearer neighbour, measures the gain between two filter taps, sets the 3-bit pump code from it, closes the loop and waits for lock. Lock is read from the running difference of divided and reference edge counts, so it works at fractional N and with spread on. A calibration that cannot succeed ends with cal_fail set, the pump off and lock low, and a register bit lets a loss of lock start a new calibration. The registers, the sequence and its cycle counts are in doc/register_map.rst.
+
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml`. Rows that are not met or not built yet are in signoff/pending, which CI prints.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 54fb916 with `.ci/run` (named the sign-off run below), except the loop bench at ff, whose figures there were voided by its retry messages and come from `signoff sim signoff/ravspread.toml loop --corner ff` at commit 009d44c. Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
-| quantity | figure | run | source |
-|---|---|---|---|
-| output range, tt | 1.49 to 4.93 GHz, overlap at least 5.96% | osc bench, tt | schematic |
-| output range, ss | 0.96 to 3.84 GHz, overlap at least 3.80% | osc bench, ss | schematic |
-| output range, ff | 2.25 to 6.02 GHz, overlap at least 8.45% | osc bench, ff | schematic |
-| lock at 3.0 GHz, tt | 3.16 ps worst edge difference and 8.2 ppm over the last 50 reference cycles, from the reference 100 ps early | loop bench, tt, settling run (`signoff sim`) | schematic pump, detector, bias and filter with the oscillator and divider fitted at the corner |
-| lock at 3.0 GHz, ss | 2.35 ps and 10.5 ppm | loop bench, ss, settling run (`make loop CORNER=ss`) | as above |
-| lock at 3.0 GHz, ff | 2.12 ps and 5.8 ppm | loop bench, ff, settling run (`make loop CORNER=ff`) | as above |
-| ten cycles near lock | 12 output cycles in each of 10 divided cycles at tt, ss and ff, and pump charge of the sign of the phase error (+3.80, +3.32 and +4.43 fC for a late divided edge) | loop bench, transistor check, in the same three runs | schematic |
-| loop bandwidth after trim | 4.64 to 8.54 MHz | analysis run `make analysis`, tt, ss and ff, gain -25% to +33% | model |
-| peaking after trim | at most 1.76 dB | analysis run `make analysis` | model |
-| deviation error at ±0.5% | 0.14% | behavioural loop `make model CORNER=tt` | model |
-| modulation frequency error | 0.009% (31.005 kHz) | behavioural loop `make model CORNER=tt` | model |
-| fundamental peak reduction, 1 MHz RBW | 13.5 dB | behavioural loop `make model CORNER=tt` | model |
-| Icp x R against nominal | -6.3% to +6.6% | bias_icpr deck, tt, ss, ff, rscale 0.8 to 1.2 | schematic |
-| Icp x R over 30 seeded samples a corner | -30.5% to +57.0%, which gives 3.66 to 10.39 MHz of bandwidth in the loop analysis | `make pump-mismatch`, tt, ss, ff | schematic, then model |
-| held band over supply and temperature | the ring moves -25% to +37% at the calibrated band and vctrl | `make drift`, five corner cases | schematic |
-| start-up from power-down | ring within 1000 ppm 132, 235 and 76 ns after bias_en with the bypass on (tt, ss, ff), and an estimated 4.3% slower at ss once the filter settles after release (about 9 us) | `make startup` | schematic |
-| 250 MHz ripple on vctrl | at most 0.021 mV | cp_tran deck, tt, ss, ff | schematic |
-| oscillator supply at 3.0 GHz | 2.27 mW | osc bench, tt | schematic |
-| divider and detector pulse | 0 miscounts, pulse 47 ps | div bench and pfd_offsets deck, tt | schematic |
+| quantity | tt | ss | ff | run | source |
+|---|---|---|---|---|---|
+| output range inside the window | 1.50 to 4.92 GHz | 0.96 to 3.83 GHz | 2.27 to 6.02 GHz | osc bench, sign-off run | schematic |
+| smallest band overlap | 6.07% | 3.97% | 8.55% | osc bench, sign-off run | schematic |
+| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.27 us | not met: at least 10.44 us at 2.4 GHz | model bench, sign-off run | model |
+| bandwidth after trim, lowest and highest sampled Icp x R | 5.97 to 7.22 MHz | 5.29 to 6.79 MHz | 6.27 to 7.73 MHz | model bench, sign-off run | model |
+| peaking after trim | 1.11 dB | 0.95 dB | 1.45 dB | model bench, sign-off run | model |
+| deviation error at ±0.5% | 0.16% | 0.07% | 0.22% | model bench, sign-off run | model |
+| modulation frequency error | 0.014% | 0.019% | 0.021% | model bench, sign-off run | model |
+| fundamental peak reduction, 1 MHz RBW | 13.9 dB | 13.7 dB | 13.9 dB | model bench, sign-off run | model |
+| lock from a 100 ps step, last 50 cycles | 15.0 ps, 34.4 ppm | 4.84 ps, 18.3 ppm | 12.4 ps, 32.4 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
+| model against the ten-cycle transistor run | 13.3% (settling run 5.1%) | 10.5% (settling run 4.0%) | 11.3% (settling run 7.2%) | loop bench, sign-off run | model and schematic |
+| ten cycles on transistors alone | 12 output cycles in every divided cycle, +18.3 fC | 12 in every cycle, +21.3 fC | 12 in every cycle, +20.5 fC | loop bench, sign-off run | schematic |
+| logic bench | 25 cases passed, 0 failures | | | logic bench, sign-off run | logic in Icarus |
+| unknown outputs after reset | 0 | | | reset bench, sign-off run | logic in Icarus |
+| Icp x R over 30 seeded samples, against the corner's nominal | -6.1% to +2.8% | -5.8% to +2.7% | -6.1% to +2.8% | `make pump-mismatch` | schematic |
+| loop analysis at those extremes | 5.00 to 7.74 MHz, 1.24 dB | 4.77 to 7.07 MHz, 1.01 dB | 5.27 to 8.20 MHz, 1.63 dB | `make pump-mismatch` | model |
+| pump current at 0.20 V and vdd - 0.20 V against mid-window | -2.38% and -0.53% | -3.93% and -1.81% | -1.77% and 0.00% | cp_dc deck | schematic |
+| the same at ss, 0.665 V and -40 C | | -1.42% and -0.11% | | cp_dc deck | schematic |
+| ring from the start of the band search after power-up | +0.181% | +0.352% | +0.090% | `make startup` | schematic |
+| ring behind 1 kOhm and 5 kOhm drivers | +1420.2 ppm for both | | | open-loop runs of the whole loop | schematic |
+| detector pulse, dead zone, offset | 48.5 ps, none, +0.19 ps | 67.1 ps, none, +0.25 ps | 36.6 ps, none, +0.04 ps | `benches/pfd.py` (doc/pfd.rst) | schematic |
+| 250 MHz ripple on vctrl | 0.015 mV | 0.015 mV | 0.020 mV | cp_tran deck | schematic |
+| held band over supply and temperature | the ring moves -25% to +37% at the calibrated band and vctrl | | | `make drift`, five corner cases, run with the oscillator and pump of the first loop | schematic |
+
+The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt in the sign-off run, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model).
 
 ## Tools
 
@@ -55,9 +64,10 @@ The flow also needs ngspice 45 with the OSDI and d_cosim (Icarus) support, OpenV
 
 ## Getting started
 
-Run the closed loop at the typical corner:
+Run the model bench and then the closed loop at the typical corner:
 
 ```
+make model CORNER=tt
 make loop CORNER=tt
 ```
 
@@ -67,15 +77,15 @@ Run the tests:
 make test
 ```
 
-Both commands build what they need (the Python environment, the OpenVAF models and the logic image) first.
+Each command builds what it needs (the Python environment, the OpenVAF models and the logic image) first.
 
 ## Make targets
 
 | target | what it does |
 |---|---|
-| `make loop CORNER=tt` | the closed loop from preset codes with the reference 100 ps early: the 0.6 us settling run and the ten-cycle transistor check |
+| `make model CORNER=tt` | the block benches at the corner, the fit of the Verilog-A blocks, and the behavioural loop with the logic through d_cosim: cold starts at 2.4, 3.0 and 3.6 GHz, phase steps at the seeded Icp x R extremes, and one modulation period at ±0.5% |
+| `make loop CORNER=tt` | the model bench, then the transistor runs from the model's band, code and vctrl with the reference 100 ps early: the settling run, the ten-cycle run on transistors alone and the cycle-by-cycle comparison with the model |
 | `make loop-whole CORNER=tt` | the whole loop on transistors for 1.0 us |
-| `make model CORNER=tt` | the behavioural loop with the logic through d_cosim: lock, then one modulation period at ±0.5% spread |
 | `make analysis` | the loop analysis over corners and loop gain, which writes doc/loop_analysis.rst |
 | `make drift` | each calibrated band held over the supply and temperature ranges, against the control window |
 | `make pump-mismatch` | Icp x R of bias and pump over 30 seeded threshold samples a corner, and the loop analysis at the extremes |
@@ -83,19 +93,32 @@ Both commands build what they need (the Python environment, the OpenVAF models a
 | `make test` | the Python tests and the logic testbenches |
 | `make osdi`, `make cosim` | the OpenVAF models and the logic image |
 
-## Transistor loop run time
+`.venv/bin/python benches/logic.py` and `benches/reset.py` run the logic bench and the reset test on their own, and `benches/plot_lock.py RUN --name NAME` draws the lock transient from a loop bench's run folder.
 
-The whole loop on transistors needs a time step of 3 ps or less, because the kit cells' parasitic networks stop trapezoidal integration at larger steps near an edge, and at ff a 4 ps cap still failed partway through a run. A whole 1.0 us run was not run to the end. The ten-cycle transistor check took 642 CPU seconds for 40 ns at tt with a 3 ps step (loop bench, tt, transistor check), which projects to about 4.5 hours for the 1.0 us run of `make loop-whole`.
+## Sign-off run time
 
-Because that is far over 30 minutes, the loop bench uses the split runs. The preset search finds the band, the pump code and vctrl for 3.0 GHz in a deck of its own. The ring inside the whole loop runs 0.1% to 0.7% faster at that vctrl, so an open-loop run of the whole transistor loop measures it, and vctrl is moved along the fitted curve until the ring runs within 200 ppm of 3.0 GHz. The settling run keeps the bias, detector, pump and filter on transistors, with the oscillator and divider replaced by the behavioural models fitted to the oscillator's own measured curve at that corner and scaled to the ring inside the loop. It runs 0.6 us from that vctrl with the reference 100 ps early, and its figures are lock_error_ps and lock_ppm. Its static control lines come through 1 kOhm and 5 fF, while the runs with the ring keep kit buffers on them. A second run of ten reference cycles on transistors alone, started from the settled vctrl with the reference 50 ps early, must show exactly 12 output cycles in every divided cycle, and the charge that the pump puts into the filter must have the sign of the mean phase error (a late divided edge raises vctrl), or the bench fails.
+The loop bench runs the model bench's part first and then three transistor runs. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.3 us from the same step. The ring runs cap the step at 5 ps and the settling run at 6 ps, and a run that stops is repeated at the next shorter cap (4 ps, then 3 ps).
 
-| corner | settling run, CPU seconds | transistor check, CPU seconds | run |
-|---|---|---|---|
-| tt | 1,646 | 642 | `signoff sim signoff/ravspread.toml loop --corner tt` |
-| ss | 1,621 | 648 | `make loop CORNER=ss` |
-| ff | 1,629 | 685 | `make loop CORNER=ff` |
+The table gives each bench's CPU time in run sign-off run, which ran `.ci/run` on a clean clone with `signoff run -j 8` on an 8-core machine. The model and loop figures are those that the bench prints for its own simulations, and the osc figures are ngspice's.
 
-The three runs shared the machine with other simulations, so the times are upper figures. With the preset search and the open-loop runs, each corner of the loop bench takes about 40 CPU minutes, so a sign-off run takes the better part of an hour even with a core for each corner, which is over the 30 minutes that CI aims at.
+| bench | tt | ss | ff | runs at | sum |
+|---|---|---|---|---|---|
+| osc | 172 | 167 | 139 | every corner | 478 |
+| model | 256 | 255 | 352 | every corner | 863 |
+| loop, model part | 255 | 261 | 281 | every corner | 797 |
+| loop, transistor runs | 1,044 | 1,141 | 1,144 | every corner | 3,329 |
+| logic | 43 | | | tt, no corners | 43 |
+| reset | 2 | | | tt, no corners | 2 |
+| logic fault (bench logic rerun on the patched copy) | about 45 | | | once | 45 |
+| total | | | | | 5,557 CPU seconds, 92.6 CPU-minutes |
+
+The loop bench's transistor runs at tt and ss split into the aim (153 and 250 CPU seconds), the ten-cycle run (328 and 289) and the settling run (the rest). At ff they took 179, 398 and 560 seconds in the rerun at commit 009d44c. The logic figures are the wall time of the single-threaded Icarus runs.
+
+The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. Most of it is the loop bench's transistor runs, each corner of which takes about 18 to 19 CPU-minutes against the 10 or so that the stage leaves for them. The model part runs twice at each corner, once in bench model and again in bench loop, because benches share no results. In the sign-off run the ff ring runs stopped on the time step at 5 and 4 ps and the settling run at 6 ps before they completed at 3 and 4 ps, and the retry messages quoted ngspice's error lines, so the sign-off voided the ff loop figures. The ff runs now start at the caps that completed there, and the ff figures above come from the rerun.
+
+## Whole transistor loop
+
+`make loop-whole CORNER=tt` runs the whole loop on transistors, with the logic in d_cosim, from the preset search's band and code and the aimed vctrl with the reference 100 ps early. A 1.0 us run was started once after the speed-up, at 5 ps steps, but its process was ended with the session that started it before the run finished, and no figure came of it. A 0.3 us run (`benches/loop.py --corner tt --whole --stop 3e-7`) was then started on one core; it had not finished when this was written, so no whole-loop figure is given here. The ten-cycle all-transistor run of the loop bench (12 output cycles in each divided cycle and a correction of the right sign at tt, ss and ff) and the settling run stand for the whole loop in the sign-off.
 
 ## Layout of the repository
 
@@ -103,8 +126,8 @@ The three runs shared the machine with other simulations, so the times are upper
 |---|---|
 | circuits/ | one block a file, as hand-written SPICE: bias, pfd, cp, lpf, vco, div23, mmd, outbuf and the analog top ravspread.sp |
 | rtl/ | the logic in SystemVerilog, and rtl/cosim/ the wrapper for d_cosim |
-| model/ | the loop analysis, the profile solver, the Verilog-A blocks and the behavioural loop |
+| model/ | the loop analysis, the profile solver, the Verilog-A blocks and the model bench |
 | benches/ | the ngspice decks and bench scripts |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| tests/ | the Python tests, the logic testbenches, and their cases |
-| doc/ | the design review table, the loop analysis, failure notes and plots |
+| tests/ | the Python tests, the logic testbenches, the behavioural loop of the logic bench, the planted fault and their cases |
+| doc/ | the design review table, the register map, the detector's figures, the loop analysis, failure notes and plots |
