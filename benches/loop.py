@@ -89,8 +89,7 @@ def oscillator(folder, band, vctrl):
     try:
         log, _ = run_deck("loop_preset.sp", folder, values)
     except ngrun.SimulationFailed as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
+        retry_on_time_step(failure)
         print(f"loop: trapezoidal run stopped on the time step at band {band}, rerunning with Gear", flush=True)
         log, _ = run_deck("loop_preset.sp", folder, values | {"gear": 1})
     figures = ngrun.measures(log)
@@ -226,6 +225,12 @@ def phase_errors(reference, feedback, count=CYCLES):
     return [float(value) for value in edges.edge_differences(reference[:count], feedback)]
 
 
+def retry_on_time_step(failure):
+    """Let a run that stopped on the time step be repeated, and end the bench on any other failure."""
+    if "timestep too small" not in str(failure).lower():
+        raise failure
+
+
 def steps(found, run, caps):
     """The step caps to try in turn for one kind of run at this corner, longest first."""
     first = FIRST_STEP.get(found["process"], {}).get(run, caps[0])
@@ -251,8 +256,7 @@ def settle(folder, found, band, code, shape, vctrl, stop):
             _, seconds = run_deck("loop_settle.sp", folder, values | {"maxstep": step})
             break
         except ngrun.SimulationFailed as failure:
-            if "timestep too small" not in str(failure).lower():
-                raise
+            retry_on_time_step(failure)
             print(f"loop: the settling run stopped on the time step with its cap at {step * 1e12:g} ps, so it is repeated "
                   f"at the next shorter cap", flush=True)
     else:
@@ -346,8 +350,7 @@ def transistor_runs(folder, found, band, code, shape, vctrl):
             checked = check_cycles(folder, found, band, code, vctrl, vtop, vbp, opened, step)
             break
         except ngrun.SimulationFailed as failure:
-            if "timestep too small" not in str(failure).lower():
-                raise
+            retry_on_time_step(failure)
             print(f"loop: the ring runs stopped on the time step at {step * 1e12:g} ps steps, so they are repeated from "
                   f"the aim at the next shorter step", flush=True)
     else:

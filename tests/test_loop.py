@@ -261,3 +261,10 @@ def test_step_caps_start_lower_at_ff_only():
     assert bench.steps({"process": "ff"}, "settle", bench.SETTLE_STEPS) == [4e-12, 3e-12]
     assert bench.steps({"process": "tt"}, "ring", bench.RING_STEPS) == bench.RING_STEPS
     assert bench.steps({"process": "ss"}, "settle", bench.SETTLE_STEPS) == bench.SETTLE_STEPS
+
+
+def test_retry_only_on_the_time_step():
+    from benches import ngrun
+    assert bench.retry_on_time_step(ngrun.SimulationFailed("deck failed: ['TRAN:  Timestep too small; time = 1e-9']")) is None
+    with pytest.raises(ngrun.SimulationFailed):
+        bench.retry_on_time_step(ngrun.SimulationFailed("deck failed: ['Error: unable to open cells.spice']"))
