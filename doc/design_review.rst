@@ -229,8 +229,9 @@ reading of the plan that follows it.
      - ``make loop-whole`` once at tt after the speed-up, and the settling
        run's transient beside the model's.
      - ``make loop-whole`` at tt: a 1.0 us run started after the speed-up
-       was ended with its session before it finished, and a 0.3 us run
-       had not finished when this table was written (see the README). The
+       was ended with its session before it finished. A 0.3 us whole run
+       at tt locked, with -12.17 ps and -33.2 ppm over its last 50 cycles
+       in 2,041 CPU seconds (schematic, see the README). The
        settling run's lock transient is plotted beside the model's in
        doc/plots/loop_lock.png.
    * - 16

@@ -118,7 +118,7 @@ The total is over the 90 CPU-minutes that this stage of the sign-off allows, and
 
 ## Whole transistor loop
 
-`make loop-whole CORNER=tt` runs the whole loop on transistors, with the logic in d_cosim, from the preset search's band and code and the aimed vctrl with the reference 100 ps early. A 1.0 us run was started once after the speed-up, at 5 ps steps, but its process was ended with the session that started it before the run finished, and no figure came of it. A 0.3 us run (`benches/loop.py --corner tt --whole --stop 3e-7`) was then started on one core; it had not finished when this was written, so no whole-loop figure is given here. The ten-cycle all-transistor run of the loop bench (12 output cycles in each divided cycle and a correction of the right sign at tt, ss and ff) and the settling run stand for the whole loop in the sign-off.
+`make loop-whole CORNER=tt` runs the whole loop on transistors, with the logic in d_cosim, from the preset search's band and code and the aimed vctrl with the reference 100 ps early. A 1.0 us run was started once after the speed-up, at 5 ps steps, but its process was ended with the session that started it before the run finished, and no figure came of it. A 0.3 us run (`benches/loop.py --corner tt --whole --stop 3e-7`, band 11, code 3 from the preset search, 5 ps steps) then locked: the worst edge difference over its last 50 reference cycles was -12.17 ps and the frequency -33.2 ppm, in 2,041 CPU seconds (schematic, every analog block on transistors, the logic in d_cosim). The ten-cycle all-transistor run of the loop bench (12 output cycles in each divided cycle and a correction of the right sign at tt, ss and ff) and the settling run stand for the whole loop in the sign-off.
 
 ## Layout of the repository
 
