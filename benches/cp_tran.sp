@@ -27,7 +27,7 @@ xp_low vdd 0 iref_low up_low upb_low dn_low dnb_low vdd icp0 icp1 icp2 out_low c
 vq_low out_low vc_low 0
 r1_low vc_low vz_low {8.5k*rscale}
 c1_low vz_low 0 {32p*cscale}
-c2_low vc_low 0 {1.6p*cscale}
+c2_low vc_low 0 {2.4p*cscale}
 .ic v(vc_low)=0.2 v(vz_low)=0.2
 
 * pump and filter starting at 0.35 V
@@ -40,7 +40,7 @@ xp_mid vdd 0 iref_mid up_mid upb_mid dn_mid dnb_mid vdd icp0 icp1 icp2 out_mid c
 vq_mid out_mid vc_mid 0
 r1_mid vc_mid vz_mid {8.5k*rscale}
 c1_mid vz_mid 0 {32p*cscale}
-c2_mid vc_mid 0 {1.6p*cscale}
+c2_mid vc_mid 0 {2.4p*cscale}
 .ic v(vc_mid)=0.35 v(vz_mid)=0.35
 
 * pump and filter starting at vdd - 0.20 V
@@ -53,7 +53,7 @@ xp_top vdd 0 iref_top up_top upb_top dn_top dnb_top vdd icp0 icp1 icp2 out_top c
 vq_top out_top vc_top 0
 r1_top vc_top vz_top {8.5k*rscale}
 c1_top vz_top 0 {32p*cscale}
-c2_top vc_top 0 {1.6p*cscale}
+c2_top vc_top 0 {2.4p*cscale}
 .ic v(vc_top)={vdd-0.2} v(vz_top)={vdd-0.2}
 
 * gmin and rshunt let the operating point at ff converge, and add under 0.1 nA a node

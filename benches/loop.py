@@ -28,11 +28,12 @@ CYCLES = 10
 AIM_PPM = 200
 AIM_TRIES = 3
 RING_STEPS = [5e-12, 4e-12, 3e-12]
-SETTLE_STEPS = [6e-12, 4e-12, 3e-12]
+SETTLE_STEPS = [6e-12, 5e-12, 4e-12, 3e-12]
 # Start ff at the caps that completed there. Its ring runs stopped at 5 and 4 ps and its settling run at 6 ps in
-# every ff loop run so far, and each stopped attempt cost up to 300 CPU seconds.
-FIRST_STEP = {"ff": {"ring": 3e-12, "settle": 4e-12}}
-SETTLE_STOP = 0.3e-6
+# every ff loop run so far, and each stopped attempt cost up to 300 CPU seconds. A 0.4 us ff settling run completed
+# at 5 ps.
+FIRST_STEP = {"ff": {"ring": 3e-12, "settle": 5e-12}}
+SETTLE_STOP = 0.4e-6
 WHOLE_STOP = 1.0e-6
 LINE = {"rline": 1e3, "cline": 5e-15}
 OPEN_REFERENCE = 1e-9
@@ -300,7 +301,7 @@ def pump_charge(waves, start, cscale):
     """Charge added to the filter from start to the end of the run."""
     plate_time, plate = waves["plate"]
     control_time, control = waves["vctrl"]
-    c1, c2 = 32e-12 * cscale, 1.6e-12 * cscale
+    c1, c2 = 32e-12 * cscale, 2.4e-12 * cscale
     return (c1 * (plate[-1] - np.interp(start, plate_time, plate))
             + c2 * (control[-1] - np.interp(start, control_time, control)))
 

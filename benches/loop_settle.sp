@@ -6,7 +6,7 @@ ravspread settling run, behavioural oscillator and divider
 * run length, step caps and control-line driver
 * Steps of 10 ps stopped the run at the detector's first reset with "timestep
 * too small" (tt), so the cap stays at 6 ps.
-.param stop=0.3u
+.param stop=0.4u
 .param step=3p
 .param maxstep=6p
 .param refstart=1n

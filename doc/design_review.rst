@@ -24,15 +24,18 @@ First review
      - At ff with Icp x R 10% low and the trim 12% low, the damping fell to
        0.68 and the peaking rose to 2.6 dB, over the 2.5 dB row.
      - serious
-     - R = 8.5 kOhm, C1 = 32 pF, C2 = 1.6 pF, Icp = (4 + code) x 3.44 uA.
+     - R = 8.5 kOhm, C1 = 32 pF, C2 = 2.4 pF (1.6 pF until the lock
+       criterion at 2.4 GHz needed more filtering of the modulator's noise),
+       Icp = (4 + code) x 3.44 uA.
      - Analysis run ``python -m model.corners`` (model): over tt, ss and ff,
-       2.4 to 3.6 GHz and loop gain -25% to +33%, bandwidth 4.64 to
-       8.54 MHz, peaking at most 1.76 dB, phase margin at least 53.0 degrees
+       2.4 to 3.6 GHz and loop gain -25% to +33%, bandwidth 4.53 to
+       8.46 MHz, peaking at most 2.27 dB, phase margin at least 45.6 degrees
        (see the loop analysis page). Model bench (model fitted to each
        corner's block benches, phase steps at the lowest and highest of ten
-       seeded Icp x R samples at 2.4, 3.0 and 3.6 GHz): bandwidth 5.29 to
-       7.73 MHz and peaking at most 1.45 dB over tt, ss and ff. The
-       passives-against-transistors crossing is not yet run.
+       seeded Icp x R samples at 2.4, 3.0 and 3.6 GHz): bandwidth 5.05 to
+       7.74 MHz and peaking at most 1.76 dB over tt, ss and ff (see the
+       README for the runs). The passives-against-transistors crossing is
+       not yet run.
    * - 2
      - At ff band 31 stayed above 2.35 GHz, and at ss band 0 fell below
        3.65 GHz, when the ring current followed 1/R.
@@ -152,9 +155,9 @@ when they were raised.
        and ff, ``make pump-mismatch``): the locked Icp x R stays within
        -6.1% and +2.8% of each corner's nominal (-9.8% to +8.9% against
        the 0.7 V ideal). The loop analysis at those extremes with the rest
-       of the trim's stack (model) gives 4.77 to 8.20 MHz and at most
-       1.63 dB. The model bench's phase steps run at the lowest and highest
-       of ten seeded samples at each corner.
+       of the trim's stack (model, C2 = 2.4 pF) gives 4.62 to 8.17 MHz and
+       at most 1.88 dB. The model bench's phase steps run at the lowest and
+       highest of ten seeded samples at each corner.
 
 Review of the first closed loop
 -------------------------------
@@ -191,9 +194,9 @@ reading of the plan that follows it.
      - Degenerated mirrors with units as separate instances (second review,
        case 3).
      - ``make pump-mismatch`` (schematic): the locked Icp x R within -6.1%
-       and +2.8% of each corner's nominal, 4.77 to 8.20 MHz and at most
-       1.63 dB in the loop analysis (model). Model bench rows bandwidth and
-       peaking at every corner, at the seeded extremes.
+       and +2.8% of each corner's nominal, 4.62 to 8.17 MHz and at most
+       1.88 dB in the loop analysis (model, C2 = 2.4 pF). Model bench rows
+       bandwidth and peaking at every corner, at the seeded extremes.
    * - 12
      - The ring settled 21 ns before a release at 256 ns at ss, and
        leakage of its pull-up into the filtered bias moved it by about one

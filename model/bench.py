@@ -85,7 +85,7 @@ COLD_RUNS = (8e-6, 12.5e-6)
 LOCK_WINDOW = 2e-6
 SPREAD_START = 500
 SPREAD_PERIODS = 1.5
-FILTER = {"r": 8.5e3, "c1": 32e-12, "c2": 1.6e-12, "rforce": 500.0}
+FILTER = {"r": 8.5e3, "c1": 32e-12, "c2": 2.4e-12, "rforce": 500.0}
 LOOP_CYCLES = 10
 
 
@@ -864,8 +864,11 @@ def run(args, ledger):
     # Measure the blocks
     fit, measured = measure_oscillator(blocks, found)
     ledger.charge("oscillator")
-    measure_divider(blocks, found, float(np.max(measured[0][1])))
-    ledger.charge("divider")
+    # The divider's count at the ring's top frequency is the model bench's check; the loop bench's ten-cycle run
+    # counts on transistors at 3.0 GHz
+    if not args.loop:
+        measure_divider(blocks, found, float(np.max(measured[0][1])))
+        ledger.charge("divider")
     pump = measure_pump(blocks, found)
     ledger.charge("pump")
     detector = measure_detector(blocks)
@@ -880,14 +883,20 @@ def run(args, ledger):
             f"lock at {point['vctrl']:.4f} V, Kvco {point['kvco'] / 1e9:.3f} GHz/V")
         if not MARGIN <= point["vctrl"] <= vdd - MARGIN:
             raise BenchError(f"{output / 1e9:.1f} GHz locks at {point['vctrl']:.4f} V, outside the control window")
-    ends = mismatch_extremes(blocks, found)
-    ledger.charge("mismatch samples")
-
     # Prepare the model
     osdi = build_osdi(folder)
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
                                                   *(f"osdi '{path}'" for path in osdi)]) + "\n")
     ledger.charge("model build")
+
+    # The loop bench needs only the fitted blocks and the preset point at 3.0 GHz; the cold starts, phase steps
+    # and spread are the model bench's rows and are not run again here
+    if args.loop:
+        figures.update(transistor_comparison(folder, found, fit, pump, detector, points[SPREAD_OUTPUT], ledger))
+        return run_name, figures, failures
+
+    ends = mismatch_extremes(blocks, found)
+    ledger.charge("mismatch samples")
 
     # Start cold at each output
     cold_image = build_logic(folder, "logic.vvp")
@@ -968,15 +977,14 @@ def run(args, ledger):
         plot_steps(responses, plots / "model_steps.png", run_name)
         say(f"plots written to {plots.relative_to(ROOT)}")
 
-    if args.loop:
-        figures.update(transistor_comparison(folder, found, fit, pump, detector, point, ledger))
     return run_name, figures, failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the model to the corner's block benches and print its figures.")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--loop", action="store_true", help="go on to the transistor runs and the comparison")
+    parser.add_argument("--loop", action="store_true",
+                        help="after the block fits, run the transistor runs and the comparison in place of the model's rows")
     parser.add_argument("--out", help="run folder (default build/model/CORNER)")
     parser.add_argument("--plots", action="store_true", help="write doc/plots/model_lock, model_spread and model_steps")
     args = parser.parse_args(argv)

@@ -22,7 +22,7 @@ KVCO_PER_HZ = 0.45
 PUMP_TIMES_R = 27.5e-6 * 8.5e3
 RESISTOR = 8.5e3
 C1 = 32e-12
-C2 = 1.6e-12
+C2 = 2.4e-12
 DELAY = 0.5 / REFERENCE_HZ
 
 QUANTITIES = (
@@ -223,7 +223,7 @@ periodic steady state and then corrected on the nonlinear model. You can
 write a table for the bring-up driver with, for example::
 
    .venv/bin/python -m model.profile --spread 0.5 --ratio 12 --icp 27.5e-6 \\
-       --kvco 1.35e9 --r 8.5e3 --c1 32e-12 --c2 1.6e-12 --out profile.hex
+       --kvco 1.35e9 --r 8.5e3 --c1 32e-12 --c2 2.4e-12 --out profile.hex
 
 The table below gives the model's figures at +-0.5% for the precompensated
 table and for a plain triangle, both run through the nonlinear model. The

@@ -148,7 +148,7 @@ class Loop:
 
 
 def nominal_loop(**changes):
-    values = dict(icp=27.5e-6, kvco=1.35e9, ratio=12.0, r=8.5e3, c1=32e-12, c2=1.6e-12,
+    values = dict(icp=27.5e-6, kvco=1.35e9, ratio=12.0, r=8.5e3, c1=32e-12, c2=2.4e-12,
                   delay=0.5 / REFERENCE_HZ)
     values.update(changes)
     return Loop(**values)

@@ -283,7 +283,7 @@ def plain_entries(ratio, spread_pct):
     return encode(ratio * spread_pct / 100 * nodes)
 
 
-def compute(spread_pct=0.5, ratio=12.0, icp=27.5e-6, kvco=1.35e9, r=8.5e3, c1=32e-12, c2=1.6e-12,
+def compute(spread_pct=0.5, ratio=12.0, icp=27.5e-6, kvco=1.35e9, r=8.5e3, c1=32e-12, c2=2.4e-12,
             nonlinear=True):
     """Solved table for the given loop, as a Profile with its entries and figures."""
     loop = Loop(icp=icp, kvco=kvco, ratio=ratio, r=r, c1=c1, c2=c2)

@@ -60,12 +60,12 @@ def test_nominal_loop_with_c2_and_delay():
     assert figures["fn_hz"] == pytest.approx(1.565e6, rel=0.005)
     assert figures["damping"] == pytest.approx(1.337, rel=0.005)
     assert figures["zero_hz"] == pytest.approx(585e3, rel=0.005)
-    assert figures["third_pole_hz"] == pytest.approx(12.29e6, rel=0.005)
+    assert figures["third_pole_hz"] == pytest.approx(8.387e6, rel=0.005)
 
     # check the sweep with C2 and the delay
-    assert figures["bandwidth_hz"] == pytest.approx(6.30e6, rel=0.01)
-    assert figures["peaking_db"] == pytest.approx(1.09, abs=0.03)
-    assert figures["phase_margin_deg"] == pytest.approx(61.2, abs=0.3)
+    assert figures["bandwidth_hz"] == pytest.approx(6.16e6, rel=0.01)
+    assert figures["peaking_db"] == pytest.approx(1.35, abs=0.03)
+    assert figures["phase_margin_deg"] == pytest.approx(54.9, abs=0.3)
 
 
 def test_c2_and_delay_each_raise_peaking():
@@ -250,15 +250,15 @@ def test_pump_charge_adds_both_capacitors():
     control = 0.35 + 2e-3 * (time > 10e-9)
     waves = {"plate": (time, plate), "vctrl": (time, control)}
     charge = bench.pump_charge(waves, 5e-9, 1.0)
-    print(f"charge {charge * 1e15:.3f} fC (32 pF x 1 mV + 1.6 pF x 2 mV = 35.2 fC)")
-    assert charge == pytest.approx(35.2e-15, rel=1e-9)
+    print(f"charge {charge * 1e15:.3f} fC (32 pF x 1 mV + 2.4 pF x 2 mV = 36.8 fC)")
+    assert charge == pytest.approx(36.8e-15, rel=1e-9)
     assert bench.pump_charge(waves, 20e-9, 1.0) == pytest.approx(0.0, abs=1e-20)
-    assert bench.pump_charge(waves, 5e-9, 1.2) == pytest.approx(1.2 * 35.2e-15, rel=1e-9)
+    assert bench.pump_charge(waves, 5e-9, 1.2) == pytest.approx(1.2 * 36.8e-15, rel=1e-9)
 
 
 def test_step_caps_start_lower_at_ff_only():
     assert bench.steps({"process": "ff"}, "ring", bench.RING_STEPS) == [3e-12]
-    assert bench.steps({"process": "ff"}, "settle", bench.SETTLE_STEPS) == [4e-12, 3e-12]
+    assert bench.steps({"process": "ff"}, "settle", bench.SETTLE_STEPS) == [5e-12, 4e-12, 3e-12]
     assert bench.steps({"process": "tt"}, "ring", bench.RING_STEPS) == bench.RING_STEPS
     assert bench.steps({"process": "ss"}, "settle", bench.SETTLE_STEPS) == bench.SETTLE_STEPS
 

@@ -21,3 +21,5 @@ The kit cells are now gone from the loop decks. The detector is built of the pro
 The marks held at tt over 100 ns, but in 0.3 us runs at tt and ss with the 50 ps cap the settling run stopped at 1.26 and 1.29 ns, just after the last mark of the first reference cycle. The divided edge came 5 ps earlier than in the 100 ns trial. The likely cause is the behavioural divider, which opens its modulus window (a tanh edge about 32 ps wide, with a 40 ps tracking time constant) 120 ps after its own edge, so that in these runs the window fell just outside the marks. The settling run therefore has no marks and caps its step at 6 ps, between the 7 ps that held and the 10 ps that failed. The runs with the ring cap the step at 5 ps, 67 steps an output cycle. The ring's frequency depends on that step by a few hundred ppm, so the open-loop runs that aim the start use the same step as the ten-cycle and whole runs. At ff the first open-loop run stopped at 5 ps with "Timestep too small" at the reference driver's input (1.06 ns), and the ten-cycle run at 4 ps stopped 9.36 ns in, so a ring run that stops is repeated, from the aim, at 4 ps and then at 3 ps. The ff ring runs completed at 3 ps. The ff settling run stopped at 5.17 ns with its 6 ps cap as well, so the settling run is repeated at caps of 4 and 3 ps in the same way.
 
 The CPU figures above were taken while the machine carried a load of about nine processes on eight cores. One 18 ns run of the preset search's oscillator deck took 30 CPU seconds on the idle machine before these changes and 70 to 77 under that load with the oscillator's new drivers, so the figures are high by a similar factor against an idle machine.
+
+Later, a 0.4 us ff settling run on the loop bench's own deck completed with a 5 ps cap in 857 CPU seconds (ngspice outside the bench, eight-core machine under load), so the ff settling run now starts at 5 ps, with 4 and 3 ps as its retries. At tt a 7 ps cap over 0.4 us completed as well but took 58,429 time points, against about 67,800 at 6 ps when the 0.3 us run's 50,878 are scaled to 0.4 us, too small a saving to give up the margin to the 10 ps that failed, so tt and ss keep 6 ps.

@@ -9,7 +9,7 @@ module ravspread_lpf(vctrl, plate, force_en, force_sel0, force_sel1);
 
     parameter real r = 8.5e3;
     parameter real c1 = 32e-12;
-    parameter real c2 = 1.6e-12;
+    parameter real c2 = 2.4e-12;
     parameter real rscale = 1.0;
     parameter real cscale = 1.0;
     parameter real vdd = 0.7;

@@ -19,7 +19,7 @@ module loop_model (
   // Filter and pump
   localparam real R = 8.5e3;
   localparam real C1 = 32e-12;
-  localparam real C2 = 1.6e-12;
+  localparam real C2 = 2.4e-12;
   localparam real TAU_ACROSS = R * C1 * C2 / (C1 + C2);
   localparam real UNIT_CURRENT = 3.44e-6;
   localparam real COMPLIANCE = 0.20;

@@ -27,34 +27,37 @@ After CONTROL.enable is set, the logic powers the bias and the ring with the rin
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 54fb916 with `.ci/run` (named the sign-off run below), except the loop bench at ff, whose figures there were voided by its retry messages and come from `signoff sim signoff/ravspread.toml loop --corner ff` at commit 009d44c. Rows that are not met or not built yet are in signoff/pending, which CI prints.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The osc, logic and reset figures come from `signoff run signoff/ravspread.toml` on a clean clone of commit 54fb916 with `.ci/run` (the sign-off run of 54fb916 below); those benches have not changed since. The model and loop figures come from this change's development runs, each one bench at one corner: `signoff sim signoff/ravspread.toml model --corner ff`, `model/bench.py --corner tt` and `--corner ss` (the same script outside signoff, on the same netlists), and `signoff sim signoff/ravspread.toml loop --corner X` at tt, ss and ff (runs sim-loop4-tt, sim-loop4-ss and sim-loop5-ff). Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
-| output range inside the window | 1.50 to 4.92 GHz | 0.96 to 3.83 GHz | 2.27 to 6.02 GHz | osc bench, sign-off run | schematic |
-| smallest band overlap | 6.07% | 3.97% | 8.55% | osc bench, sign-off run | schematic |
-| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.27 us | not met: at least 10.44 us at 2.4 GHz | model bench, sign-off run | model |
-| bandwidth after trim, lowest and highest sampled Icp x R | 5.97 to 7.22 MHz | 5.29 to 6.79 MHz | 6.27 to 7.73 MHz | model bench, sign-off run | model |
-| peaking after trim | 1.11 dB | 0.95 dB | 1.45 dB | model bench, sign-off run | model |
-| deviation error at ±0.5% | 0.16% | 0.07% | 0.22% | model bench, sign-off run | model |
-| modulation frequency error | 0.014% | 0.019% | 0.021% | model bench, sign-off run | model |
-| fundamental peak reduction, 1 MHz RBW | 13.9 dB | 13.7 dB | 13.9 dB | model bench, sign-off run | model |
-| lock from a 100 ps step, last 50 cycles | 15.0 ps, 34.4 ppm | 4.84 ps, 18.3 ppm | 12.4 ps, 32.4 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
-| model against the ten-cycle transistor run | 13.3% (settling run 5.1%) | 10.5% (settling run 4.0%) | 11.3% (settling run 7.2%) | loop bench, sign-off run | model and schematic |
-| ten cycles on transistors alone | 12 output cycles in every divided cycle, +18.3 fC | 12 in every cycle, +21.3 fC | 12 in every cycle, +20.5 fC | loop bench, sign-off run | schematic |
-| logic bench | 25 cases passed, 0 failures | | | logic bench, sign-off run | logic in Icarus |
-| unknown outputs after reset | 0 | | | reset bench, sign-off run | logic in Icarus |
+| output range inside the window | 1.50 to 4.92 GHz | 0.96 to 3.83 GHz | 2.27 to 6.02 GHz | osc bench, sign-off run of 54fb916 | schematic |
+| smallest band overlap | 6.07% | 3.97% | 8.55% | osc bench, sign-off run of 54fb916 | schematic |
+| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.26 us | 5.03 us | model bench, development runs | model |
+| worst 32-cycle frequency from 5.6 us after enable to the end of the 8 us cold start, 2.4 GHz | 52.4 ppm | 53.9 ppm | 90.6 ppm | model bench, development runs | model |
+| bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.92 MHz | 5.05 to 6.23 MHz | 6.38 to 7.74 MHz | model bench, development runs | model |
+| peaking after trim | 1.37 dB | 1.76 dB | 1.64 dB | model bench, development runs | model |
+| deviation error at ±0.5% | 0.16% | 0.006% | 0.12% | model bench, development runs | model |
+| modulation frequency error | 0.003% | 0.014% | 0.006% | model bench, development runs | model |
+| fundamental peak reduction, 1 MHz RBW | 13.8 dB | 13.9 dB | 13.9 dB | model bench, development runs | model |
+| lock from a 100 ps step, last 50 of 100 cycles | 12.8 ps, 54.6 ppm | 2.89 ps, 20.9 ppm | 8.10 ps, 46.8 ppm | loop bench, settling run, development runs | schematic pump, detector, bias and filter with the fitted oscillator and divider |
+| model against the ten-cycle transistor run | 12.5% (settling run 4.6%) | 10.5% (settling run 3.5%) | 11.5% (settling run 6.7%) | loop bench, development runs | model and schematic |
+| ten cycles on transistors alone | 12 output cycles in every divided cycle, +20.0 fC | 12 in every cycle, +22.9 fC | 12 in every cycle, +22.2 fC | loop bench, development runs | schematic |
+| logic bench | 25 cases passed, 0 failures | | | logic bench, `signoff sim` with C2 = 2.4 pF in its behavioural loop | logic in Icarus |
+| unknown outputs after reset | 0 | | | reset bench, `signoff sim` | logic in Icarus |
 | Icp x R over 30 seeded samples, against the corner's nominal | -6.1% to +2.8% | -5.8% to +2.7% | -6.1% to +2.8% | `make pump-mismatch` | schematic |
-| loop analysis at those extremes | 5.00 to 7.74 MHz, 1.24 dB | 4.77 to 7.07 MHz, 1.01 dB | 5.27 to 8.20 MHz, 1.63 dB | `make pump-mismatch` | model |
+| loop analysis at those extremes | 5.03 to 7.33 MHz, 1.44 dB | 4.62 to 6.44 MHz, 1.88 dB | 5.39 to 8.17 MHz, 1.81 dB | `make pump-mismatch` | model |
 | pump current at 0.20 V and vdd - 0.20 V against mid-window | -2.38% and -0.53% | -3.93% and -1.81% | -1.77% and 0.00% | cp_dc deck | schematic |
 | the same at ss, 0.665 V and -40 C | | -1.42% and -0.11% | | cp_dc deck | schematic |
 | ring from the start of the band search after power-up | +0.181% | +0.352% | +0.090% | `make startup` | schematic |
 | ring behind 1 kOhm and 5 kOhm drivers | +1420.2 ppm for both | | | open-loop runs of the whole loop | schematic |
 | detector pulse, dead zone, offset | 48.5 ps, none, +0.19 ps | 67.1 ps, none, +0.25 ps | 36.6 ps, none, +0.04 ps | `benches/pfd.py` (doc/pfd.rst) | schematic |
-| 250 MHz ripple on vctrl | 0.015 mV | 0.015 mV | 0.020 mV | cp_tran deck | schematic |
+| 250 MHz ripple on vctrl, worst of the window's bottom, middle and top | 0.010 mV | 0.010 mV | 0.013 mV | cp_tran deck (`python -m benches.ngrun benches/cp_tran.sp --corner X --kit INVx2_ASAP7_75t_L`), C2 = 2.4 pF | schematic |
 | held band over supply and temperature | the ring moves -25% to +37% at the calibrated band and vctrl | | | `make drift`, five corner cases, run with the oscillator and pump of the first loop | schematic |
 
-The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt in the sign-off run, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model).
+The loop filter's C2 is 2.4 pF. It was 1.6 pF until the 2.4 GHz cold start at ff missed the lock criterion: the modulator's noise through the widest loop kept the 32-cycle frequency at 100 to 120 ppm (doc/failures/model-lock-mash-ppm.rst). The larger C2 deepened the settling run's undershoot, so the settling run now lasts 0.4 us (doc/failures/loop-settling-length.rst). The ripple row above was rerun with the new C2 (it was 0.015, 0.015 and 0.020 mV with 1.6 pF).
+
+The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt, development run sim-loop4-tt, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model). The model's cold start, spread and phase steps at tt are in doc/plots/model_lock.png, model_spread.png and model_steps.png (`model/bench.py --corner tt --plots`, model).
 
 ## Tools
 
@@ -84,7 +87,7 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 | target | what it does |
 |---|---|
 | `make model CORNER=tt` | the block benches at the corner, the fit of the Verilog-A blocks, and the behavioural loop with the logic through d_cosim: cold starts at 2.4, 3.0 and 3.6 GHz, phase steps at the seeded Icp x R extremes, and one modulation period at ±0.5% |
-| `make loop CORNER=tt` | the model bench, then the transistor runs from the model's band, code and vctrl with the reference 100 ps early: the settling run, the ten-cycle run on transistors alone and the cycle-by-cycle comparison with the model |
+| `make loop CORNER=tt` | the model bench's block benches and fit, then the transistor runs from the fitted band, code and vctrl at 3.0 GHz with the reference 100 ps early: the settling run, the ten-cycle run on transistors alone and the cycle-by-cycle comparison with the model; the model's cold starts, phase steps and spread are left to `make model` |
 | `make loop-whole CORNER=tt` | the whole loop on transistors for 1.0 us |
 | `make analysis` | the loop analysis over corners and loop gain, which writes doc/loop_analysis.rst |
 | `make drift` | each calibrated band held over the supply and temperature ranges, against the control window |
@@ -97,24 +100,24 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 
 ## Sign-off run time
 
-The loop bench runs the model bench's part first and then three transistor runs. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.3 us from the same step. The ring runs cap the step at 5 ps and the settling run at 6 ps, and a run that stops is repeated at the next shorter cap (4 ps, then 3 ps).
+The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 6 ps (5 ps at ff), and a run that stops is repeated at the next shorter cap.
 
-The table gives each bench's CPU time in run sign-off run, which ran `.ci/run` on a clean clone with `signoff run -j 8` on an 8-core machine. The model and loop figures are those that the bench prints for its own simulations, and the osc figures are ngspice's.
+The table gives each bench's CPU time in the development runs of this change, each one bench at one corner with `signoff sim` on an 8-core machine that carried four to six other simulations at the time. The model and loop figures are those that the bench prints for its own simulations, and the osc, logic and reset figures come from the sign-off run of 54fb916.
 
 | bench | tt | ss | ff | runs at | sum |
 |---|---|---|---|---|---|
 | osc | 172 | 167 | 139 | every corner | 478 |
-| model | 256 | 255 | 352 | every corner | 863 |
-| loop, model part | 255 | 261 | 281 | every corner | 797 |
-| loop, transistor runs | 1,044 | 1,141 | 1,144 | every corner | 3,329 |
+| model | 233 | 227 | 258 | every corner | 718 |
+| loop, block benches and fit | 107 | 113 | 80 | every corner | 300 |
+| loop, transistor runs | 1,171 | 1,248 | 1,715 | every corner | 4,134 |
 | logic | 43 | | | tt, no corners | 43 |
 | reset | 2 | | | tt, no corners | 2 |
 | logic fault (bench logic rerun on the patched copy) | about 45 | | | once | 45 |
-| total | | | | | 5,557 CPU seconds, 92.6 CPU-minutes |
+| total | | | | | 5,720 CPU seconds, 95.3 CPU-minutes |
 
-The loop bench's transistor runs at tt and ss split into the aim (153 and 250 CPU seconds), the ten-cycle run (328 and 289) and the settling run (the rest). At ff they took 179, 398 and 560 seconds in the rerun at commit 009d44c. The logic figures are the wall time of the single-threaded Icarus runs.
+The loop bench's block benches at tt and ss include the divider bench (27 and 29 CPU seconds), which the loop bench no longer runs. The transistor runs split into the aim (148, 248 and 170 CPU seconds at tt, ss and ff), the ten-cycle run (324, 306 and 493) and the settling run (691, 686 and 1,036).
 
-The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. Most of it is the loop bench's transistor runs, each corner of which takes about 18 to 19 CPU-minutes against the 10 or so that the stage leaves for them. The model part runs twice at each corner, once in bench model and again in bench loop, because benches share no results. In the sign-off run the ff ring runs stopped on the time step at 5 and 4 ps and the settling run at 6 ps before they completed at 3 and 4 ps, and the retry messages quoted ngspice's error lines, so the sign-off voided the ff loop figures. The ff runs now start at the caps that completed there, and the ff figures above come from the rerun.
+The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. The loop bench is 20 to 30 CPU-minutes a corner against the stage's 15, the model bench 3.8 to 4.3 against 5, and the osc bench under 3 against 4. The settling run costs most: it grew from 0.3 to 0.4 us when C2 was raised for the lock row at ff, and its step stays at 6 ps (5 ps at ff) because the detector's latches stop the run at 10 ps.
 
 ## Whole transistor loop
 
