@@ -5,10 +5,10 @@ ravspread settling run, behavioural oscillator and divider
 
 * run length, step caps and control-line driver
 * Steps of 10 ps stopped the run at the detector's first reset with "timestep
-* too small" (tt), so the cap stays at 6 ps.
+* too small" (tt), and 7 ps ran 0.4 us at tt, so the cap is 7 ps.
 .param stop=0.4u
 .param step=3p
-.param maxstep=6p
+.param maxstep=7p
 .param refstart=1n
 .param rline=1k
 .param cline=5f

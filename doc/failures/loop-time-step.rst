@@ -22,4 +22,4 @@ The marks held at tt over 100 ns, but in 0.3 us runs at tt and ss with the 50 ps
 
 The CPU figures above were taken while the machine carried a load of about nine processes on eight cores. One 18 ns run of the preset search's oscillator deck took 30 CPU seconds on the idle machine before these changes and 70 to 77 under that load with the oscillator's new drivers, so the figures are high by a similar factor against an idle machine.
 
-Later, a 0.4 us ff settling run on the loop bench's own deck completed with a 5 ps cap in 857 CPU seconds (ngspice outside the bench, eight-core machine under load), so the ff settling run now starts at 5 ps, with 4 and 3 ps as its retries. At tt a 7 ps cap over 0.4 us completed as well but took 58,429 time points, against about 67,800 at 6 ps when the 0.3 us run's 50,878 are scaled to 0.4 us, too small a saving to give up the margin to the 10 ps that failed, so tt and ss keep 6 ps.
+Later, a 0.4 us ff settling run on the loop bench's own deck completed with a 5 ps cap in 857 CPU seconds (ngspice outside the bench, eight-core machine under load), so the ff settling run now starts at 5 ps, with 4 and 3 ps as its retries. At tt a 7 ps cap over 0.4 us completed as well, with 58,429 time points against 67,828 at 6 ps and a lock error 0.2 ps from the 6 ps run's, so the settling run now starts at 7 ps at tt and ss, with 6, 5, 4 and 3 ps as its retries. Every stop of a settling run seen so far came within its first 6 ns, so a retry costs little.
