@@ -181,12 +181,15 @@ reading of the plan that follows it.
      - serious
      - vco_en and the band bits restored inside the oscillator, static
        lines through 1 kOhm and 5 fF, the detector and the reference driver
-       of the project's own transistors, a 6 ps cap on the settling run and
-       0.3 us of it, and a faster oscillator bench.
-     - The README's CPU table of the sign-off run, bench by bench: 92.6
-       CPU-minutes in all, of which the loop bench 68.8 and the osc bench
-       8.0 (it was 155 for osc and loop alone). The 90 CPU-minute ceiling
-       of this stage is not met and is listed in the pending list.
+       of the project's own transistors, a 7 ps cap on the settling run
+       (5 ps at ff) and 0.4 us of it, a faster oscillator bench, and a loop
+       bench that runs only the block benches and fit before its
+       transistor runs.
+     - The README's CPU table of the sign-off run of d3b36ce, bench by
+       bench: 98.2 CPU-minutes in all (90.9 in that of 4ee3158), of which
+       the loop bench 71.8 and the osc bench 9.2 (it was 155 for osc and
+       loop alone). The 90 CPU-minute ceiling of this stage is not met and
+       is listed in the pending list.
    * - 11
      - Icp x R spread -30.5% to +57.0% over 30 seeded samples, which gave
        3.66 to 10.39 MHz of bandwidth.
@@ -231,32 +234,32 @@ reading of the plan that follows it.
      - moderate
      - ``make loop-whole`` once at tt after the speed-up, and the settling
        run's transient beside the model's.
-     - ``make loop-whole`` at tt: a 1.0 us run started after the speed-up
-       was ended with its session before it finished. A 0.3 us whole run
-       at tt locked, with -12.17 ps and -33.2 ppm over its last 50 cycles
-       in 2,041 CPU seconds (schematic, see the README). The
-       settling run's lock transient is plotted beside the model's in
-       doc/plots/loop_lock.png.
+     - ``make loop-whole`` at tt, 1.0 us at commit 3160ea2 with
+       C2 = 1.6 pF (schematic): locked, +3.04 ps and -2.54 ppm over its last
+       50 cycles, 7,609 CPU seconds for the transistor run (see the
+       README). The settling run's lock transient is plotted beside the
+       model's in doc/plots/loop_lock.png.
    * - 16
      - The CPU targets summed to 152 to 182 CPU-minutes against the 160
        ceiling.
      - serious
      - Ceilings by stage (90, 140 and 160 CPU-minutes), loop bench 15 a
        corner, osc bench 4, model bench 5.
-     - The README's CPU table: osc bench 139 to 172 CPU seconds a corner
-       (under 4 minutes), model bench 255 to 352 (over 5 minutes at ff),
-       loop bench 1,300 to 1,425 with its model part (over 15 minutes).
+     - The README's CPU table, sign-off run of d3b36ce: osc bench 166 to
+       194 CPU seconds a corner (under 4 minutes), model bench 291 to 331
+       (232 to 273 in the run of 4ee3158, about 5 minutes), loop bench
+       1,196 to 1,848 with its block benches (over 15 minutes).
    * - 17
      - model_error_pct compared the model with the settling run, which
        shares its fitted oscillator and divider.
      - serious
      - The model is compared cycle by cycle with the ten-cycle
        all-transistor run from the same 100 ps step.
-     - Loop bench row model_agreement in the sign-off run: 13.3% (tt),
-       10.5% (ss) and 11.3% (ff, rerun at commit 009d44c) of the
+     - Loop bench row model_agreement with C2 = 2.4 pF (see the README
+       for the runs): 12.5% (tt), 10.5% (ss) and 11.5% (ff) of the
        transistor response's peak. The model decays a little more slowly
        than the all-transistor run at every corner. Against the settling
-       run the model agrees within 4.0% to 7.2%.
+       run the model agrees within 3.4% to 6.7%.
    * - 18
      - A single worst sample could not judge both bandwidth limits, and
        degeneration spends the pump's compliance.

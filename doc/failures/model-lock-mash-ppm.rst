@@ -18,6 +18,6 @@ Fix
 
 Attempt 1: C2 raised from 1.6 pF to 2.4 pF (third pole 8.4 MHz at tt). The same check at 7.7 MHz gives a median of 91 ppm and a largest of 105 ppm (``--c2 2.6e-12``: 87 and 100). The loop analysis (``python -m model.corners``, tt, ss and ff, 2.4 to 3.6 GHz, loop gain -25% to +33%) gives peaking at most 2.27 dB and phase margin at least 45.6 degrees, against 1.76 dB and 53.0 degrees before. The C2 steps tried in that analysis were 2.0, 2.2, 2.4 and 2.6 pF; 2.6 pF took the peaking to 2.52 dB at ss with the gain 33% high, over the row.
 
-Result (model bench at each corner, run outside signoff with ``model/bench.py --corner X`` at the working tree of this change, model): every cold start meets the criterion. The lock time is 5.03 us at ff, 5.04 us at tt and 5.26 us at ss. From 5.6 us after enable to the end of the 8 us run the worst 32-cycle frequency at ff, 2.4 GHz reads 90.6 ppm, so about 9% of the row's 100 ppm is left there. The margin is thin: at the 7.74 MHz that the model bench measures there after trim, the linear check's largest 32-cycle frequency over 1,900-cycle windows is 105 ppm, so a longer run than the bench's 8 us could see a peak over the row. The trim sets code 3 there from a gain count of 31, which is 6.99 units unrounded, so the width does not come from the trim's rounding; why the trimmed loop is widest at ff, 2.4 GHz (band 31, locked at 0.292 V) was not looked into. Peaking after trim is at most 1.76 dB (ss) and the bandwidth 5.05 to 7.74 MHz.
+Result (model bench at each corner, sign-off run of commit d3b36ce, model): every cold start meets the criterion. The lock time is 5.03 us at ff, 5.04 us at tt and 5.26 us at ss. From 5.6 us after enable to the end of the 8 us run the worst 32-cycle frequency at ff, 2.4 GHz reads 90.6 ppm (52.4 ppm at tt and 53.9 ppm at ss), so about 9% of the row's 100 ppm is left there. That figure was read from the record of a development run of the same bench (``model/bench.py --corner ff``, identical lock figures) with the criterion's 32-cycle average, by a short script outside the project that is not kept. The margin is thin: at the 7.74 MHz that the model bench measures there after trim, the linear check's largest 32-cycle frequency over 1,900-cycle windows is 105 ppm, so a longer run than the bench's 8 us could see a peak over the row. The trim sets code 3 there from a gain count of 31, which is 6.99 units unrounded, so the width does not come from the trim's rounding; why the trimmed loop is widest at ff, 2.4 GHz (band 31, locked at 0.292 V) was not looked into. Peaking after trim is at most 1.76 dB (ss) and the bandwidth 5.05 to 7.74 MHz.
 
 A modulator with less noise near the loop bandwidth, or the noise-cancelling path that the specification names as later work, would give more margin.

@@ -27,24 +27,23 @@ After CONTROL.enable is set, the logic powers the bias and the ring with the rin
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The osc, logic and reset figures come from `signoff run signoff/ravspread.toml` on a clean clone of commit 54fb916 with `.ci/run` (the sign-off run of 54fb916 below); those benches have not changed since. The model and loop figures come from this change's development runs, each one bench at one corner: `signoff sim signoff/ravspread.toml model --corner ff`, `model/bench.py --corner tt` and `--corner ss` (the same script outside signoff, on the same netlists), and `signoff sim signoff/ravspread.toml loop --corner X` at tt, ss and ff (runs sim-loop4-tt, sim-loop4-ss and sim-loop5-ff). Rows that are not met or not built yet are in signoff/pending, which CI prints.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit d3b36ce with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
-| output range inside the window | 1.50 to 4.92 GHz | 0.96 to 3.83 GHz | 2.27 to 6.02 GHz | osc bench, sign-off run of 54fb916 | schematic |
-| smallest band overlap | 6.07% | 3.97% | 8.55% | osc bench, sign-off run of 54fb916 | schematic |
-| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.26 us | 5.03 us | model bench, development runs | model |
-| worst 32-cycle frequency from 5.6 us after enable to the end of the 8 us cold start, 2.4 GHz | 52.4 ppm | 53.9 ppm | 90.6 ppm | model bench, development runs | model |
-| bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.92 MHz | 5.05 to 6.23 MHz | 6.38 to 7.74 MHz | model bench, development runs | model |
-| peaking after trim | 1.37 dB | 1.76 dB | 1.64 dB | model bench, development runs | model |
-| deviation error at ±0.5% | 0.16% | 0.006% | 0.12% | model bench, development runs | model |
-| modulation frequency error | 0.003% | 0.014% | 0.006% | model bench, development runs | model |
-| fundamental peak reduction, 1 MHz RBW | 13.8 dB | 13.9 dB | 13.9 dB | model bench, development runs | model |
-| lock from a 100 ps step, last 50 of 100 cycles | 12.8 ps, 54.6 ppm | 2.89 ps, 20.9 ppm | 8.10 ps, 46.8 ppm | loop bench, settling run, development runs | schematic pump, detector, bias and filter with the fitted oscillator and divider |
-| model against the ten-cycle transistor run | 12.5% (settling run 4.6%) | 10.5% (settling run 3.5%) | 11.5% (settling run 6.7%) | loop bench, development runs | model and schematic |
-| ten cycles on transistors alone | 12 output cycles in every divided cycle, +20.0 fC | 12 in every cycle, +22.9 fC | 12 in every cycle, +22.2 fC | loop bench, development runs | schematic |
-| logic bench | 25 cases passed, 0 failures | | | logic bench, `signoff sim` with C2 = 2.4 pF in its behavioural loop | logic in Icarus |
-| unknown outputs after reset | 0 | | | reset bench, `signoff sim` | logic in Icarus |
+| output range inside the window | 1.50 to 4.92 GHz | 0.96 to 3.83 GHz | 2.27 to 6.02 GHz | osc bench, sign-off run | schematic |
+| smallest band overlap | 6.07% | 3.97% | 8.55% | osc bench, sign-off run | schematic |
+| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.26 us | 5.03 us | model bench, sign-off run | model |
+| bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.92 MHz | 5.05 to 6.23 MHz | 6.38 to 7.74 MHz | model bench, sign-off run | model |
+| peaking after trim | 1.37 dB | 1.76 dB | 1.64 dB | model bench, sign-off run | model |
+| deviation error at ±0.5% | 0.16% | 0.006% | 0.12% | model bench, sign-off run | model |
+| modulation frequency error | 0.003% | 0.014% | 0.006% | model bench, sign-off run | model |
+| fundamental peak reduction, 1 MHz RBW | 13.8 dB | 13.9 dB | 13.9 dB | model bench, sign-off run | model |
+| lock from a 100 ps step, last 50 of 100 cycles | 12.6 ps, 38.7 ppm | 2.99 ps, 12.5 ppm | 8.10 ps, 46.8 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
+| model against the ten-cycle transistor run | 12.5% (settling run 5.0%) | 10.5% (settling run 3.4%) | 11.5% (settling run 6.7%) | loop bench, sign-off run | model and schematic |
+| ten cycles on transistors alone | 12 output cycles in every divided cycle, +20.0 fC | 12 in every cycle, +22.9 fC | 12 in every cycle, +22.2 fC | loop bench, sign-off run | schematic |
+| logic bench | 25 cases passed, 0 failures | | | logic bench, sign-off run | logic in Icarus |
+| unknown outputs after reset | 0 | | | reset bench, sign-off run | logic in Icarus |
 | Icp x R over 30 seeded samples, against the corner's nominal | -6.1% to +2.8% | -5.8% to +2.7% | -6.1% to +2.8% | `make pump-mismatch` | schematic |
 | loop analysis at those extremes | 5.03 to 7.33 MHz, 1.44 dB | 4.62 to 6.44 MHz, 1.88 dB | 5.39 to 8.17 MHz, 1.81 dB | `make pump-mismatch` | model |
 | pump current at 0.20 V and vdd - 0.20 V against mid-window | -2.38% and -0.53% | -3.93% and -1.81% | -1.77% and 0.00% | cp_dc deck | schematic |
@@ -55,9 +54,9 @@ Every figure names the run that made it and whether it comes from the schematic 
 | 250 MHz ripple on vctrl, worst of the window's bottom, middle and top | 0.010 mV | 0.010 mV | 0.013 mV | cp_tran deck (`python -m benches.ngrun benches/cp_tran.sp --corner X --kit INVx2_ASAP7_75t_L`), C2 = 2.4 pF | schematic |
 | held band over supply and temperature | the ring moves -25% to +37% at the calibrated band and vctrl | | | `make drift`, five corner cases, run with the oscillator and pump of the first loop | schematic |
 
-The loop filter's C2 is 2.4 pF. It was 1.6 pF until the 2.4 GHz cold start at ff missed the lock criterion: the modulator's noise through the widest loop kept the 32-cycle frequency at 100 to 120 ppm (doc/failures/model-lock-mash-ppm.rst). The larger C2 deepened the settling run's undershoot, so the settling run now lasts 0.4 us (doc/failures/loop-settling-length.rst). The ripple row above was rerun with the new C2 (it was 0.015, 0.015 and 0.020 mV with 1.6 pF).
+The loop filter's C2 is 2.4 pF. It was 1.6 pF until the 2.4 GHz cold start at ff missed the lock criterion: the modulator's noise through the widest loop kept the 32-cycle frequency at 100 to 120 ppm (doc/failures/model-lock-mash-ppm.rst). With 2.4 pF the ff cold start to 2.4 GHz still peaks at 90.6 ppm after lock (model), so little of the criterion's 100 ppm is left there. The larger C2 deepened the settling run's undershoot, so the settling run now lasts 0.4 us (doc/failures/loop-settling-length.rst). The ripple row above was rerun with the new C2 (it was 0.015, 0.015 and 0.020 mV with 1.6 pF).
 
-The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt, development run sim-loop4-tt, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model). The model's cold start, spread and phase steps at tt are in doc/plots/model_lock.png, model_spread.png and model_steps.png (`model/bench.py --corner tt --plots`, model).
+The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt in the sign-off run, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model). The model's cold start, spread and phase steps at tt are in doc/plots/model_lock.png, model_spread.png and model_steps.png (`model/bench.py --corner tt --plots`, model).
 
 ## Tools
 
@@ -100,28 +99,30 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 
 ## Sign-off run time
 
-The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 6 ps (5 ps at ff), and a run that stops is repeated at the next shorter cap.
+The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 7 ps (5 ps at ff), and a run that stops is repeated at the next shorter cap.
 
-The table gives each bench's CPU time in the development runs of this change, each one bench at one corner with `signoff sim` on an 8-core machine that carried four to six other simulations at the time. The model and loop figures are those that the bench prints for its own simulations, and the osc, logic and reset figures come from the sign-off run of 54fb916.
+The table gives each bench's CPU time in the sign-off run, which ran `.ci/run` on a clean clone with `signoff run -j 8` on an 8-core machine, while one more single-threaded ngspice run (the whole loop at tt) shared the machine. The model and loop figures are those that the bench prints for its own simulations, the osc figures are ngspice's, and the logic figures Icarus's.
 
 | bench | tt | ss | ff | runs at | sum |
 |---|---|---|---|---|---|
-| osc | 172 | 167 | 139 | every corner | 478 |
-| model | 233 | 227 | 258 | every corner | 718 |
-| loop, block benches and fit | 107 | 113 | 80 | every corner | 300 |
-| loop, transistor runs | 1,171 | 1,248 | 1,715 | every corner | 4,134 |
-| logic | 43 | | | tt, no corners | 43 |
+| osc | 190 | 194 | 166 | every corner | 550 |
+| model | 291 | 291 | 331 | every corner | 912 |
+| loop, block benches and fit | 98 | 100 | 117 | every corner | 315 |
+| loop, transistor runs | 1,099 | 1,163 | 1,731 | every corner | 3,992 |
+| logic | 61 | | | tt, no corners | 61 |
 | reset | 2 | | | tt, no corners | 2 |
-| logic fault (bench logic rerun on the patched copy) | about 45 | | | once | 45 |
-| total | | | | | 5,720 CPU seconds, 95.3 CPU-minutes |
+| logic fault (bench logic rerun on the patched copy) | 60 | | | once | 60 |
+| total | | | | | 5,892 CPU seconds, 98.2 CPU-minutes |
 
-The loop bench's block benches at tt and ss include the divider bench (27 and 29 CPU seconds), which the loop bench no longer runs. The transistor runs split into the aim (148, 248 and 170 CPU seconds at tt, ss and ff), the ten-cycle run (324, 306 and 493) and the settling run (691, 686 and 1,036).
+The transistor runs split into the aim (166, 259 and 185 CPU seconds at tt, ss and ff), the ten-cycle run (273, 246 and 463) and the settling run (652, 650 and 1,068).
 
-The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. The loop bench is 20 to 30 CPU-minutes a corner against the stage's 15, the model bench 3.8 to 4.3 against 5, and the osc bench under 3 against 4. The settling run costs most: it grew from 0.3 to 0.4 us when C2 was raised for the lock row at ff, and its step stays at 6 ps (5 ps at ff) because the detector's latches stop the run at 10 ps.
+The CPU figures move with the machine's load by more than the changes between runs. The sign-off run of the previous commit (4ee3158, settling run at a 6 ps cap at tt and ss) took 90.9 CPU-minutes in all, with 67,828 time points in each settling run at tt and ss against 58,429 here, and a development run of the tt settling deck at the 7 ps cap took 466 CPU seconds against 652 in this sign-off run, for the same time points.
+
+The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. The loop bench is 20 to 31 CPU-minutes a corner against the stage's 15, the model bench 4.9 to 5.5 against 5, and the osc bench 2.8 to 3.2 against 4. The settling run costs most: it grew from 0.3 to 0.4 us when C2 was raised for the lock row at ff, and its step stays at 7 ps (5 ps at ff) because the detector's latches stop the run at 10 ps.
 
 ## Whole transistor loop
 
-`make loop-whole CORNER=tt` runs the whole loop on transistors, with the logic in d_cosim, from the preset search's band and code and the aimed vctrl with the reference 100 ps early. A 1.0 us run was started once after the speed-up, at 5 ps steps, but its process was ended with the session that started it before the run finished, and no figure came of it. A 0.3 us run (`benches/loop.py --corner tt --whole --stop 3e-7`, band 11, code 3 from the preset search, 5 ps steps) then locked: the worst edge difference over its last 50 reference cycles was -12.17 ps and the frequency -33.2 ppm, in 2,041 CPU seconds (schematic, every analog block on transistors, the logic in d_cosim). The ten-cycle all-transistor run of the loop bench (12 output cycles in each divided cycle and a correction of the right sign at tt, ss and ff) and the settling run stand for the whole loop in the sign-off.
+`make loop-whole CORNER=tt` runs the whole loop on transistors, with the logic in d_cosim, from the preset search's band and code and the aimed vctrl with the reference 100 ps early. It ran once for 1.0 us at commit 3160ea2, on one core beside other runs, with C2 = 1.6 pF, band 11, code 3 and 5 ps steps: the loop locked, with a worst edge difference of +3.04 ps (feedback minus reference) and a frequency of -2.54 ppm over its last 50 reference cycles (schematic, every analog block on transistors, the logic in d_cosim). The transistor run took 7,609 CPU seconds and the whole command 8,252 CPU seconds and 2 hours 20 minutes of wall time. An earlier 0.3 us run (`benches/loop.py --corner tt --whole --stop 3e-7`) had read -12.17 ps and -33.2 ppm in 2,041 CPU seconds. The ten-cycle all-transistor run of the loop bench and the settling run stand for the whole loop in the sign-off.
 
 ## Layout of the repository
 
