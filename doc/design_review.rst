@@ -234,10 +234,11 @@ reading of the plan that follows it.
      - moderate
      - ``make loop-whole`` once at tt after the speed-up, and the settling
        run's transient beside the model's.
-     - ``make loop-whole`` at tt, 1.0 us at commit 3160ea2 with
-       C2 = 1.6 pF (schematic): locked, +3.04 ps and -2.54 ppm over its last
-       50 cycles, 7,609 CPU seconds for the transistor run (see the
-       README). The settling run's lock transient is plotted beside the
+     - ``make loop-whole`` at tt for 1.0 us (schematic, see the README):
+       at commit 4ee3158 with C2 = 2.4 pF it locked, +3.05 ps and
+       -1.93 ppm over its last 50 cycles, 7,641 CPU seconds for the
+       transistor run; at commit 3160ea2 with C2 = 1.6 pF, +3.04 ps and
+       -2.54 ppm. The settling run's lock transient is plotted beside the
        model's in doc/plots/loop_lock.png.
    * - 16
      - The CPU targets summed to 152 to 182 CPU-minutes against the 160

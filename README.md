@@ -122,7 +122,7 @@ The total is over the 90 CPU-minutes that this stage of the sign-off allows, and
 
 ## Whole transistor loop
 
-`make loop-whole CORNER=tt` runs the whole loop on transistors, with the logic in d_cosim, from the preset search's band and code and the aimed vctrl with the reference 100 ps early. It ran once for 1.0 us at commit 3160ea2, on one core beside other runs, with C2 = 1.6 pF, band 11, code 3 and 5 ps steps: the loop locked, with a worst edge difference of +3.04 ps (feedback minus reference) and a frequency of -2.54 ppm over its last 50 reference cycles (schematic, every analog block on transistors, the logic in d_cosim). The transistor run took 7,609 CPU seconds and the whole command 8,252 CPU seconds and 2 hours 20 minutes of wall time. An earlier 0.3 us run (`benches/loop.py --corner tt --whole --stop 3e-7`) had read -12.17 ps and -33.2 ppm in 2,041 CPU seconds. The ten-cycle all-transistor run of the loop bench and the settling run stand for the whole loop in the sign-off.
+`make loop-whole CORNER=tt` runs the whole loop on transistors, with the logic in d_cosim, from the preset search's band and code and the aimed vctrl with the reference 100 ps early. With the present filter (C2 = 2.4 pF) it ran for 1.0 us at commit 4ee3158, whose circuits and whole-run code are those of d3b36ce, as `.venv/bin/python benches/loop.py --corner tt --whole` on one core beside the sign-off runs, with band 11, code 3 and 5 ps steps: the loop locked, with a worst edge difference of +3.05 ps and a frequency of -1.93 ppm over its last 50 reference cycles (schematic, every analog block on transistors, the logic in d_cosim). The transistor run took 7,641 CPU seconds and the whole command 8,406 CPU seconds and 2 hours 22 minutes of wall time. Before the C2 change it ran once for 1.0 us at commit 3160ea2, on one core beside other runs, with C2 = 1.6 pF, band 11, code 3 and 5 ps steps: the loop locked, with a worst edge difference of +3.04 ps (feedback minus reference) and a frequency of -2.54 ppm over its last 50 reference cycles (schematic, every analog block on transistors, the logic in d_cosim). The transistor run took 7,609 CPU seconds and the whole command 8,252 CPU seconds and 2 hours 20 minutes of wall time. An earlier 0.3 us run (`benches/loop.py --corner tt --whole --stop 3e-7`) had read -12.17 ps and -33.2 ppm in 2,041 CPU seconds. The ten-cycle all-transistor run of the loop bench and the settling run stand for the whole loop in the sign-off.
 
 ## Layout of the repository
 
