@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import edges, ngrun  # noqa: E402
+from model.loop import FILTER_C1, FILTER_C2  # noqa: E402
 
 BENCHES = ngrun.ROOT / "benches"
 REFERENCE = 250e6
@@ -301,7 +302,7 @@ def pump_charge(waves, start, cscale):
     """Charge added to the filter from start to the end of the run."""
     plate_time, plate = waves["plate"]
     control_time, control = waves["vctrl"]
-    c1, c2 = 32e-12 * cscale, 2.4e-12 * cscale
+    c1, c2 = FILTER_C1 * cscale, FILTER_C2 * cscale
     return (c1 * (plate[-1] - np.interp(start, plate_time, plate))
             + c2 * (control[-1] - np.interp(start, control_time, control)))
 

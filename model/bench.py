@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 
 from benches import ngrun  # noqa: E402
 from model import spectrum  # noqa: E402
+from model.loop import FILTER_C1, FILTER_C2, FILTER_R  # noqa: E402
 
 DECKS = ROOT / "benches"
 LOOP_DECK = ROOT / "model" / "loop_model.sp"
@@ -85,7 +86,7 @@ COLD_RUNS = (8e-6, 12.5e-6)
 LOCK_WINDOW = 2e-6
 SPREAD_START = 500
 SPREAD_PERIODS = 1.5
-FILTER = {"r": 8.5e3, "c1": 32e-12, "c2": 2.4e-12, "rforce": 500.0}
+FILTER = {"r": FILTER_R, "c1": FILTER_C1, "c2": FILTER_C2, "rforce": 500.0}
 LOOP_CYCLES = 10
 
 

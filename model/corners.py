@@ -8,7 +8,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from model import profile
-from model.loop import REFERENCE_HZ, Loop
+from model.loop import FILTER_C1, FILTER_C2, FILTER_R, REFERENCE_HZ, Loop
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ravspread.limits.toml"
@@ -19,10 +19,10 @@ CORNERS = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
 OUTPUT_HZ = (2.4e9, 3.0e9, 3.6e9)
 GAIN_FACTORS = (0.75, 0.85, 1.0, 1.15, 1.33)
 KVCO_PER_HZ = 0.45
-PUMP_TIMES_R = 27.5e-6 * 8.5e3
-RESISTOR = 8.5e3
-C1 = 32e-12
-C2 = 2.4e-12
+RESISTOR = FILTER_R
+PUMP_TIMES_R = 27.5e-6 * RESISTOR
+C1 = FILTER_C1
+C2 = FILTER_C2
 DELAY = 0.5 / REFERENCE_HZ
 
 QUANTITIES = (

@@ -7,6 +7,10 @@ import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
 REFERENCE_HZ = 250e6
+# Loop filter of circuits/lpf.sp at the typical corner: R in series with C1, and C2 shunt
+FILTER_R = 8.5e3
+FILTER_C1 = 32e-12
+FILTER_C2 = 2.4e-12
 
 
 @dataclass(frozen=True)
@@ -148,7 +152,7 @@ class Loop:
 
 
 def nominal_loop(**changes):
-    values = dict(icp=27.5e-6, kvco=1.35e9, ratio=12.0, r=8.5e3, c1=32e-12, c2=2.4e-12,
+    values = dict(icp=27.5e-6, kvco=1.35e9, ratio=12.0, r=FILTER_R, c1=FILTER_C1, c2=FILTER_C2,
                   delay=0.5 / REFERENCE_HZ)
     values.update(changes)
     return Loop(**values)

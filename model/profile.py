@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.linalg import expm
 
-from model.loop import REFERENCE_HZ, Loop, nominal_loop
+from model.loop import FILTER_C1, FILTER_C2, FILTER_R, REFERENCE_HZ, Loop, nominal_loop
 
 NODES = 64
 CYCLES_PER_NODE = 126
@@ -283,7 +283,7 @@ def plain_entries(ratio, spread_pct):
     return encode(ratio * spread_pct / 100 * nodes)
 
 
-def compute(spread_pct=0.5, ratio=12.0, icp=27.5e-6, kvco=1.35e9, r=8.5e3, c1=32e-12, c2=2.4e-12,
+def compute(spread_pct=0.5, ratio=12.0, icp=27.5e-6, kvco=1.35e9, r=FILTER_R, c1=FILTER_C1, c2=FILTER_C2,
             nonlinear=True):
     """Solved table for the given loop, as a Profile with its entries and figures."""
     loop = Loop(icp=icp, kvco=kvco, ratio=ratio, r=r, c1=c1, c2=c2)
