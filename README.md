@@ -27,7 +27,7 @@ After CONTROL.enable is set, the logic powers the bias and the ring with the rin
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit d3b36ce with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 640e6dd with `.ci/run` (named the sign-off run below); the figures are the same as in that of d3b36ce. Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
@@ -101,24 +101,24 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 
 The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 7 ps (5 ps at ff), and a run that stops is repeated at the next shorter cap.
 
-The table gives each bench's CPU time in the sign-off run, which ran `.ci/run` on a clean clone with `signoff run -j 8` on an 8-core machine, while one more single-threaded ngspice run (the whole loop at tt) shared the machine. The model and loop figures are those that the bench prints for its own simulations, the osc figures are ngspice's, and the logic figures Icarus's.
+The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 640e6dd with `signoff run -j 8` on an 8-core machine (its figures are the sign-off run's above). The model and loop figures are those that the bench prints for its own simulations, the osc figures are ngspice's, and the logic figures Icarus's.
 
 | bench | tt | ss | ff | runs at | sum |
 |---|---|---|---|---|---|
-| osc | 190 | 194 | 166 | every corner | 550 |
-| model | 291 | 291 | 331 | every corner | 912 |
-| loop, block benches and fit | 98 | 100 | 117 | every corner | 315 |
-| loop, transistor runs | 1,099 | 1,163 | 1,731 | every corner | 3,992 |
-| logic | 61 | | | tt, no corners | 61 |
-| reset | 2 | | | tt, no corners | 2 |
-| logic fault (bench logic rerun on the patched copy) | 60 | | | once | 60 |
-| total | | | | | 5,892 CPU seconds, 98.2 CPU-minutes |
+| osc | 156 | 176 | 152 | every corner | 484 |
+| model | 265 | 273 | 299 | every corner | 836 |
+| loop, block benches and fit | 97 | 95 | 97 | every corner | 289 |
+| loop, transistor runs | 1,187 | 1,203 | 1,747 | every corner | 4,136 |
+| logic | 59 | | | tt, no corners | 59 |
+| reset | 1 | | | tt, no corners | 1 |
+| logic fault (bench logic rerun on the patched copy) | 63 | | | once | 63 |
+| total | | | | | 5,869 CPU seconds, 97.8 CPU-minutes |
 
-The transistor runs split into the aim (166, 259 and 185 CPU seconds at tt, ss and ff), the ten-cycle run (273, 246 and 463) and the settling run (652, 650 and 1,068).
+The transistor runs split into the aim (143, 232 and 240 CPU seconds at tt, ss and ff), the ten-cycle run (357, 313 and 504) and the settling run (679, 650 and 989). The CI run of d3b36ce took 98.2 CPU-minutes.
 
 The CPU figures move with the machine's load by more than the changes between runs. The sign-off run of the previous commit (4ee3158, settling run at a 6 ps cap at tt and ss) took 90.9 CPU-minutes in all, with 67,828 time points in each settling run at tt and ss against 58,429 here, and a development run of the tt settling deck at the 7 ps cap took 466 CPU seconds against 652 in this sign-off run, for the same time points.
 
-The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. The loop bench is 20 to 31 CPU-minutes a corner against the stage's 15, the model bench 4.9 to 5.5 against 5, and the osc bench 2.8 to 3.2 against 4. The settling run costs most: it grew from 0.3 to 0.4 us when C2 was raised for the lock row at ff, and its step stays at 7 ps (5 ps at ff) because the detector's latches stop the run at 10 ps.
+The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. The loop bench is 21 to 31 CPU-minutes a corner against the stage's 15, the model bench 4.4 to 5.0 against 5, and the osc bench 2.5 to 2.9 against 4. The settling run costs most: it grew from 0.3 to 0.4 us when C2 was raised for the lock row at ff, and its step stays at 7 ps (5 ps at ff) because the detector's latches stop the run at 10 ps.
 
 ## Whole transistor loop
 
