@@ -1,0 +1,196 @@
+ravspread supply power with spread on
+.include header.spice
+.include cells.spice
+.include $ROOT/benches/refdrv.sp
+.include $ROOT/circuits/mmd.sp
+
+* run length, step cap and control-line driver
+.param stop=17n
+.param step=5p
+.param refstart=1n
+.param rline=1k
+.param cline=5f
+
+* logic clocks, fast until the handover
+.param faststart=0.3n
+.param fastcycles=180
+.param handover=4n
+
+* preset codes, one bit a line
+.param band0=1
+.param band1=1
+.param band2=0
+.param band3=1
+.param band4=0
+.param icp0=1
+.param icp1=1
+.param icp2=0
+
+* running values of the ring bias, ring supply and control voltage
+.param vbp0=0.2
+.param vtop0=0.5
+.param vctrl0=0.35
+
+* analog top with one supply a block
+* The blocks and wire loads are those of the ravspread subcircuit. Only the
+* supply pins are split, so that each block's current is read on its own.
+.subckt ravspread_supplies vdd_bias vdd_pfd vdd_ring vdd_out vdd_div vss ref_clk clk_out fb_clk bias_en vco_en
++ ring_fast pump_en force_en force_sel0 force_sel1 band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4
+xbias vdd_bias vss bias_en iref bias
+xpfd vdd_pfd vss ref_clk fb_clk up up_b dn dn_b pfd
+xcp vdd_bias vss iref up up_b dn dn_b pump_en icp0 icp1 icp2 vctrl cp
+xlpf vdd_bias vss vctrl force_en force_sel0 force_sel1 lpf
+xvco vdd_ring vss vctrl vco_en ring_fast band0 band1 band2 band3 band4 ring vco
+xout vdd_out vss ring clk_out outbuf
+xmmd vdd_div vss ring m0 m1 m2 m3 m4 fb_clk mmd
+cw1 iref vss {cwire}
+cw2 up vss {cwire}
+cw3 up_b vss {cwire}
+cw4 dn vss {cwire}
+cw5 dn_b vss {cwire}
+cw6 vctrl vss {cwire}
+cw7 ring vss {cwire}
+.ends ravspread_supplies
+
+* block supplies, the IP's own
+vbias vdd_bias 0 {vdd}
+vpfd vdd_pfd 0 {vdd}
+vring vdd_ring 0 {vdd}
+vout vdd_out 0 {vdd}
+vdiv vdd_div 0 {vdd}
+
+* supplies outside the IP
+vrefdrv vdd_refdrv 0 {vdd}
+vtree vdd_tree 0 {vdd}
+
+* reference driver with real edges
+vref refsrc 0 pulse(0 {vdd} {refstart} 20p 20p 1.98n 4n)
+rref refsrc refin 200
+xref vdd_refdrv 0 refin ref_clk refdrv
+
+* logic clocks and the handover
+* Until the handover both of the logic's clocks come from a 50 GHz clock of
+* the testbench, so that its register writes (the ratio, the 64 table entries,
+* the manual codes and the spread enable) and the first divided cycles of the
+* profile pass in a few nanoseconds instead of 300. The modulus is held at 12
+* until then. The handover falls where the reference and the divided clock are
+* both low, so that neither gains an edge. The fast clock stops after a set
+* number of cycles, because its corners hold the step near 1 ps while it runs.
+* The digital delays on the clock paths stay under Icarus's 1 ps tick.
+vrst rst 0 pwl(0 0 0.2n 0 0.22n {vdd})
+vfast fast 0 pulse(0 {vdd} {faststart} 2p 2p 8p 20p {fastcycles})
+vwin win 0 pwl(0 {vdd} {handover} {vdd} {handover+2p} 0)
+vnwin nwin 0 pwl(0 0 {handover} 0 {handover+2p} {vdd})
+aadc [rst fb_clk ref_clk fast win nwin] [d_rst d_fb d_ref d_fast d_win d_nwin] clock_in
+.model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1p fall_delay=0.1p)
+afast [d_fast d_win] d_fast_on gate_and
+areal_ref [d_ref d_nwin] d_ref_on gate_and
+areal_fb [d_fb d_nwin] d_fb_on gate_and
+aref_logic [d_fast_on d_ref_on] d_ref_logic gate_or
+afb_logic [d_fast_on d_fb_on] d_fb_logic gate_or
+.model gate_and d_and(rise_delay=0.1p fall_delay=0.1p)
+.model gate_or d_or(rise_delay=0.1p fall_delay=0.1p)
+
+* logic from preset codes, spread on
+alogic [d_rst d_fb_logic d_ref_logic] [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0
++ d_force_en d_pump_en d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0 d_l4 d_l3 d_l2 d_l1 d_l0] logic
+.model logic d_cosim(simulation="ivlng" delay=1p sim_args=["logic.vvp" "+spread=1" "+spread_start=0" "+n_int=12"
++ "+n_frac=0" "+table=./profile.hex"])
+
+* hold the modulus at 12 (01100) until the handover
+ahold4 [d_l4 d_nwin] d_m4 gate_and
+ahold3 [d_l3 d_win] d_m3 gate_or
+ahold2 [d_l2 d_win] d_m2 gate_or
+ahold1 [d_l1 d_nwin] d_m1 gate_and
+ahold0 [d_l0 d_nwin] d_m0 gate_and
+
+adac [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0 d_force_en d_pump_en d_icp2 d_icp1 d_icp0
++ d_band4 d_band3 d_band2 d_band1 d_band0 d_m4 d_m3 d_m2 d_m1 d_m0] [a_cal_fail a_lock a_ring_fast a_vco_en a_bias_en
++ a_force_sel1 a_force_sel0 a_force_en a_pump_en a_icp2 a_icp1 a_icp0 a_band4 a_band3 a_band2 a_band1 a_band0
++ a_m4 a_m3 a_m2 a_m1 a_m0] level_out
+.model level_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5p t_fall=5p)
+
+* driver resistance and wire of each line
+rd_ring_fast a_ring_fast ring_fast {rline}
+cd_ring_fast ring_fast 0 {cline}
+rd_vco_en a_vco_en vco_en {rline}
+cd_vco_en vco_en 0 {cline}
+rd_bias_en a_bias_en bias_en {rline}
+cd_bias_en bias_en 0 {cline}
+rd_pump_en a_pump_en pump_en {rline}
+cd_pump_en pump_en 0 {cline}
+rd_force_en a_force_en force_en {rline}
+cd_force_en force_en 0 {cline}
+rd_force_sel0 a_force_sel0 force_sel0 {rline}
+cd_force_sel0 force_sel0 0 {cline}
+rd_force_sel1 a_force_sel1 force_sel1 {rline}
+cd_force_sel1 force_sel1 0 {cline}
+rd_icp0 a_icp0 icp0 {rline}
+cd_icp0 icp0 0 {cline}
+rd_icp1 a_icp1 icp1 {rline}
+cd_icp1 icp1 0 {cline}
+rd_icp2 a_icp2 icp2 {rline}
+cd_icp2 icp2 0 {cline}
+rd_band0 a_band0 band0 {rline}
+cd_band0 band0 0 {cline}
+rd_band1 a_band1 band1 {rline}
+cd_band1 band1 0 {cline}
+rd_band2 a_band2 band2 {rline}
+cd_band2 band2 0 {cline}
+rd_band3 a_band3 band3 {rline}
+cd_band3 band3 0 {cline}
+rd_band4 a_band4 band4 {rline}
+cd_band4 band4 0 {cline}
+rd_m0 a_m0 m0 {rline}
+cd_m0 m0 0 {cline}
+rd_m1 a_m1 m1 {rline}
+cd_m1 m1 0 {cline}
+rd_m2 a_m2 m2 {rline}
+cd_m2 m2 0 {cline}
+rd_m3 a_m3 m3 {rline}
+cd_m3 m3 0 {cline}
+rd_m4 a_m4 m4 {rline}
+cd_m4 m4 0 {cline}
+
+* analog top, and the clock tree's first inverter and wire
+xtop vdd_bias vdd_pfd vdd_ring vdd_out vdd_div 0 ref_clk clk_out fb_clk bias_en vco_en ring_fast pump_en force_en
++ force_sel0 force_sel1 band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4 ravspread_supplies
+Ntreen tree clk_out 0 0 nmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
+Ntreep tree clk_out vdd_tree vdd_tree pmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
+ctreeout tree 0 20f
+ctree clk_out 0 20f
+
+* start from the running state
+.ic v(a_ring_fast)=0 v(ring_fast)=0 v(a_vco_en)={vdd} v(vco_en)={vdd} v(a_bias_en)={vdd} v(bias_en)={vdd}
++ v(a_force_sel1)=0 v(force_sel1)=0 v(a_force_sel0)={vdd} v(force_sel0)={vdd} v(a_force_en)=0 v(force_en)=0
++ v(a_pump_en)={vdd} v(pump_en)={vdd} v(a_icp2)={icp2*vdd} v(icp2)={icp2*vdd} v(a_icp1)={icp1*vdd} v(icp1)={icp1*vdd}
++ v(a_icp0)={icp0*vdd} v(icp0)={icp0*vdd} v(a_band4)={band4*vdd} v(band4)={band4*vdd} v(a_band3)={band3*vdd} v(band3)={band3*vdd}
++ v(a_band2)={band2*vdd} v(band2)={band2*vdd} v(a_band1)={band1*vdd} v(band1)={band1*vdd} v(a_band0)={band0*vdd} v(band0)={band0*vdd}
++ v(a_m4)=0 v(m4)=0 v(a_m3)={vdd} v(m3)={vdd} v(a_m2)={vdd} v(m2)={vdd}
++ v(a_m1)=0 v(m1)=0 v(a_m0)=0 v(m0)=0
+.ic v(xtop.vctrl)={vctrl0} v(xtop.xlpf.c1top)={vctrl0} v(xtop.xvco.a1)={vdd} v(xtop.xvco.vtop)={vtop0}
++ v(xtop.xvco.vbp)={vbp0}
+* Clear the detector and leave both sides unarmed, so each arms once its input
+* is low. The divided clock starts high here, and an armed feedback side set dn
+* at once and pulled vctrl down 13 mV before the first reference edge.
+.ic v(xtop.xpfd.ust)=0 v(xtop.xpfd.ustb)={vdd} v(xtop.xpfd.dst)=0 v(xtop.xpfd.dstb)={vdd}
++ v(xtop.xpfd.uarm)=0 v(xtop.xpfd.uarmb)={vdd} v(xtop.xpfd.darm)=0 v(xtop.xpfd.darmb)={vdd} v(xtop.xpfd.rst)=0
+.ic v(xtop.xmmd.xc0.qm)=0 v(xtop.xmmd.xc0.mm)=0 v(xtop.xmmd.xc1.qm)=0 v(xtop.xmmd.xc1.mm)=0
++ v(xtop.xmmd.xc2.qm)=0 v(xtop.xmmd.xc2.mm)=0 v(xtop.xmmd.xc3.qm)=0 v(xtop.xmmd.xc3.mm)=0
++ v(xtop.xmmd.xr0.mm)=0 v(xtop.xmmd.xr1.mm)=0 v(xtop.xmmd.xr2.mm)=0 v(xtop.xmmd.xr3.mm)=0 v(xtop.xmmd.xr4.mm)=0
+.ic v(xtop.xmmd.xc0.qs)={vdd} v(xtop.xmmd.xc0.ms)={vdd} v(xtop.xmmd.xc1.qs)={vdd} v(xtop.xmmd.xc1.ms)={vdd}
++ v(xtop.xmmd.xc2.qs)={vdd} v(xtop.xmmd.xc2.ms)={vdd} v(xtop.xmmd.xc3.qs)={vdd} v(xtop.xmmd.xc3.ms)={vdd}
++ v(xtop.xmmd.xr0.ms)={vdd} v(xtop.xmmd.xr1.ms)={vdd} v(xtop.xmmd.xr2.ms)={vdd} v(xtop.xmmd.xr3.ms)={vdd}
++ v(xtop.xmmd.xr4.ms)={vdd}
+
+.options klu method=trap gmin=1e-10 rshunt=1e10 abstol=1e-10
+
+.tran {step} {stop} 0 {step}
+.control
+save v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) i(vbias) i(vpfd) i(vring) i(vout) i(vdiv) i(vrefdrv) i(vtree)
+run
+wrdata power.dat v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) i(vbias) i(vpfd) i(vring) i(vout) i(vdiv) i(vrefdrv)
++ i(vtree)
+rusage totcputime traniter accept rejected
+.endc
+.end
