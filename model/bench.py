@@ -35,11 +35,16 @@ SPREAD_PCT = 0.5
 SEEDS = tuple(range(1, 11))
 BANDWIDTH_LIMITS = (4.0, 10.0)
 
-# Oscillator runs: the full window on three bands, one level on each lower bank bit
-FULL_BANDS = (0, 16, 31)
-BIT_BANDS = (1, 2, 4, 8)
+# Oscillator runs: band 0 over the window, one level at mid window on each bank bit and on band 31, then the bands
+# of the three outputs over the gain taps' span
+TOP_BAND = 0
+MIDDLE_BANDS = (1, 2, 4, 8, 16, 31)
 LEVELS = 4
 MARGIN = 0.20
+# The ring's gain peaks just below mid window and falls by about 40% towards the window's top. A quadratic in the
+# period cannot follow that over the whole window, and fitted there it read the gain at the lock points up to 16%
+# low. Over the span of the gain taps (shares of vdd) it keeps the gain within 7% and the tap count within one.
+SHAPE_SPAN = (0.36, 0.64)
 DWELL_PERIODS = 6
 SETTLE_SHARE = 0.25
 STEPS_PER_PERIOD = 40
@@ -215,12 +220,13 @@ def oscillator_band(folder, found, band, levels):
     return np.array(frequencies), (counted, halved)
 
 
-def fit_oscillator(points, vdd):
+def fit_oscillator(points, vdd, shaped=None):
     """Period model of every band from the measured bands.
 
     The bank's capacitors and switches are binary, so the period at mid window is a smooth function of the band
-    code, fitted as a cubic through bands 0, 1, 2, 4, 8, 16 and 31. Its relative change with vctrl comes from
-    bands 0, 16 and 31, each term a quadratic in the code through those three."""
+    code, fitted as a cubic through every measured band. Its relative change with vctrl, linear and square terms,
+    comes from the swept bands in shaped, each term a quadratic in the code through them. Without shaped the
+    period does not change with vctrl."""
     centre = vdd / 2
     codes, periods, shapes = [], [], {}
     for band, (volts, hertz) in sorted(points.items()):
@@ -233,12 +239,16 @@ def fit_oscillator(points, vdd):
             period = float(np.interp(centre, volts, 1 / np.asarray(hertz)))
         codes.append(band)
         periods.append(period)
-    if sorted(shapes) != sorted(FULL_BANDS) or len(codes) < 4:
+    if len(codes) < 4:
         raise BenchError("the oscillator runs do not cover the bands that the fit needs")
     cubic = np.polyfit(codes, periods, 3)[::-1]
-    known = sorted(shapes)
-    linear = np.polyfit(known, [shapes[band][0] for band in known], 2)[::-1]
-    square = np.polyfit(known, [shapes[band][1] for band in known], 2)[::-1]
+    if shaped is None:
+        return {"vcenter": centre, "p": [float(value) for value in cubic], "g1": [0.0] * 3, "g2": [0.0] * 3}
+    shaped = sorted(set(shaped))
+    if len(shaped) < 3 or any(band not in shapes for band in shaped):
+        raise BenchError("the oscillator runs do not cover the bands that the fit needs")
+    linear = np.polyfit(shaped, [shapes[band][0] for band in shaped], 2)[::-1]
+    square = np.polyfit(shaped, [shapes[band][1] for band in shaped], 2)[::-1]
     return {"vcenter": centre, "p": [float(value) for value in cubic], "g1": [float(value) for value in linear],
             "g2": [float(value) for value in square]}
 
@@ -261,31 +271,50 @@ def vco_values(fit):
 
 
 def measure_oscillator(folder, found):
-    """The oscillator over the window on bands 0, 16 and 31, one level on bands 1, 2, 4 and 8, and the fit."""
+    """The oscillator at mid window on every bank bit, band 0 over the window, the bands of the three outputs over
+    the shape span, and the fit."""
     vdd = found["vdd"]
     window = list(np.linspace(MARGIN, vdd - MARGIN, LEVELS))
-    middle = [vdd / 2]
-    points = {}
-    for band in FULL_BANDS + BIT_BANDS:
-        levels = window if band in FULL_BANDS else middle
+    points, swept = {}, {}
+
+    def sweep(band, levels, into):
         frequencies, halves = oscillator_band(folder, found, band, levels)
-        points[band] = (np.array(levels), frequencies)
+        into[band] = (np.array(levels), frequencies)
         say(f"osc band {band:2d}: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.3f} V" for v, f in zip(levels, frequencies)))
-        if band == 0:
-            # The first 2/3 cell sees the top of the range, so it must divide by two there
-            counted, halved = halves
-            say(f"div first cell at the top band: {halved} edges out for {counted} ring edges")
-            if halved < 8 or abs(counted - 2 * halved) > 2:
-                raise BenchError(f"the first divider cell gave {halved} edges for {counted} at the top band")
-    fit = fit_oscillator(points, vdd)
+        return halves
+
+    # Measure the top band and mid window
+    # The first 2/3 cell sees the top of the range, so it must divide by two there
+    counted, halved = sweep(TOP_BAND, window, points)
+    say(f"div first cell at the top band: {halved} edges out for {counted} ring edges")
+    if halved < 8 or abs(counted - 2 * halved) > 2:
+        raise BenchError(f"the first divider cell gave {halved} edges for {counted} at the top band")
+    for band in MIDDLE_BANDS:
+        sweep(band, [vdd / 2], points)
+
+    # Sweep the bands that the search picks for the outputs
+    # The search counts at mid window, so the period fit alone picks the bands.
+    flat = fit_oscillator(points, vdd)
+    shaped = sorted({search_band(flat, vdd, output / FREF) for output in OUTPUTS})
+    span = list(np.linspace(SHAPE_SPAN[0] * vdd, SHAPE_SPAN[1] * vdd, LEVELS))
+    for band in shaped:
+        sweep(band, span, swept)
+    fitted = {**points, **swept}
+    fit = fit_oscillator(fitted, vdd, shaped)
+    say(f"osc shape from bands {', '.join(str(band) for band in shaped)}")
 
     # Check the fit on the measured points
-    worst = 0.0
-    for band, (volts, hertz) in points.items():
-        worst = max(worst, float(np.max(np.abs(model_frequency(fit, band, volts) / hertz - 1))))
-    say(f"osc fit: period {', '.join(f'{value:.4g}' for value in fit['p'])} by code power, "
-        f"worst error on the measured points {worst:.3%}")
-    return fit, points
+    # Band 0 over the window lies outside the shape's span, so its error is shown apart.
+    def error(sweeps):
+        return max(float(np.max(np.abs(model_frequency(fit, band, volts) / hertz - 1)))
+                   for band, (volts, hertz) in sweeps.items())
+    inside = {band: value for band, value in fitted.items() if band != TOP_BAND or band in swept}
+    say(f"osc fit: period {', '.join(f'{value:.4g}' for value in fit['p'])} by code power, worst error "
+        f"{error(inside):.3%} on the swept bands and mid window, {error({TOP_BAND: points[TOP_BAND]}):.3%} on "
+        f"band {TOP_BAND} over the window")
+
+    # The divider's check takes the top band's frequencies over the window
+    return fit, {**fitted, TOP_BAND: points[TOP_BAND]}
 
 
 # Calibration as the logic makes it

@@ -274,19 +274,30 @@ def measured(bands_full=(0, 16, 31), bands_bits=(1, 2, 4, 8)):
 
 
 def test_fit_reproduces_every_band():
-    fit = bench.fit_oscillator(measured(), 0.7)
+    fit = bench.fit_oscillator(measured(), 0.7, (0, 16, 31))
     for band in range(32):
         for vctrl in (0.2, 0.35, 0.5):
             assert bench.model_frequency(fit, band, vctrl) == pytest.approx(binary_ring(band, vctrl), rel=2e-3)
 
 
-def test_fit_needs_the_full_bands():
+def test_fit_needs_the_swept_bands():
     with pytest.raises(bench.BenchError):
-        bench.fit_oscillator(measured(bands_full=(0, 31), bands_bits=(1, 2, 4, 8, 16)), 0.7)
+        bench.fit_oscillator(measured(bands_full=(0, 31), bands_bits=(1, 2, 4, 8, 16)), 0.7, (0, 16, 31))
+    with pytest.raises(bench.BenchError):
+        bench.fit_oscillator(measured(), 0.7, (0, 31))
+    with pytest.raises(bench.BenchError):
+        bench.fit_oscillator(measured(bands_full=(0, 16, 31), bands_bits=()), 0.7, (0, 16, 31))
+
+
+def test_period_fit_alone_ignores_vctrl():
+    fit = bench.fit_oscillator(measured(), 0.7)
+    for band in (0, 5, 11, 31):
+        assert bench.model_frequency(fit, band, 0.2) == bench.model_frequency(fit, band, 0.5)
+        assert bench.model_frequency(fit, band, 0.35) == pytest.approx(binary_ring(band, 0.35), rel=2e-3)
 
 
 def test_band_search_and_trim_follow_the_logic():
-    fit = bench.fit_oscillator(measured(), 0.7)
+    fit = bench.fit_oscillator(measured(), 0.7, (0, 16, 31))
     ratio = 12
     band = bench.search_band(fit, 0.7, ratio)
     target = 8 * ratio
@@ -302,11 +313,83 @@ def test_band_search_and_trim_follow_the_logic():
 
 
 def test_lock_voltage_hits_the_target():
-    fit = bench.fit_oscillator(measured(), 0.7)
+    fit = bench.fit_oscillator(measured(), 0.7, (0, 16, 31))
     vctrl = bench.lock_voltage(fit, 10, 3.0e9, 0.7)
     assert bench.model_frequency(fit, 10, vctrl) == pytest.approx(3.0e9, rel=1e-6)
     with pytest.raises(bench.BenchError):
         bench.lock_voltage(fit, 31, 3.0e9, 0.7)
+
+
+def bending_ring(band, vctrl):
+    """A ring whose gain peaks below mid window and falls at the top, shaped as the tt ring of band 11 measured."""
+    offset = np.asarray(vctrl, dtype=float) - 0.35
+    shape = 1 + (0.48 + 0.006 * band) * offset - 0.47 * offset ** 2 - 4.2 * offset ** 3
+    return shape / (0.21e-9 + 9.4e-12 * band + 0.2e-12 * band ** 2)
+
+
+def bending_gain(band, vctrl):
+    small = 1e-4
+    return (bending_ring(band, vctrl + small) - bending_ring(band, vctrl - small)) / (2 * small)
+
+
+def stub_ring(monkeypatch, halves=(28, 14), scale=1.0):
+    runs = []
+
+    def oscillator_band(folder, found, band, levels):
+        runs.append((band, [round(level, 4) for level in levels]))
+        return scale * bending_ring(band, np.array(levels)), halves
+
+    monkeypatch.setattr(bench, "oscillator_band", oscillator_band)
+    return runs
+
+
+def test_oscillator_sweeps_the_chosen_bands_over_the_taps(monkeypatch, tmp_path):
+    runs = stub_ring(monkeypatch)
+    fit, points = bench.measure_oscillator(tmp_path, {"vdd": 0.7})
+    chosen = sorted({bench.operating_point(fit, 0.7, output)["band"] for output in bench.OUTPUTS})
+    assert runs[0] == (0, [0.2, 0.3, 0.4, 0.5])
+    assert [band for band, levels in runs[1:7]] == [1, 2, 4, 8, 16, 31]
+    assert all(levels == [0.35] for _, levels in runs[1:7])
+    assert [band for band, _ in runs[7:]] == chosen and len(chosen) == 3
+    assert all(levels == [0.252, 0.3173, 0.3827, 0.448] for _, levels in runs[7:])
+    assert list(points[0][0]) == pytest.approx([0.2, 0.3, 0.4, 0.5])
+
+
+def test_top_band_keeps_its_window_sweep(monkeypatch, tmp_path):
+    runs = stub_ring(monkeypatch, scale=0.76)
+    fit, points = bench.measure_oscillator(tmp_path, {"vdd": 0.7})
+    assert bench.operating_point(fit, 0.7, 3.6e9)["band"] == 0
+    assert [levels for band, levels in runs if band == 0] == [[0.2, 0.3, 0.4, 0.5], [0.252, 0.3173, 0.3827, 0.448]]
+    assert list(points[0][0]) == pytest.approx([0.2, 0.3, 0.4, 0.5])
+
+
+def test_oscillator_fit_holds_the_gain_at_the_lock_points(monkeypatch, tmp_path):
+    stub_ring(monkeypatch)
+    fit, _ = bench.measure_oscillator(tmp_path, {"vdd": 0.7})
+    for output in bench.OUTPUTS:
+        point = bench.operating_point(fit, 0.7, output)
+        truth = bending_gain(point["band"], point["vctrl"])
+        count = (math.floor(bending_ring(point["band"], 0.448) * 32 / FREF)
+                 - math.floor(bending_ring(point["band"], 0.252) * 32 / FREF))
+        print(f"{output / 1e9:.1f} GHz: band {point['band']}, Kvco {point['kvco'] / 1e9:.3f} against "
+              f"{truth / 1e9:.3f} GHz/V, count {point['delta']} against {count}")
+        assert point["kvco"] == pytest.approx(truth, rel=0.06)
+        assert abs(point["delta"] - count) <= 1
+
+    # The same bands fitted over the whole window read the gain far lower
+    window = np.linspace(0.2, 0.5, 4)
+    wide = {band: (window, bending_ring(band, window)) for band in (0, 16, 31)}
+    wide.update({band: (np.array([0.35]), bending_ring(band, np.array([0.35]))) for band in (1, 2, 4, 8)})
+    old = bench.fit_oscillator(wide, 0.7, (0, 16, 31))
+    shares = [point["kvco"] / bending_gain(point["band"], point["vctrl"])
+              for point in (bench.operating_point(old, 0.7, output) for output in bench.OUTPUTS)]
+    assert min(shares) < 0.9
+
+
+def test_oscillator_fails_on_the_first_divider_cell(monkeypatch, tmp_path):
+    stub_ring(monkeypatch, halves=(28, 20))
+    with pytest.raises(bench.BenchError):
+        bench.measure_oscillator(tmp_path, {"vdd": 0.7})
 
 
 def test_static_error_sign():
