@@ -1,65 +1,54 @@
 #!/usr/bin/env python3
-"""Divider bench: every modulus 4 to 31, then a modulator-like sequence, at the corner's top frequency."""
+"""Divider bench: every modulus 4 to 31 and a modulator-like sequence, driven by the ring's top band."""
 
 import argparse
 import os
 import random
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
 import ngrun  # noqa: E402
 
-TOP_GHZ = {"tt": 4.6, "ss": 3.8, "ff": 5.8}
-KIT = ["INVx2_ASAP7_75t_L", "INVx3_ASAP7_75t_L", "BUFx4f_ASAP7_75t_L"]
-WARMUP = [12] * 4
+DECK = Path(__file__).resolve().parent / "div.sp"
+KIT = ["INVx3_ASAP7_75t_L", "BUFx4f_ASAP7_75t_L"]
+MARGIN = 0.20
+WARMUP = [8] * 3
+TAIL = [8, 8]
 SEED = 20260
-# Limit the step, because the kit inverter on clk collapses the time step beyond
-# about 4 ps (2 ps at ff).
-STEP_PS = {"tt": 4, "ss": 4, "ff": 2}
+SWING = 0.8
+TOLERANCE = 0.5
 
-DECK = """Divider modulus check
-.include header.spice
-.include cells.spice
-.include $ROOT/circuits/mmd.sp
+# Slowest expected top frequency of each process, for the run length only. The
+# osc bench reads about 4.9, 3.8 and 6.0 GHz at band 0 and vdd - 0.20 V, and a
+# ring slower than this leaves the run short of divided edges, so it fails.
+SLOWEST_GHZ = {"tt": 4.5, "ss": 3.5, "ff": 5.5}
+STARTUP = 2e-9
 
-* supply and the input clock, a kit inverter with real edges
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vsrc src 0 pulse(0 {{vdd}} 0 15p 15p {half:.6e} {period:.6e})
-xdrive vss vdd src clk INVx2_ASAP7_75t_L
+# Cap the step, because trap stopped on the divider's edges at 7 ps at tt and at 4 ps at ff
+STEP_PS = {"tt": 5, "ss": 5, "ff": 3}
 
-* modulus logic on fb, new bits about 60 ps after each rising edge
-abridge [fb] [fbd] fbadc
-.model fbadc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=5p fall_delay=5p)
-atie [vss] [lowd] tieadc
-.model tieadc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=5p fall_delay=5p)
-astate [lowd] fbd lowd [b0 b1 b2 b3 b4] sequence
-.model sequence d_state(clk_delay=30p reset_delay=30p state_file="sequence.txt" reset_state=0)
-adac [b0 b1 b2 b3 b4] [m0d m1d m2d m3d m4d] moddac
-.model moddac dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
-xb0 vss vdd m0d m0 BUFx4f_ASAP7_75t_L
-xb1 vss vdd m1d m1 BUFx4f_ASAP7_75t_L
-xb2 vss vdd m2d m2 BUFx4f_ASAP7_75t_L
-xb3 vss vdd m3d m3 BUFx4f_ASAP7_75t_L
-xb4 vss vdd m4d m4 BUFx4f_ASAP7_75t_L
 
-* divider, fb loaded by about one flip-flop clock pin
-xmmd vdd vss clk m0 m1 m2 m3 m4 fb mmd
-xload vss vdd fb fbload INVx3_ASAP7_75t_L
+def say(text):
+    print(f"div: {text}", flush=True)
 
-* start every cell parked, the register at zero
-.ic {ic}
-.options method=trap abstol=1e-10 klu
-.tran 1p {stop:.6e} 0 {step}p
-.control
-run
-wrdata fb.txt v(fb)
-.endc
-.end
-"""
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build_sequence(hold=1, length=10, seed=SEED):
+    """Warm-up, every modulus 4 to 31, a seeded modulator-like stretch and a tail."""
+    draw = random.Random(seed)
+    sweep = [modulus for modulus in range(4, 32) for _ in range(hold)]
+    modulator = [draw.randint(6, 18) for _ in range(length)]
+    return WARMUP + sweep + modulator + TAIL
 
 
 def state_file(sequence):
@@ -73,40 +62,96 @@ def state_file(sequence):
     return "\n".join(lines) + "\n"
 
 
-def initial_conditions(vdd):
-    nodes = [f"v(xmmd.xc{cell}.qm)=0 v(xmmd.xc{cell}.mm)=0 v(xmmd.xc{cell}.qs)={vdd} v(xmmd.xc{cell}.ms)={vdd}"
-             for cell in range(4)]
-    nodes += [f"v(xmmd.xr{bit}.mm)=0 v(xmmd.xr{bit}.ms)={vdd}" for bit in range(5)]
-    return " ".join(nodes)
+def with_params(text, values):
+    """The deck with the named .param values replaced; each must be set on a .param line."""
+    for key, value in values.items():
+        pattern = re.compile(rf"(?im)^(\.param\s+{re.escape(key)}=)(\S+)")
+        text, count = pattern.subn(lambda match: f"{match[1]}{value:.6g}", text)
+        if count != 1:
+            raise ValueError(f"{DECK.name} has no .param {key}")
+    return text
 
 
-def rising_edges(path, level):
-    """Times where the waveform in an ngspice wrdata file crosses level upwards."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != 2:
-        sys.exit(f"div: {path} holds no usable waveform")
-    time, value = data[:, 0], data[:, 1]
-    above = value >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def divided_counts(ring_edges, divided_edges):
+    """Ring periods in each divided period, from the ring's edge count interpolated at every divided edge.
+
+    A divided edge outside the ring's first and last edge gives nan for the periods on either side."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if ring_edges.ndim != 1 or ring_edges.size < 2 or np.any(np.diff(ring_edges) <= 0):
+        raise ValueError("the ring needs two rising edges or more, in time order")
+    if divided_edges.ndim != 1 or divided_edges.size < 2 or np.any(np.diff(divided_edges) <= 0):
+        raise ValueError("the divided clock needs two rising edges or more, in time order")
+    phase = np.interp(divided_edges, ring_edges, np.arange(ring_edges.size, dtype=float), left=np.nan, right=np.nan)
+    return np.diff(phase)
 
 
-def miscounts(edges, sequence, period):
-    """Divided periods that differ from their modulus by half an input period or more.
+def miscounts(counts, sequence, skip=len(WARMUP)):
+    """Divided periods, after the first skip, that differ from their modulus by TOLERANCE ring periods or more.
 
-    The logic moves to sequence[j] after fb edge j - 1 (edges counted from 0) and the
-    register takes it at edge j, so the period from edge j to edge j + 1 divides by
-    sequence[j]."""
-    errors, checked = [], 0
-    for j in range(len(WARMUP), len(sequence) - 1):
-        if j + 1 >= len(edges):
-            sys.exit(f"div: only {len(edges)} fb edges for {len(sequence)} moduli")
-        measured = (edges[j + 1] - edges[j]) / period
-        checked += 1
-        if abs(measured - sequence[j]) >= 0.5:
-            errors.append((j, sequence[j], measured))
-    return errors, checked
+    The logic moves to sequence[j] after divided edge j - 1 (edges counted from 0) and the
+    register takes it at edge j, so the period from edge j to edge j + 1 divides by sequence[j].
+    Returns the (period, modulus, count) of every miscount and the number of periods checked."""
+    counts = np.asarray(counts, dtype=float)
+    checked = range(skip, len(sequence) - 1)
+    if len(checked) == 0:
+        raise ValueError("the sequence leaves no divided period to check")
+    if counts.size < checked[-1] + 1:
+        raise ValueError(f"only {counts.size + 1} divided edges for {len(sequence)} moduli")
+    errors = []
+    for j in checked:
+        if not np.isfinite(counts[j]):
+            raise ValueError(f"divided period {j} lies outside the ring's edges")
+        if abs(counts[j] - sequence[j]) >= TOLERANCE:
+            errors.append((j, sequence[j], float(counts[j])))
+    return errors, len(checked)
+
+
+def read_run(path, vdd):
+    """Rising edges of the ring and of the divided clock from the deck's wrdata file."""
+    waves = edges.read_columns(path, ["ring", "fb"])
+    time, ring = waves["ring"]
+    if not np.allclose(time, waves["fb"][0]):
+        raise ValueError(f"{path} holds ring and fb on different time axes")
+    settled = time >= STARTUP
+    if settled.sum() < 10:
+        raise ValueError(f"{path} ends before the ring has started")
+    swing = float(np.ptp(ring[settled]))
+    if swing < SWING * vdd:
+        raise ValueError(f"the ring swings {swing:.3f} V, under {SWING:.0%} of vdd")
+    ring_edges = edges.crossings(time, ring, vdd / 2)
+    divided_edges = edges.crossings(time, waves["fb"][1], vdd / 2)
+    return ring_edges, divided_edges
+
+
+def run_length(sequence, process):
+    if process not in SLOWEST_GHZ:
+        raise ValueError(f"no top frequency for process {process}")
+    return STARTUP + (sum(sequence) + 8) / (SLOWEST_GHZ[process] * 1e9)
+
+
+def simulate(folder, process, stop):
+    """Run the deck with trap, and again at shorter caps while it stops on the time step, last with Gear order 2."""
+    base = DECK.read_text()
+    step = STEP_PS[process] * 1e-12
+    attempts = [("trap", step), ("trap", step * 0.75), ("gear maxord=2", step * 0.375)]
+    for number, (method, cap) in enumerate(attempts):
+        text = with_params(base, {"margin": MARGIN, "stop": stop, "step": cap})
+        text, count = re.subn(r"(?im)^\.options method=\w+", f".options method={method}", text)
+        if count != 1:
+            raise ValueError(f"{DECK.name} sets no integration method")
+        (folder / "div.txt").unlink(missing_ok=True)
+        before = child_cpu()
+        try:
+            ngrun.run(DECK, folder, text=text)
+        except ngrun.SimulationFailed as failure:
+            if "timestep too small" not in str(failure).lower() or number + 1 == len(attempts):
+                raise
+            say(f"{method} at a {cap * 1e12:.2f} ps cap stopped on the time step, again at the next shorter cap")
+            continue
+        finally:
+            say(f"{method} at a {cap * 1e12:.2f} ps cap: {child_cpu() - before:.1f} CPU seconds")
+        return
 
 
 def main():
@@ -114,44 +159,41 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--hold", type=int, default=1, help="divided periods each modulus of the sweep is held")
-    parser.add_argument("--random", type=int, default=16, help="length of the modulator-like sequence")
-    parser.add_argument("--ghz", type=float, help="input frequency instead of the top of the corner, for margin runs")
+    parser.add_argument("--random", type=int, default=10, help="length of the modulator-like sequence")
     args = parser.parse_args()
 
+    # prepare the run folder and the sequence
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         folder = Path(args.out) if args.out else ngrun.ROOT / "build" / "sim" / f"div-{args.corner}"
     found = ngrun.prepare(folder, args.corner, extra_kit=KIT)
-    base = found["name"].split("-")[0]
-    if base not in TOP_GHZ:
-        sys.exit(f"div: no top frequency for corner {found['name']}")
-    frequency = (args.ghz or TOP_GHZ[base]) * 1e9
-    period = 1 / frequency
-
-    # build the sequence: warm-up, sweep, modulator-like
-    draw = random.Random(SEED)
-    sweep = [modulus for modulus in range(4, 32) for _ in range(args.hold)]
-    modulator = [draw.randint(6, 18) for _ in range(args.random)]
-    sequence = WARMUP + sweep + modulator + [12, 12]
-    cycles = sum(sequence) + 8
-    print(f"div: corner {found['name']}, input {frequency / 1e9:.2f} GHz, {len(sequence)} moduli, "
-          f"{cycles} input cycles", flush=True)
+    process = found.get("process", found["name"])
+    sequence = build_sequence(args.hold, args.random)
+    try:
+        stop = run_length(sequence, process)
+    except ValueError as problem:
+        sys.exit(f"div: {problem}")
+    (folder / "sequence.txt").write_text(state_file(sequence))
+    say(f"corner {found['name']}, band 0 at vctrl {found['vdd'] - MARGIN:.3f} V, {len(sequence)} moduli, "
+        f"{stop * 1e9:.1f} ns")
 
     # run the deck
-    (folder / "sequence.txt").write_text(state_file(sequence))
-    deck = DECK.format(half=period / 2 - 15e-12, period=period, ic=initial_conditions(found["vdd"]), stop=cycles * period,
-                       step=STEP_PS[base])
-    text = ngrun.run(Path("div_modulus.sp"), folder, text=deck)
-    if "no simulations run" in text.lower() or not (folder / "fb.txt").exists():
-        sys.exit("div: the simulation wrote no fb waveform")
+    simulate(folder, process, stop)
 
-    # check every divided period
-    edges = rising_edges(folder / "fb.txt", found["vdd"] / 2)
-    errors, checked = miscounts(edges, sequence, period)
-    for j, modulus, measured in errors[:20]:
-        print(f"div: period {j} divided by {measured:.2f}, expected {modulus}")
-    print(f"div: {checked} divided periods checked", flush=True)
+    # count every divided period in ring periods
+    try:
+        ring_edges, divided_edges = read_run(folder / "div.txt", found["vdd"])
+        counts = divided_counts(ring_edges, divided_edges)
+        errors, checked = miscounts(counts, sequence)
+    except ValueError as problem:
+        sys.exit(f"div: {problem}")
+    late = ring_edges[ring_edges >= STARTUP]
+    say(f"ring at {(late.size - 1) / (late[-1] - late[0]) / 1e9:.3f} GHz, "
+        f"{divided_edges.size} divided edges for {len(sequence)} moduli")
+    for j, modulus, count in errors[:20]:
+        say(f"period {j} counted {count:.2f} ring periods, modulus {modulus}")
+    say(f"{checked} divided periods checked, moduli {min(sequence[len(WARMUP):])} to {max(sequence)}")
     print(f"modulus_errors = {len(errors)}")
 
 

@@ -1,0 +1,104 @@
+Divider modulus count, driven by the ring at its top band
+.include header.spice
+.include cells.spice
+.include $ROOT/circuits/mmd.sp
+
+* control margin, run length and step cap, set per run
+* The modulus sequence is a d_state table, sequence.txt in the run folder,
+* which benches/div.py writes before the run.
+.param margin=0.20
+.param stop=160n
+.param step=4p
+.param rline=1k
+.param cline=5f
+
+* supply
+vsup vdd 0 {vdd}
+vss vss 0 0
+
+* static lines of the ring through the logic's driver resistance and wire
+ven en_src 0 {vdd}
+ren en_src vco_en {rline}
+cen vco_en 0 {cline}
+vfast fast_src 0 0
+rfast fast_src ring_fast {rline}
+cfast ring_fast 0 {cline}
+vband band_src 0 0
+rband0 band_src band0 {rline}
+cband0 band0 0 {cline}
+rband1 band_src band1 {rline}
+cband1 band1 0 {cline}
+rband2 band_src band2 {rline}
+cband2 band2 0 {cline}
+rband3 band_src band3 {rline}
+cband3 band3 0 {cline}
+rband4 band_src band4 {rline}
+cband4 band4 0 {cline}
+
+* control voltage at the top of the window, through 1 kOhm and 20 fF as in the osc bench
+vctl ctl_src 0 {vdd-margin}
+rctl ctl_src vctrl 1k
+cctl vctrl 0 20f
+
+* ring on band 0, its tap into the output buffer and the divider as in the analog top
+xvco vdd vss vctrl vco_en ring_fast band0 band1 band2 band3 band4 ring vco
+cring ring 0 {cwire}
+xout vdd vss ring clk_out outbuf
+xmmd vdd vss ring m0 m1 m2 m3 m4 fb mmd
+
+* clock tree's first inverter and wire on the output
+Ntreen tree clk_out 0 0 nmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
+Ntreep tree clk_out vdd vdd pmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
+ctreeout tree 0 20f
+ctree clk_out 0 20f
+
+* fb loads, the detector's four fb gates and a clock pin of the logic
+Nfbn fbgate fb 0 0 nmos_lvt nfin=3 l=20n $ fins of the detector's fb gates
+Nfbp fbgate fb vdd vdd pmos_lvt nfin=3 l=20n $ fins of the detector's fb gates
+cfbgate fbgate 0 {cwire}
+xlogic vss vdd fb fbpin INVx3_ASAP7_75t_L
+cfbpin fbpin 0 {cwire}
+cfb fb 0 {cwire}
+
+* modulus logic on fb, new bits about 60 ps after each rising edge
+abridge [fb] [fbd] fbadc
+.model fbadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
+atie [vss] [lowd] tieadc
+.model tieadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
+astate [lowd] fbd lowd [b0 b1 b2 b3 b4] sequence
+.model sequence d_state(clk_delay=30p reset_delay=30p state_file="sequence.txt" reset_state=0)
+adac [b0 b1 b2 b3 b4] [m0d m1d m2d m3d m4d] moddac
+.model moddac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
+
+* modulus line drivers
+xb0 vss vdd m0d m0 BUFx4f_ASAP7_75t_L
+xb1 vss vdd m1d m1 BUFx4f_ASAP7_75t_L
+xb2 vss vdd m2d m2 BUFx4f_ASAP7_75t_L
+xb3 vss vdd m3d m3 BUFx4f_ASAP7_75t_L
+xb4 vss vdd m4d m4 BUFx4f_ASAP7_75t_L
+cm0 m0 0 {cwire}
+cm1 m1 0 {cwire}
+cm2 m2 0 {cwire}
+cm3 m3 0 {cwire}
+cm4 m4 0 {cwire}
+
+* start the ring from one low node, every cell parked and the register at zero
+.ic v(xvco.a1)=0
+.ic v(xmmd.xc0.qm)=0 v(xmmd.xc0.mm)=0 v(xmmd.xc0.qs)={vdd} v(xmmd.xc0.ms)={vdd}
++ v(xmmd.xc1.qm)=0 v(xmmd.xc1.mm)=0 v(xmmd.xc1.qs)={vdd} v(xmmd.xc1.ms)={vdd}
++ v(xmmd.xc2.qm)=0 v(xmmd.xc2.mm)=0 v(xmmd.xc2.qs)={vdd} v(xmmd.xc2.ms)={vdd}
++ v(xmmd.xc3.qm)=0 v(xmmd.xc3.mm)=0 v(xmmd.xc3.qs)={vdd} v(xmmd.xc3.ms)={vdd}
+.ic v(xmmd.xr0.mm)=0 v(xmmd.xr0.ms)={vdd} v(xmmd.xr1.mm)=0 v(xmmd.xr1.ms)={vdd} v(xmmd.xr2.mm)=0
++ v(xmmd.xr2.ms)={vdd} v(xmmd.xr3.mm)=0 v(xmmd.xr3.ms)={vdd} v(xmmd.xr4.mm)=0 v(xmmd.xr4.ms)={vdd}
+.options method=trap abstol=1e-10 klu
+.csparam stop={stop}
+.csparam step={step}
+
+.control
+* Keep trtol at its default. XSPICE lowers it to 1 for the whole circuit, which
+* rejected a quarter of the time points here and saved none of the accuracy.
+set xtrtol=7
+tran $&step $&stop 0 $&step
+wrdata div.txt v(ring) v(fb)
+.endc
+.end
