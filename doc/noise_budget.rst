@@ -37,12 +37,12 @@ The loop's parameters come from the model bench's own block benches, run inside 
 =================================  ====================
 quantity at ss, 3.0 GHz            value
 =================================  ====================
-band, code                         4, 6
-control voltage at lock            0.3087 V
-Kvco                               1.231 GHz/V
-Icp at code 6                      27.33 uA
+band, code                         4, 4
+control voltage at lock            0.3122 V
+Kvco                               1.399 GHz/V
+Icp at code 4                      21.92 uA
 reset pulse (mean of up and down)  68.6 ps
-bandwidth, peaking                 6.15 MHz, 1.74 dB
+bandwidth, peaking                 5.72 MHz, 1.56 dB
 =================================  ====================
 
 Sources inside the loop (pump, detector, divider) reach the output through the closed loop H, and the oscillator's sources through 1 - H. The filter resistor's voltage reaches vctrl through C1 / (C1 + C2) and the C2 pole and is shaped as an oscillator source.
@@ -61,19 +61,19 @@ The ring's free-running phase noise follows the cyclostationary treatment of Haj
 
 These are the assumptions of this term:
 
-- The ring is linear for the kicks. The 4 fC kicks agree with the 2 fC table within 2.1% of its peak in the run below.
+- The ring is linear for the kicks. The 4 fC kicks agree with the 2 fC table within 3.3% of its peak in the run below.
 - Gamma is interpolated linearly between the 24 measured phases of each node.
 - The noise of a stage PMOS is counted where it enters the ring node. Its other end is on vtop, which is held by 2.4 pF, and is neglected.
 - The kit's model cards carry no noise parameters, so the flicker noise is that of the BSIM-CMG defaults. The flicker part of every term is only as good as those defaults.
 
-The ISF of the three nodes has the same shape, shifted by a third of a cycle, with a peak of about 9.8e12 rad/C. Its mean is large (2.0e12 to 3.5e12 rad/C), because charge put on a ring node ends partly on vtop and speeds the ring up, so flicker upconverts strongly. In the run below the stages' white term is 3.5e4 rad^2/s, the corner of their 1/f^3 region is 253 kHz, and the stages alone give -92.5 dBc/Hz at 1 MHz from the free-running carrier.
+The ISF of the three nodes has the same shape, shifted by a third of a cycle, with a peak of about 9.8e12 rad/C. Its mean is large (2.0e12 to 3.5e12 rad/C), because charge put on a ring node ends partly on vtop and speeds the ring up, so flicker upconverts strongly. In the run below the stages' white term is 3.5e4 rad^2/s, the corner of their 1/f^3 region is 255 kHz, and the stages alone give -92.5 dBc/Hz at 1 MHz from the free-running carrier.
 
 Ring supply and filtered bias
 -----------------------------
 
-The ring's heads (fixed head, control head and sink, and the V-to-I that drives them) reach the ring through the current into vtop. ``.noise`` of ``ring_head`` with vtop held at its mean gives that current's noise, and the ring's sensitivity to a DC current pushed into vtop (+0.880 MHz/uA) turns it into frequency. The devices of the bias reference and its filter (the reference stack, the filter resistor, the bypass and the power-down pull-up) are left out of this sum and counted in the next term instead.
+The ring's heads (fixed head, control head and sink, and the V-to-I that drives them) reach the ring through the current into vtop. ``.noise`` of ``ring_head`` with vtop held at its mean gives that current's noise, and the ring's sensitivity to a DC current pushed into vtop (+0.885 MHz/uA) turns it into frequency. The devices of the bias reference and its filter (the reference stack, the filter resistor, the bypass and the power-down pull-up) are left out of this sum and counted in the next term instead.
 
-The filtered bias has a term of its own. Its noise is the voltage noise at vbp from the bias devices, by ``.noise`` of the same deck, and the ring's measured sensitivity to vbp (-7.78 GHz/V, from a 1 nA push that moves vbp by 1.20 mV through the filter resistor) turns it into frequency. The bias filter's pole is at 18 kHz at ss. The filter resistor's own thermal noise gives 78% of the noise at vbp at 10 kHz and 95% at 100 kHz, so a larger filter capacitor, not a larger resistor, is the way to lower this term.
+The filtered bias has a term of its own. Its noise is the voltage noise at vbp from the bias devices, by ``.noise`` of the same deck, and the ring's measured sensitivity to vbp (-7.69 GHz/V, from a 1 nA push that moves vbp by 1.20 mV through the filter resistor) turns it into frequency. The bias filter's pole is at 18 kHz at ss. The filter resistor's own thermal noise gives 78% of the noise at vbp at 10 kHz and 95% at 100 kHz, so a larger filter capacitor, not a larger resistor, is the way to lower this term.
 
 Both terms assume that the ring's response to vbp and to the vtop current is its DC sensitivity at every offset in the band, because both nodes are slow against the cycle.
 
@@ -98,23 +98,23 @@ These edges are estimates from ``.noise`` of one inverter stage at its switching
 Results at ss
 -------------
 
-The estimate below is from the schematic, by ``.venv/bin/python benches/budget.py --corner ss --plot`` with a run folder of its own under ``build/`` (run budget-ss, 294 CPU seconds).
+The estimate below is from the schematic, by ``.venv/bin/python benches/budget.py --corner ss --plot`` with a run folder of its own under ``build/`` (run budget-ss, 268 CPU seconds).
 
 =======================  ==================  ====================
 term                     estimate, ps rms    allocation, ps
 =======================  ==================  ====================
-ring devices             1.855               3.0
-ring bias (filtered)     0.845               1.3
-pump and bias            0.283               1.5
-filter resistor          0.593               1.0
-divider and detector     0.081               1.0
+ring devices             1.910               3.0
+ring bias (filtered)     0.914               1.3
+pump and bias            0.285               1.5
+filter resistor          0.704               1.0
+divider and detector     0.077               1.0
 buffer                   0.012               0.5
-sum in power             2.143               3.9
+sum in power             2.251               3.9
 =======================  ==================  ====================
 
-The ring devices split into 1.399 ps from the stages and 1.218 ps from the supply heads, and the pump and bias into 0.283 ps from the pump and 0.002 ps from its bias. Every term is inside its allocation, and the sum is 2.14 ps against the row's 5 ps.
+The ring devices split into 1.438 ps from the stages and 1.257 ps from the supply heads, and the pump and bias into 0.285 ps from the pump and 0.002 ps from its bias. Every term is inside its allocation, and the sum is 2.25 ps against the row's 5 ps.
 
-Two development runs at ss with the same loop parameters checked the method's own settings. A 3 ps step in the kick run, against 2 ps, gave 2.147 ps in all (ring stages 1.405 ps), and 72 frozen points, against 36, gave 2.143 ps (ring stages 1.398 ps).
+Two development runs at ss checked the method's own settings. They were made with the model bench's earlier oscillator fit, which chose code 6 and gave 2.143 ps in all with the settings above. A 3 ps step in the kick run, against 2 ps, gave 2.147 ps (ring stages 1.405 ps), and 72 frozen points, against 36, gave 2.143 ps (ring stages 1.398 ps).
 
 The measures of the bench (the jitter integration, the ISF extraction, the loop shaping, the edge jitter and the readers of the noise and waveform files) are tested without ngspice by ``pytest tests/test_budget.py``.
 
