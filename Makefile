@@ -7,7 +7,7 @@ OSDI := $(patsubst model/va/%.va,build/osdi/%.osdi,$(VA))
 RTL := $(sort $(wildcard rtl/*.sv))
 COSIM := build/cosim/ravspread_cosim.vvp
 
-.PHONY: all venv osdi cosim loop loop-whole model analysis drift pump-mismatch startup test clean
+.PHONY: all venv osdi cosim loop loop-whole model analysis budget drift pump-mismatch startup crossings wireload test clean
 
 all: osdi cosim
 
@@ -41,6 +41,15 @@ analysis: venv
 
 model: venv osdi cosim
 	$(PYTHON) model/bench.py --corner $(CORNER)
+
+budget: venv
+	$(PYTHON) benches/budget.py --corner ss --plot
+
+crossings: venv osdi cosim
+	$(PYTHON) benches/crossings.py
+
+wireload: venv osdi cosim
+	$(PYTHON) benches/wireload.py
 
 drift: venv
 	$(PYTHON) benches/drift.py

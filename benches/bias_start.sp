@@ -18,9 +18,10 @@ vdnb dn_b 0 pwl(0 0 50n {vdd})
 xp vdd 0 l up up_b dn dn_b pump_en 0 0 0 vc cp
 vvc vc 0 0.35
 
-* gmin of 1e-10 and xmu of 0.3 keep the enable edge from stalling the step control
+* gmin of 1e-10 and xmu of 0.3 keep the enable edge from stalling the step control, and the
+* 10 ps cap lets it through at ss and -40 C
 .options method=trap xmu=0.3 gmin=1e-10 rshunt=1e10
-.tran 1p 500n 0 100p
+.tran 1p 500n 0 10p
 .control
 run
 meas tran iu_off find i(vm) at=199n

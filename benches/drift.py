@@ -23,6 +23,13 @@ PUMP_CODE = 3
 FULL = 18e-9
 SLACK = 0.85
 SPEED = {"ss": 0.79, "tt": 1.0, "ff": 1.2}
+PUSH_CORNERS = ("tt", "ss", "ff")
+PUSH_TARGET = 3.0e9
+SUPPLY_STEP = 0.010
+TEMPERATURE_STEP = 10.0
+REFINE = 4
+ROOM = 0.1
+OUT = ngrun.ROOT / "build" / "drift"
 
 OSCILLATOR = """* ravspread held-band drift
 .include header.spice
@@ -98,9 +105,9 @@ end
 class Condition:
     """One process at one supply and temperature, with its run folder and measured points."""
 
-    def __init__(self, corner, vdd, temp):
+    def __init__(self, corner, vdd, temp, root=OUT):
         self.corner, self.vdd, self.temp = corner, vdd, temp
-        self.folder = ngrun.ROOT / "build" / "drift" / f"{corner}_{vdd * 1e3:.0f}mv_{temp:+.0f}c"
+        self.folder = Path(root) / f"{corner}_{vdd * 1e3:.0f}mv_{temp:+.0f}c"
         self.found = ngrun.prepare(self.folder, corner, {"vdd": vdd, "temp": temp})
         self.points = {}
         self.runs = 0
@@ -254,21 +261,207 @@ def excursion(vctrl, vdd):
     return 1e3 * max(EDGE - vctrl, vctrl - (vdd - EDGE))
 
 
+def calibrate(calibration, target):
+    """Band that calibration keeps, the vctrl that gives the target on it, and the gain there."""
+    band = band_search(calibration, target)
+    middle = calibration.vdd / 2
+    needed, _ = solve(calibration, band, [target], middle, 0.45 * target, CLOSE)
+    preset = needed[target]
+    volts, hertz = calibration.curve(band)
+    gain = float(np.polyval(np.polyder(np.polyfit(volts, hertz, min(len(volts) - 1, 2))), preset))
+    print(f"drift: band {band} at mid-window {calibration.frequency(band, middle) / 1e9:.4f} GHz, "
+          f"preset {preset:.4f} V, Kvco {gain / 1e9:.3f} GHz/V", flush=True)
+    return band, preset, gain
+
+
+def slope(points):
+    """Least-squares slope of frequency against a swept quantity, from (value, Hz) pairs."""
+    if len(points) < 2:
+        raise ValueError(f"drift: a slope needs two points, got {len(points)}")
+    try:
+        values = np.array([float(value) for value, _ in points])
+        hertz = np.array([float(frequency) for _, frequency in points])
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"drift: unreadable point in {points!r} ({error})") from None
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(hertz))) or np.any(hertz <= 0):
+        raise ValueError(f"drift: points must be finite with positive frequencies, got {points!r}")
+    if np.ptp(values) == 0:
+        raise ValueError("drift: a slope needs two different values of the swept quantity")
+    return float(np.polyfit(values, hertz, 1)[0])
+
+
+def sweep_points(centre, step, low, high):
+    """The centre and one step either side, kept inside the specification's range."""
+    return sorted({round(min(max(value, low), high), 4) for value in (centre - step, centre, centre + step)})
+
+
+def window_limits(edges, slopes, target):
+    """Pairs (a, b) such that a drift x keeps the spread inside the window while a + b x >= 0.
+
+    edges holds the held band's frequency at vctrl = 0.20 V and at vdd - 0.20 V
+    before the drift, and slopes their change per unit of drift. The bottom edge
+    must stay at or below the lowest spread point and the top edge at or above
+    the highest.
+    """
+    (bottom, top), (bottom_slope, top_slope) = edges, slopes
+    if not 0 < bottom < top:
+        raise ValueError(f"drift: the window's edges must rise, got {bottom} and {top}")
+    return [(min(SPREAD) * target - bottom, -bottom_slope), (top - max(SPREAD) * target, top_slope)]
+
+
+def tolerated(limits):
+    """Lowest and highest drift that every pair (a, b) allows with a + b x >= 0, the tightest bound on each side.
+
+    A pair with b = 0 and a < 0 allows no drift at all, which is returned as (nan, nan).
+    """
+    if not limits:
+        raise ValueError("drift: no window limits to solve")
+    lower, upper = -np.inf, np.inf
+    for a, b in limits:
+        if not (np.isfinite(a) and np.isfinite(b)):
+            raise ValueError(f"drift: window limit ({a}, {b}) is not finite")
+        if b > 0:
+            lower = max(lower, -a / b)
+        elif b < 0:
+            upper = min(upper, -a / b)
+        elif a < 0:
+            return float("nan"), float("nan")
+    return float(lower), float(upper)
+
+
+def narrowest(intervals):
+    """The drift that every interval allows: the highest lower bound and the lowest upper bound."""
+    if not intervals:
+        raise ValueError("drift: no intervals to compare")
+    if any(np.isnan(low) or np.isnan(high) for low, high in intervals):
+        raise ValueError(f"drift: an interval allows no drift in {intervals!r}")
+    return max(low for low, _ in intervals), min(high for _, high in intervals)
+
+
+def conditions_in(root):
+    """A lookup that makes each condition once under root and then returns it again."""
+    made = {}
+
+    def condition(corner, vdd, temp):
+        key = (corner, round(vdd, 4), round(temp, 1))
+        if key not in made:
+            made[key] = Condition(corner, vdd, temp, root)
+        return made[key]
+
+    condition.made = made
+    return condition
+
+
+def window_edges(condition, band, expected):
+    """The held band's frequency at both ends of the condition's window."""
+    return condition.frequency(band, EDGE, expected), condition.frequency(band, condition.vdd - EDGE, expected)
+
+
+def pushing(condition, corners=PUSH_CORNERS, target=PUSH_TARGET):
+    """Supply pushing of the ring at the band and vctrl that give the target, and the drift the window absorbs."""
+    ranges = {"vdd": (min(SUPPLIES), max(SUPPLIES)), "temp": (min(TEMPERATURES), max(TEMPERATURES))}
+    rows = []
+    for corner in corners:
+        home = ngrun.corner(corner)
+        calibration = condition(corner, home["vdd"], home["temp"])
+        print(f"drift: pushing at {corner}, calibrating to {target / 1e9:.2f} GHz at {calibration}", flush=True)
+        band, preset, gain = calibrate(calibration, target)
+        centre = calibration.frequency(band, preset)
+        row = {"corner": corner, "band": band, "preset": preset, "gain": gain, "frequency": centre, "checks": []}
+
+        # step the supply, then the temperature, with band and vctrl held
+        for quantity in ("vdd", "temp"):
+            step = SUPPLY_STEP if quantity == "vdd" else TEMPERATURE_STEP
+            places = [dict(home, **{quantity: value}) for value in sweep_points(home[quantity], step, *ranges[quantity])]
+            here = [condition(corner, place["vdd"], place["temp"]) for place in places]
+            held = slope([(place[quantity], point.frequency(band, preset, centre)) for place, point in zip(places, here)])
+            edges = [window_edges(point, band, centre) for point in here]
+            slopes = [slope([(place[quantity], edge[side]) for place, edge in zip(places, edges)]) for side in (0, 1)]
+            start = window_edges(calibration, band, centre)
+            limits = tolerated(window_limits(start, slopes, target))
+
+            # Run the window's edges again at each estimated limit inside the range, and move the limit
+            # along the chord from the start, because the band's drift is not linear over tens of degrees.
+            found, inside = list(limits), [True, True]
+            for side in (0, 1):
+                change = limits[side]
+                for attempt in range(REFINE):
+                    value = home[quantity] + change
+                    if not ranges[quantity][0] <= value <= ranges[quantity][1]:
+                        found[side] = change
+                        inside[side] = False
+                        break
+                    place = dict(home, **{quantity: round(value, 4 if quantity == "vdd" else 1)})
+                    change = place[quantity] - home[quantity]
+                    edges = window_edges(condition(corner, place["vdd"], place["temp"]), band, centre)
+                    room = min(100 * (min(SPREAD) * target / edges[0] - 1), 100 * (edges[1] / (max(SPREAD) * target) - 1))
+                    print(f"drift: {corner} at {quantity} {place[quantity]:g}: window {edges[0] / 1e9:.4f} to "
+                          f"{edges[1] / 1e9:.4f} GHz, room {room:+.2f}% for the spread", flush=True)
+                    found[side] = change
+                    if abs(room) <= ROOM or attempt == REFINE - 1:
+                        row["checks"].append((quantity, change, room, attempt + 1))
+                        break
+                    chords = [(edges[k] - start[k]) / change for k in (0, 1)]
+                    change = tolerated(window_limits(start, chords, target))[side]
+            # A limit beyond the range leaves that side open, because the drift cannot go there.
+            row[quantity] = {"held": held, "edges": start, "slopes": slopes, "limits": tuple(found),
+                             "open": tuple(value if inside[side] else (-np.inf, np.inf)[side]
+                                           for side, value in enumerate(found))}
+        rows.append(row)
+        print(f"drift: {corner}: band {band}, {preset:.4f} V, {centre / 1e9:.4f} GHz, pushing "
+              f"{row['vdd']['held'] / 1e6:+.0f} MHz/V, {row['temp']['held'] / 1e6:+.3f} MHz/C", flush=True)
+    return rows
+
+
+def beyond(value, bound):
+    return f"{value:+6.1f}{' ' if np.isfinite(bound) else '*'}"
+
+
+def pushing_table(rows):
+    print("drift: supply pushing at 3.0 GHz and the drift that the window absorbs at the held band (schematic)")
+    print("drift:   corner  band  vctrl (V)  Kvco (GHz/V)  MHz/V   %/V     MHz/C   window (GHz)     supply (mV)"
+          "      temp (C)")
+    for row in rows:
+        supply, heat = row["vdd"], row["temp"]
+        print(f"drift:   {row['corner']:6s}  {row['band']:4d}  {row['preset']:9.4f}  {row['gain'] / 1e9:12.3f}  "
+              f"{supply['held'] / 1e6:+6.0f}  {100 * supply['held'] / row['frequency']:+6.1f}  "
+              f"{heat['held'] / 1e6:+7.3f}  {supply['edges'][0] / 1e9:.3f} to {supply['edges'][1] / 1e9:.3f}  "
+              f"{beyond(1e3 * supply['limits'][0], supply['open'][0])} to "
+              f"{beyond(1e3 * supply['limits'][1], supply['open'][1])}  "
+              f"{beyond(heat['limits'][0], heat['open'][0])} to {beyond(heat['limits'][1], heat['open'][1])}")
+    print("drift:   * beyond the specification's range from the calibration point, so that side is open")
+    for row in rows:
+        for quantity, change, room, runs in row["checks"]:
+            unit = f"{1e3 * change:+.1f} mV" if quantity == "vdd" else f"{change:+.1f} C"
+            settled = "" if abs(room) <= ROOM else f", not within {ROOM}% after {runs} runs"
+            print(f"drift:   {row['corner']} limit at {unit} after {runs} runs of the edges: {room:+.2f}% of room "
+                  f"left for the spread{settled}")
+    for row in rows:
+        print(f"pushing_mhz_per_v_{row['corner']} = {row['vdd']['held'] / 1e6:.4g}")
+        print(f"pushing_pct_per_v_{row['corner']} = {100 * row['vdd']['held'] / row['frequency']:.4g}")
+        print(f"drift_mhz_per_c_{row['corner']} = {row['temp']['held'] / 1e6:.4g}")
+    low, high = narrowest([row["vdd"]["open"] for row in rows])
+    cold, hot = narrowest([row["temp"]["open"] for row in rows])
+    print(f"supply_drift_low_mv = {1e3 * low:.4g}")
+    print(f"supply_drift_high_mv = {1e3 * high:.4g}")
+    print(f"temp_drift_low_c = {cold:.4g}")
+    print(f"temp_drift_high_c = {hot:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Hold the calibrated band and follow supply and temperature.")
     parser.add_argument("--case", action="append", help="corner:GHz, as ss:3.6 (default all five)")
     parser.add_argument("--no-pump", action="store_true", help="skip the pump current check at each condition")
+    parser.add_argument("--pushing-only", action="store_true", help="run only the supply pushing table")
+    parser.add_argument("--out", default=str(OUT), help="root of the run folders (default build/drift)")
     args = parser.parse_args()
+    condition = conditions_in(Path(args.out))
+    if args.pushing_only:
+        pushing_table(pushing(condition))
+        return
     cases = [(item.split(":")[0], float(item.split(":")[1]) * 1e9) for item in args.case] if args.case else CASES
 
-    conditions = {}
-
-    def condition(corner, vdd, temp):
-        key = (corner, round(vdd, 4), round(temp, 1))
-        if key not in conditions:
-            conditions[key] = Condition(corner, vdd, temp)
-        return conditions[key]
-
+    conditions = condition.made
     print(f"drift: control window {EDGE:.2f} V to vdd - {EDGE:.2f} V at the supply of each condition", flush=True)
     results = []
     for corner, target in cases:
@@ -277,16 +470,7 @@ def main():
         print(f"drift: case {corner} {target / 1e9:.2f} GHz, calibrating at {calibration}", flush=True)
 
         # pick the band and the calibration vctrl
-        band = band_search(calibration, target)
-        middle = calibration.vdd / 2
-        volts, hertz = calibration.curve(band)
-        slope = 0.45 * target
-        needed, _ = solve(calibration, band, [target], middle, slope, CLOSE)
-        preset = needed[target]
-        volts, hertz = calibration.curve(band)
-        gain = np.polyval(np.polyder(np.polyfit(volts, hertz, min(len(volts) - 1, 2))), preset)
-        print(f"drift: band {band} at mid-window {calibration.frequency(band, middle) / 1e9:.4f} GHz, "
-              f"preset {preset:.4f} V, Kvco {gain / 1e9:.3f} GHz/V", flush=True)
+        band, preset, gain = calibrate(calibration, target)
 
         # follow the held band over the ranges
         places = [(vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
@@ -341,6 +525,9 @@ def main():
     runs = sum(here.runs for here in conditions.values())
     print(f"drift: {runs} oscillator runs", flush=True)
     print(f"drift_margin_mv = {worst:.1f}")
+
+    # supply pushing at 3.0 GHz
+    pushing_table(pushing(condition))
 
 
 if __name__ == "__main__":

@@ -52,8 +52,9 @@ cstair vctrl 0 20f
 
 xvco vddvco 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4 out vco
 {load}
+* rshunt keeps the operating point of bands 8, 11 and 13 from failing at ff with R and C x 1.2
 .ic v(xvco.a1)=0
-.option {method}
+.option {method} rshunt=1e10
 
 .control
 set wr_singlescale

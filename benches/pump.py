@@ -333,12 +333,14 @@ def pump_run(folder, point, cells):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Reference spur at 3.0 GHz over seeded threshold offsets.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", action="append", default=[], help="name=value, as temp=-40 or rscale=0.8")
     parser.add_argument("--out", help="run folder (default build/sim/pump-CORNER)")
     parser.add_argument("--samples", type=int, default=len(SEEDS),
                         help="seeded samples to run (default all 10); fewer give a development figure, not the row's")
     args = parser.parse_args(argv)
     if not 1 <= args.samples <= len(SEEDS):
         parser.error(f"--samples must lie between 1 and {len(SEEDS)}")
+    changes = dict(item.split("=", 1) for item in args.at)
 
     # pick the run folder
     if "SIGNOFF_DIR" in os.environ:
@@ -346,9 +348,10 @@ def main(argv=None):
     elif args.out:
         folder = Path(args.out)
     else:
-        folder = ROOT / "build" / "sim" / f"pump-{args.corner}"
-    found = ngrun.prepare(folder, args.corner)
-    say(f"corner {found['name']}, vdd {found['vdd']} V, {found['temp']} C, in {folder}")
+        folder = ROOT / "build" / "sim" / "-".join(["pump", args.corner, *(f"{k}{v}" for k, v in changes.items())])
+    found = ngrun.prepare(folder, args.corner, changes)
+    say(f"corner {found['name']}, vdd {found['vdd']} V, {found['temp']} C, rscale {found['rscale']}, "
+        f"cscale {found['cscale']}, in {folder}")
     started = child_cpu()
 
     try:
