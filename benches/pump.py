@@ -38,6 +38,9 @@ LEAD = 0.5e-9
 QUIET = 0.25e-9
 # Step cap outside the deck's step grid, and a cap for a run that stops on the time step
 STEPS = (50e-12, 3e-12)
+# Shunt on every node, and a stronger one for a sample whose operating point fails. The deck's own line must hold
+# the first. 100 MOhm leaks under 7 nA a node, under 0.03 fC a cycle at vctrl.
+SHUNTS = ("1e9", "1e8")
 
 # Oscillator runs: the search tap, the gain taps and the span of the gain run about the lock voltage
 SEARCH_TAP = model.TAPS[1]
@@ -245,7 +248,15 @@ def ring(folder, found, band, levels):
     try:
         frequencies, _ = model.oscillator_band(folder, found, band, list(levels))
     except model.BenchError as failure:
-        raise ngrun.SimulationFailed(f"pump: oscillator run of band {band}: {failure}") from None
+        if "periods" not in str(failure):
+            raise ngrun.SimulationFailed(f"pump: oscillator run of band {band}: {failure}") from None
+
+        # give a ring slower than its process's guess twice the dwell
+        say(f"band {band}: {failure}, again with twice the dwell")
+        try:
+            frequencies, _ = model.oscillator_band(folder, found, band, list(levels), slowdown=2.0)
+        except model.BenchError as again:
+            raise ngrun.SimulationFailed(f"pump: oscillator run of band {band}: {again}") from None
     return [float(value) for value in frequencies]
 
 
@@ -310,17 +321,28 @@ def pump_run(folder, point, cells):
     for name in ("header.spice", ".spiceinit"):
         (folder / name).write_text((folder.parent / name).read_text())
     (folder / "cells.spice").write_text(cells)
-    for step in STEPS:
+    attempts = [(STEPS[0], SHUNTS[0])]
+    while attempts:
+        step, shunt = attempts.pop(0)
         text = model.with_params(DECK.read_text(), pump_values(point, step), DECK.name)
+        if f"rshunt={SHUNTS[0]}" not in text:
+            raise MeasureError(f"{DECK.name} does not set rshunt={SHUNTS[0]}")
+        text = text.replace(f"rshunt={SHUNTS[0]}", f"rshunt={shunt}")
         (folder / "pump.txt").unlink(missing_ok=True)
         try:
             ngrun.run(DECK, folder, text=text)
             break
         except ngrun.SimulationFailed as failure:
-            if "timestep too small" not in str(failure).lower() or step == STEPS[-1]:
+            reason = str(failure).lower()
+            if "operating point" in reason and shunt == SHUNTS[0]:
+                say(f"{folder.name}: the operating point failed with a {shunt} Ohm shunt, again with {SHUNTS[1]}")
+                attempts = [(step, SHUNTS[1])]
+            elif "timestep too small" in reason and step != STEPS[-1]:
+                say(f"{folder.name} stopped on the time step with a {step * 1e12:g} ps cap outside the grid, "
+                    f"again with {STEPS[-1] * 1e12:g} ps everywhere")
+                attempts = [(STEPS[-1], shunt)]
+            else:
                 raise
-            say(f"{folder.name} stopped on the time step with a {step * 1e12:g} ps cap outside the grid, "
-                f"again with {STEPS[-1] * 1e12:g} ps everywhere")
 
     # measure the cycle
     time, vctrl, current = read_waveform(folder / "pump.txt")

@@ -115,7 +115,8 @@ cw10 vp1 0 {cwire}
 .ic v(xpfd.ust)=0 v(xpfd.ustb)={vdd} v(xpfd.dst)=0 v(xpfd.dstb)={vdd}
 + v(xpfd.uarm)=0 v(xpfd.uarmb)={vdd} v(xpfd.darm)=0 v(xpfd.darmb)={vdd} v(xpfd.rst)=0
 
-* gmin and rshunt let the operating point at ff converge, and add under 1 nA a node
+* gmin and rshunt let the operating point at ff converge, and add under 1 nA a node; the bench
+* raises the shunt for a sample whose operating point still fails
 .options klu method=trap gmin=1e-10 rshunt=1e9 abstol=1e-10
 .tran 1p {stop} 0 {maxstep}
 .control

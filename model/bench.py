@@ -182,10 +182,12 @@ def guess(band, found, slow):
     return period * margin if slow else period / margin
 
 
-def oscillator_band(folder, found, band, levels):
-    """Frequencies of one band at each control level, and of the first divider cell's output."""
+def oscillator_band(folder, found, band, levels, slowdown=1.0):
+    """Frequencies of one band at each control level, and of the first divider cell's output.
+
+    slowdown lengthens each level's dwell for a ring slower than its process's guess (a hot corner at low supply)."""
     slow, fast = guess(band, found, True), guess(band, found, False)
-    dwell = DWELL_PERIODS * slow
+    dwell = DWELL_PERIODS * slow * slowdown
     start = 1e-9
     step = levels[1] - levels[0] if len(levels) > 1 else 0.0
     values = {"band": band, "vlow": levels[0], "vstep": step, "dwell": dwell, "start": start,

@@ -10,8 +10,13 @@ as the operating point (bias_dc deck). The cell starts, and the stop comes from
 the solver taking a long step across the fast enable edge, where the cold
 devices switch in a few picoseconds.
 
-The fix is in the deck: a step ceiling of 10 ps (``.tran 1p 500n 0 10p``), or
-a 10 ps breakpoint grid through the first nanosecond after the edge as the
-filter's force deck has. The deck now caps its step at 10 ps.
+Two fixes were tried in the deck. A plain 10 ps cap (``.tran 1p 500n 0 10p``)
+let ss at -40 C through, but then
+stopped ss with R and C x 0.8 at the same node, and caps of 20 and 50 ps and
+Gear order 2 at 10 ps each stopped some of the seven cases (tt, ss, ff and the
+four crossings). The deck now keeps its 100 ps cap and adds a grid of
+breakpoints every 10 ps through the first nanosecond after the enable edge, and
+it runs at all seven cases (``python -m benches.ngrun benches/bias_start.sp``
+with each corner and its changes).
 
 Shown by the bias_start deck at ss and -40 C on the schematic.
