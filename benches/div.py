@@ -16,7 +16,6 @@ import edges  # noqa: E402
 import ngrun  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "div.sp"
-KIT = ["INVx3_ASAP7_75t_L", "BUFx4f_ASAP7_75t_L"]
 MARGIN = 0.20
 WARMUP = [8] * 3
 TAIL = [8, 8]
@@ -24,13 +23,16 @@ SEED = 20260
 SWING = 0.8
 TOLERANCE = 0.5
 
-# Slowest expected top frequency of each process, for the run length only. The
-# osc bench reads about 4.9, 3.8 and 6.0 GHz at band 0 and vdd - 0.20 V, and a
-# ring slower than this leaves the run short of divided edges, so it fails.
-SLOWEST_GHZ = {"tt": 4.5, "ss": 3.5, "ff": 5.5}
 STARTUP = 2e-9
+TAIL_TIME = 0.4e-9
 
-# Cap the step, because trap stopped on the divider's edges at 7 ps at tt and at 4 ps at ff
+# Lowest top frequency of each process, for the latest stop only. The deck ends
+# the run TAIL_TIME after the divided edge that closes the sequence. The osc
+# bench reads about 4.9, 3.8 and 6.0 GHz at band 0 and vdd - 0.20 V, and a ring
+# under these figures reaches the latest stop short of divided edges, so it fails.
+LOWEST_GHZ = {"tt": 3.5, "ss": 2.7, "ff": 4.3}
+
+# Cap the step, because trap stopped on the divider's edges at 6 ps at tt and at 4 ps at ff
 STEP_PS = {"tt": 5, "ss": 5, "ff": 3}
 
 
@@ -52,13 +54,17 @@ def build_sequence(hold=1, length=10, seed=SEED):
 
 
 def state_file(sequence):
-    """d_state table that steps through the sequence once per clock and then holds."""
+    """d_state table that steps through the sequence once per clock, then sets the last bit and holds.
+
+    Each row gives the five modulus bits, low bit first, and the last bit, which rises one
+    clock after the final modulus is taken, at the divided edge that ends the count."""
+    rows = [(value, 0) for value in sequence] + [(sequence[-1], 1)]
     lines = []
-    for index, value in enumerate(sequence):
-        following = min(index + 1, len(sequence) - 1)
+    for index, (value, last) in enumerate(rows):
+        following = min(index + 1, len(rows) - 1)
         bits = " ".join(f"{(value >> bit) & 1}s" for bit in range(5))
-        lines.append(f"{index} {bits} 0 -> {following}")
-        lines.append(f"{index} {bits} 1 -> {following}")
+        lines.append(f"{index} {bits} {last}s 0 -> {following}")
+        lines.append(f"{index} {bits} {last}s 1 -> {following}")
     return "\n".join(lines) + "\n"
 
 
@@ -124,10 +130,20 @@ def read_run(path, vdd):
     return ring_edges, divided_edges
 
 
-def run_length(sequence, process):
-    if process not in SLOWEST_GHZ:
+def latest_stop(sequence, process):
+    if process not in LOWEST_GHZ:
         raise ValueError(f"no top frequency for process {process}")
-    return STARTUP + (sum(sequence) + 8) / (SLOWEST_GHZ[process] * 1e9)
+    return STARTUP + (sum(sequence) + 8) / (LOWEST_GHZ[process] * 1e9)
+
+
+def check_ending(end, divided_edges, stop):
+    """Time from the last divided edge to the end of the run, which must have stopped on the deck's flag."""
+    if end >= stop * (1 - 1e-6):
+        raise ValueError(f"the run reached its latest stop, {stop * 1e9:.1f} ns, before the sequence ended")
+    after = end - divided_edges[-1]
+    if not 0 < after <= TAIL_TIME * 1.5:
+        raise ValueError(f"the run ended {after * 1e9:.3f} ns after the last divided edge, not within the tail")
+    return after
 
 
 def simulate(folder, process, stop):
@@ -136,7 +152,7 @@ def simulate(folder, process, stop):
     step = STEP_PS[process] * 1e-12
     attempts = [("trap", step), ("trap", step * 0.75), ("gear maxord=2", step * 0.375)]
     for number, (method, cap) in enumerate(attempts):
-        text = with_params(base, {"margin": MARGIN, "stop": stop, "step": cap})
+        text = with_params(base, {"margin": MARGIN, "stop": stop, "step": cap, "tail": TAIL_TIME})
         text, count = re.subn(r"(?im)^\.options method=\w+", f".options method={method}", text)
         if count != 1:
             raise ValueError(f"{DECK.name} sets no integration method")
@@ -157,26 +173,29 @@ def simulate(folder, process, stop):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", action="append", default=[], help="name=value, as temp=-40 or rscale=0.8")
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--hold", type=int, default=1, help="divided periods each modulus of the sweep is held")
     parser.add_argument("--random", type=int, default=10, help="length of the modulator-like sequence")
     args = parser.parse_args()
+    changes = dict(item.split("=", 1) for item in args.at)
 
     # prepare the run folder and the sequence
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        folder = Path(args.out) if args.out else ngrun.ROOT / "build" / "sim" / f"div-{args.corner}"
-    found = ngrun.prepare(folder, args.corner, extra_kit=KIT)
+        tag = "-".join(["div", args.corner, *(f"{key}{value}" for key, value in changes.items())])
+        folder = Path(args.out) if args.out else ngrun.ROOT / "build" / "sim" / tag
+    found = ngrun.prepare(folder, args.corner, changes)
     process = found.get("process", found["name"])
     sequence = build_sequence(args.hold, args.random)
     try:
-        stop = run_length(sequence, process)
+        stop = latest_stop(sequence, process)
     except ValueError as problem:
         sys.exit(f"div: {problem}")
     (folder / "sequence.txt").write_text(state_file(sequence))
     say(f"corner {found['name']}, band 0 at vctrl {found['vdd'] - MARGIN:.3f} V, {len(sequence)} moduli, "
-        f"{stop * 1e9:.1f} ns")
+        f"{stop * 1e9:.1f} ns at the latest")
 
     # run the deck
     simulate(folder, process, stop)
@@ -186,11 +205,14 @@ def main():
         ring_edges, divided_edges = read_run(folder / "div.txt", found["vdd"])
         counts = divided_counts(ring_edges, divided_edges)
         errors, checked = miscounts(counts, sequence)
+        end = float(edges.read_columns(folder / "div.txt", ["ring", "fb"])["ring"][0][-1])
+        after = check_ending(end, divided_edges, stop)
     except ValueError as problem:
         sys.exit(f"div: {problem}")
     late = ring_edges[ring_edges >= STARTUP]
     say(f"ring at {(late.size - 1) / (late[-1] - late[0]) / 1e9:.3f} GHz, "
-        f"{divided_edges.size} divided edges for {len(sequence)} moduli")
+        f"{divided_edges.size} divided edges for {len(sequence)} moduli, "
+        f"run ended at {end * 1e9:.2f} ns, {after * 1e12:.0f} ps after the last")
     for j, modulus, count in errors[:20]:
         say(f"period {j} counted {count:.2f} ring periods, modulus {modulus}")
     say(f"{checked} divided periods checked, moduli {min(sequence[len(WARMUP):])} to {max(sequence)}")

@@ -3,12 +3,13 @@ Divider modulus count, driven by the ring at its top band
 .include cells.spice
 .include $ROOT/circuits/mmd.sp
 
-* control margin, run length and step cap, set per run
+* control margin, latest stop, step cap and tail, set per run
 * The modulus sequence is a d_state table, sequence.txt in the run folder,
 * which benches/div.py writes before the run.
 .param margin=0.20
 .param stop=160n
 .param step=4p
+.param tail=0.4n
 .param rline=1k
 .param cline=5f
 
@@ -56,31 +57,45 @@ ctree clk_out 0 20f
 Nfbn fbgate fb 0 0 nmos_lvt nfin=3 l=20n $ fins of the detector's fb gates
 Nfbp fbgate fb vdd vdd pmos_lvt nfin=3 l=20n $ fins of the detector's fb gates
 cfbgate fbgate 0 {cwire}
-xlogic vss vdd fb fbpin INVx3_ASAP7_75t_L
-cfbpin fbpin 0 {cwire}
+* The pin's inverter carries 9 fF, the tree inverter's 1 fF a fin, because
+* with its wire alone the output stopped trap with "Timestep too small".
+Npinn fbpin fb 0 0 nmos_lvt nfin=9 l=20n $ gate fins of an INVx3
+Npinp fbpin fb vdd vdd pmos_lvt nfin=9 l=20n $ gate fins of an INVx3
+cfbpin fbpin 0 9f
 cfb fb 0 {cwire}
 
 * modulus logic on fb, new bits about 60 ps after each rising edge
+* The bridge and table delays are 4.3 and 31.3 ps, because with 5 and 30 ps
+* the tt run stopped with "Timestep too small" 3 ps after a divided edge.
 abridge [fb] [fbd] fbadc
-.model fbadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
+.model fbadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=4.3p fall_delay=4.3p)
 atie [vss] [lowd] tieadc
-.model tieadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
-astate [lowd] fbd lowd [b0 b1 b2 b3 b4] sequence
-.model sequence d_state(clk_delay=30p reset_delay=30p state_file="sequence.txt" reset_state=0)
+.model tieadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=4.3p fall_delay=4.3p)
+astate [lowd] fbd lowd [b0 b1 b2 b3 b4 last] sequence
+.model sequence d_state(clk_delay=31.3p reset_delay=31.3p state_file="sequence.txt" reset_state=0)
+
+* modulus lines through the logic's driver resistance and wire
+* The lines stand in for the logic's buffers as the loop decks' lines do, with
+* 10 ps edges through 1 kOhm and 5 fF. The bits settle long before the register
+* takes them, so only a real edge and the pass gates' charge on the line matter.
+* An inverter of 12 fins on each line stopped trap with "Timestep too small".
 adac [b0 b1 b2 b3 b4] [m0d m1d m2d m3d m4d] moddac
 .model moddac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
+rm0 m0d m0 {rline}
+rm1 m1d m1 {rline}
+rm2 m2d m2 {rline}
+rm3 m3d m3 {rline}
+rm4 m4d m4 {rline}
+cm0 m0 0 {cline}
+cm1 m1 0 {cline}
+cm2 m2 0 {cline}
+cm3 m3 0 {cline}
+cm4 m4 0 {cline}
 
-* modulus line drivers
-xb0 vss vdd m0d m0 BUFx4f_ASAP7_75t_L
-xb1 vss vdd m1d m1 BUFx4f_ASAP7_75t_L
-xb2 vss vdd m2d m2 BUFx4f_ASAP7_75t_L
-xb3 vss vdd m3d m3 BUFx4f_ASAP7_75t_L
-xb4 vss vdd m4d m4 BUFx4f_ASAP7_75t_L
-cm0 m0 0 {cwire}
-cm1 m1 0 {cwire}
-cm2 m2 0 {cwire}
-cm3 m3 0 {cwire}
-cm4 m4 0 {cwire}
+* end-of-sequence flag, high after the last divided edge that the count needs
+alast [last] [done] lastdac
+.model lastdac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)
+cdone done 0 {cwire}
 
 * start the ring from one low node, every cell parked and the register at zero
 .ic v(xvco.a1)=0
@@ -93,12 +108,25 @@ cm4 m4 0 {cwire}
 .options method=trap abstol=1e-10 klu
 .csparam stop={stop}
 .csparam step={step}
+.csparam tail={tail}
+.csparam half={vdd/2}
 
 .control
 * Keep trtol at its default. XSPICE lowers it to 1 for the whole circuit, which
 * rejected a quarter of the time points here and saved none of the accuracy.
 set xtrtol=7
+save v(ring) v(fb) v(done)
+
+* run to the divided edge that ends the sequence and a short tail after it
+stop when v(done) > $&half
 tran $&step $&stop 0 $&step
+let ending = time[length(time) - 1] + tail
+if ending < stop
+  delete all
+  stop when time > $&ending
+  resume
+end
 wrdata div.txt v(ring) v(fb)
+rusage totcputime traniter accept rejected
 .endc
 .end

@@ -99,10 +99,11 @@ def test_the_sequence_covers_every_modulus():
     assert sequence == div.build_sequence()
 
 
-def test_state_file_steps_once_a_clock_and_holds_at_the_end():
+def test_state_file_steps_once_a_clock_and_sets_the_last_bit_one_clock_after_the_end():
     lines = div.state_file([12, 5]).splitlines()
-    assert lines == ["0 0s 0s 1s 1s 0s 0 -> 1", "0 0s 0s 1s 1s 0s 1 -> 1",
-                     "1 1s 0s 1s 0s 0s 0 -> 1", "1 1s 0s 1s 0s 0s 1 -> 1"]
+    assert lines == ["0 0s 0s 1s 1s 0s 0s 0 -> 1", "0 0s 0s 1s 1s 0s 0s 1 -> 1",
+                     "1 1s 0s 1s 0s 0s 0s 0 -> 2", "1 1s 0s 1s 0s 0s 0s 1 -> 2",
+                     "2 1s 0s 1s 0s 0s 1s 0 -> 2", "2 1s 0s 1s 0s 0s 1s 1 -> 2"]
 
 
 def test_waveforms_give_the_counts(tmp_path):
@@ -171,13 +172,31 @@ def test_a_weak_ring_fails(tmp_path):
 
 
 def test_the_deck_takes_its_run_values():
-    text = div.with_params(div.DECK.read_text(), {"margin": 0.2, "stop": 1.5e-7, "step": 5e-12})
+    text = div.with_params(div.DECK.read_text(), {"margin": 0.2, "stop": 1.5e-7, "step": 5e-12, "tail": 4e-10})
     assert ".param stop=1.5e-07\n" in text and ".param step=5e-12\n" in text and ".param margin=0.2\n" in text
+    assert ".param tail=4e-10\n" in text
     with pytest.raises(ValueError):
         div.with_params(text, {"speed": 1})
 
 
 def test_an_unknown_process_fails():
     with pytest.raises(ValueError):
-        div.run_length([12], "nokit")
-    assert div.run_length([12] * 10, "tt") > div.STARTUP + 120 / 4.9e9
+        div.latest_stop([12], "nokit")
+    assert div.latest_stop([12] * 10, "tt") > div.STARTUP + 120 / 4.9e9
+
+
+def test_the_run_ends_on_the_flag_a_tail_after_the_last_divided_edge():
+    divided = np.array([1e-9, 2e-9, 3e-9])
+    assert div.check_ending(3e-9 + 0.45e-9, divided, 10e-9) == pytest.approx(0.45e-9)
+
+
+def test_a_run_that_reaches_its_latest_stop_fails():
+    with pytest.raises(ValueError, match="latest stop"):
+        div.check_ending(10e-9, np.array([1e-9, 9.8e-9]), 10e-9)
+
+
+def test_a_run_that_ends_long_after_or_before_the_last_divided_edge_fails():
+    divided = np.array([1e-9, 2e-9, 3e-9])
+    for end in (3e-9 + 2 * div.TAIL_TIME, 2.9e-9):
+        with pytest.raises(ValueError, match="tail"):
+            div.check_ending(end, divided, 10e-9)

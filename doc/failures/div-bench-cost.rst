@@ -1,28 +1,102 @@
 Divider bench cost with the ring as its source
 ==============================================
 
-Driven by the ring at band 0, the div bench costs 555 CPU seconds at tt, 796 at
+Driven by the ring at band 0, the div bench cost 555 CPU seconds at tt, 796 at
 ss and 836 at ff (div bench, standalone runs, schematic), against a plan of 2
-CPU-minutes a corner. Every divided period counted right at each corner.
+CPU-minutes a corner. The planted fault of crossed modulus bits reruns it at
+every corner, so each second counts twice. After the changes below it cost 505,
+601 and 639 CPU seconds in the runs listed at the end, with 11% fewer time
+points at every corner. Every divided period still counted right at each
+corner, and the planted fault gave 18 miscounts at tt, as before. The trap runs
+at tt stop on the time step from time to time, which costs more than the change
+saves at that corner (see Time step).
 
 The cost is set by the number of time points and by the device count. The
-deck holds about 460 BSIM-CMG instances (306 in the divider, 77 in the ring, 66
-in the kit buffers and inverter, and the loads), and each time point takes
-about four Newton iterations of 5 ms each, so a point costs 19 to 22 ms. The
-sweep of moduli 4 to 31 alone is 490 ring periods, and trap needs a cap of
-5 ps at tt and ss (41 and 52 steps a period) and 3 ps at ff (55 steps), where
-longer caps stop with "Timestep too small" on the divider's edges. The runs
-took 29,747, 38,100 and 40,661 time points at tt, ss and ff.
+deck holds about 400 BSIM-CMG instances (306 in the divider, 77 in the ring and
+the loads), and each time point takes about four Newton iterations of 4 to 5
+ms each. The sweep of moduli 4 to 31 alone is 490 ring periods, and trap needs
+a cap of 5 ps at tt and ss (41 and 52 steps a period) and 3 ps at ff (55
+steps), where longer caps stop with "Timestep too small" on the divider's
+edges.
 
 Three changes brought the tt run down from about 1,350 CPU seconds, estimated
-from a 10 ns run. The deck keeps trtol at its default under XSPICE (see the
-note on the XSPICE trtol), the warm-up is three periods of 8 rather than four
-of 12, and the modulator-like stretch is 10 seeded moduli rather than 16. The
-shorter draw still moves the chain between two and three cells and between
-three and four, up and down. At ff a 4 ps cap stopped at the first divided
-edge, 0.66 ns in, and the bench now starts ff at 3 ps. An earlier ff run that
-started at 4 ps took 900 CPU seconds, 21 of them in that attempt. The run
-length leaves room for a ring about 9% slower than the osc bench's top figures,
-which costs about 10 extra divided periods at each corner.
+from a 10 ns run, to the 555 above. The deck keeps trtol at its default under
+XSPICE (see the note on the XSPICE trtol), the warm-up is three periods of 8
+rather than four of 12, and the modulator-like stretch is 10 seeded moduli
+rather than 16. The shorter draw still moves the chain between two and three
+cells and between three and four, up and down.
 
-Note that a fault that reruns this bench at every corner costs as much again.
+Kit cells
+---------
+
+The five BUFx4f drivers of the modulus lines and the INVx3 that stood for the
+logic's clock pin on fb were kit cells, 66 devices with their extracted
+networks. The lines are now driven from the bridge through 1 kOhm and 5 fF, as
+the loop decks drive the logic's lines, and the clock pin is an inverter of the
+INVx3's 9 fins a side with 9 fF on its output, the tree inverter's 1 fF a fin.
+The register takes the bits long after they settle, so the line needs a real
+edge and the charge of the register's pass gates, not the buffer itself. Two
+first tries stopped trap with "Timestep too small" at tt with a 5 ps cap: an
+inverter of 12 fins a side (the output stage of a BUFx4f) on each line with its
+wire alone, 4.1 ns in at a change of the bits, and the clock pin's inverter
+with its wire alone, 13.8 ns in at a divided edge. The change saved less per
+time point than short runs had suggested: 17 to 19 ms at tt against 18.7 ms
+before, and 17.7 ms at ss and ff against 20.9 and 20.6 ms, with the machine's
+load moving these figures by about 10%.
+
+Run length
+----------
+
+The run used to last long enough for a ring 9% slower than the osc bench's top
+figures, which gave 53 divided edges for the 43 moduli at every corner. The
+state table now raises a flag one divided edge after it hands out the last
+modulus, which is the edge that closes the count, and the deck's control block
+ends the run 0.4 ns after the flag. The length therefore follows the ring's
+own speed, and every run holds exactly the 43 divided edges that the check
+needs. The stop time of the transient is only a bound for a ring about 29%
+under the osc bench's figures, and a run that reaches it fails.
+
+Time step
+---------
+
+The step caps stay at 5 ps at tt and ss and 3 ps at ff. Runs at longer caps
+stopped within a few ps of a divided edge: at tt 6 ps stopped 1.02 ns in, and
+at ff 5 ps stopped 0.50 ns in and 4 ps once 23.6 ns in (119 CPU seconds lost)
+and once 5.3 ns in (34 CPU seconds). Gear order 2 at 5 ps stopped at tt 23.1 ns
+in, at about nine Newton iterations a point.
+
+At 5 ps the tt runs are not reliable either. With the bridge delay at 5 ps and
+the table's at 30 ps, the tt run stopped 113.5 ns in, 3 ps after a divided
+edge, after 397 CPU seconds. With 4.3 and 31.3 ps the tt run ran
+through twice with the same time points, but the fault's run at tt stopped
+75.9 ns in after 292 CPU seconds and was repeated at 3.75 ps, 838 CPU seconds
+in all against 598 before. The cause was not found. A run that stops is
+repeated at three quarters of the cap, so it costs what the stopped attempt
+took and about a third more again. The ss runs at 5 ps and the ff run at 3 ps ran
+through.
+
+Runs
+----
+
+The figures come from the div bench, `benches/div.py --corner X`, run
+standalone beside other simulations on the shared machine (schematic). The
+fault row is the same bench in a copy of the project with the fault's patch
+applied.
+
+=========  ================  ===============  =================  ================  ===================
+corner     CPU s before      CPU s after      time points        time points       run end
+                                              before             after
+=========  ================  ===============  =================  ================  ===================
+tt         555               505 (455)        29,747             26,513            131.83 ns
+ss         796               601 (553)        38,100             33,989            169.24 ns
+ff         836               639              40,661             36,033            107.75 ns
+fault, tt  598               838              29,747             35,261            131.76 ns
+=========  ================  ===============  =================  ================  ===================
+
+The figures in parentheses come from earlier runs: the same tt deck run by a
+development script with the bench's settings, and the ss deck with the bridge
+and table delays at 5 and 30 ps. The ff figure leaves out a 4 ps attempt of 34
+CPU seconds that the bench no longer makes. The fault's CPU figure after the
+change adds its stopped 5 ps attempt (292 CPU seconds) to its 3.75 ps run, and
+its time points are those of the 3.75 ps run. Every run ended 0.44 to 0.45 ns
+after its last divided edge, with 43 divided edges for 43 moduli.
