@@ -105,7 +105,8 @@ cdone done 0 {cwire}
 + v(xmmd.xc3.qm)=0 v(xmmd.xc3.mm)=0 v(xmmd.xc3.qs)={vdd} v(xmmd.xc3.ms)={vdd}
 .ic v(xmmd.xr0.mm)=0 v(xmmd.xr0.ms)={vdd} v(xmmd.xr1.mm)=0 v(xmmd.xr1.ms)={vdd} v(xmmd.xr2.mm)=0
 + v(xmmd.xr2.ms)={vdd} v(xmmd.xr3.mm)=0 v(xmmd.xr3.ms)={vdd} v(xmmd.xr4.mm)=0 v(xmmd.xr4.ms)={vdd}
-.options method=trap abstol=1e-10 klu
+* rshunt lets the operating point converge at ss and -40 C, and adds under 0.1 nA a node
+.options method=trap abstol=1e-10 klu rshunt=1e10
 .csparam stop={stop}
 .csparam step={step}
 .csparam tail={tail}

@@ -62,7 +62,7 @@ The lock transient of the settling run beside the model's from the same start is
 
 You need the `signoff` command, which judges every row of the specification against the benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
-The flow also needs ngspice 45 with the OSDI and d_cosim (Icarus) support, OpenVAF, Icarus Verilog, Yosys, Python 3.11, and the ASAP7 kit under `$PDK_ROOT`. The Python packages (numpy, scipy, control, matplotlib, pytest) are installed into `.venv` from requirements.txt.
+The flow also needs ngspice 45 with the OSDI and d_cosim (Icarus) support, OpenVAF, Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3.11, the ASAP7 kit under `$PDK_ROOT`, and the kit's low-threshold Liberty files of the OpenROAD flow under `$FLOW_HOME/platforms/asap7/lib/NLDM`, which the power bench reads. The Python packages (numpy, scipy, control, matplotlib, pytest) are installed into `.venv` from requirements.txt.
 
 ## Getting started
 
@@ -89,7 +89,10 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 | `make loop CORNER=tt` | the model bench's block benches and fit, then the transistor runs from the fitted band, code and vctrl at 3.0 GHz with the reference 100 ps early: the settling run, the ten-cycle run on transistors alone and the cycle-by-cycle comparison with the model; the model's cold starts, phase steps and spread are left to `make model` |
 | `make loop-whole CORNER=tt` | the whole loop on transistors for 1.0 us |
 | `make analysis` | the loop analysis over corners and loop gain, which writes doc/loop_analysis.rst |
-| `make drift` | each calibrated band held over the supply and temperature ranges, against the control window |
+| `make drift` | each calibrated band held over the supply and temperature ranges, against the control window, and the ring's supply pushing at 3.0 GHz with the drift that a held band tolerates (doc/supply_drift.rst) |
+| `make budget` | the noise budget at ss, an estimate from .noise and the ring's impulse sensitivity, which redraws doc/plots/phase_noise_budget.png (doc/noise_budget.rst) |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, which writes doc/crossings.rst |
+| `make wireload` | every bench at its worst corner with the wire load doubled to 0.30 fF, against the figures of a sign-off run in build/signoff (doc/wire_load.rst) |
 | `make pump-mismatch` | Icp x R of bias and pump over 30 seeded threshold samples a corner, and the loop analysis at the extremes |
 | `make startup` | bias and oscillator from power-down through the release of ring_fast, at tt, ss and ff |
 | `make test` | the Python tests and the logic testbenches |
