@@ -420,8 +420,11 @@ def run_case(case, folder, samples, pool, rows, only=None):
 
 def save(case, steps, folder):
     """Write the case's steps and figures to results.json in its run folder."""
-    record = {"case": case, "commit": commit(), "steps": [asdict(step) for step in steps]}
-    (folder / "results.json").write_text(json.dumps(record, indent=1))
+    path = folder / "results.json"
+    earlier = json.loads(path.read_text()).get("commits", []) if path.is_file() else []
+    made = earlier + [commit()] if commit() not in earlier else earlier
+    record = {"case": case, "commits": made, "steps": [asdict(step) for step in steps]}
+    path.write_text(json.dumps(record, indent=1))
 
 
 def load(case, folder, rows):
@@ -453,7 +456,7 @@ def load(case, folder, rows):
         results.update({figure.name: figure.value for figure in step.figures})
         if step.name == "bias_dc":
             results["bias_dc"] = results["iref_ua"]
-    return steps, record.get("commit", "unknown")
+    return steps, record.get("commits", [record.get("commit", "unknown")])
 
 
 def merged(case, steps, folder):
@@ -555,7 +558,8 @@ highest locked Icp x R with the rest of the gain stack, at the case's R, C1 and
 C2. Its Icp x R is from the schematic and its bandwidth and peaking from the
 model. Every other figure is from the schematic.
 
-The figures below come from runs at commit {", ".join(sorted(set(commits)))}.
+The figures below come from runs at {"commit " + commits[0] if len(commits) == 1 else "commits " + ", ".join(commits[:-1]) + " and " + commits[-1]}, in that order. A step run again
+replaces its figures in its case.
 You can run every case with ``make crossings``, or one case with
 ``.venv/bin/python benches/crossings.py --case ss_cold``.
 
@@ -611,7 +615,7 @@ def main(argv=None):
             except ValueError as error:
                 print(error, file=sys.stderr)
                 return 1
-            commits.append(made)
+            commits += [entry for entry in made if entry not in commits]
         names = list(CASES)
     else:
         pending = []
@@ -626,7 +630,10 @@ def main(argv=None):
                 if args.step:
                     done[case] = merged(case, done[case], Path(args.out) / case)
                 save(case, done[case], Path(args.out) / case)
-        commits = [commit()]
+        commits = []
+        for case in names:
+            record = json.loads((Path(args.out) / case / "results.json").read_text())
+            commits += [entry for entry in record["commits"] if entry not in commits]
 
     # report
     misses, failed = 0, 0
