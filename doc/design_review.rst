@@ -32,19 +32,26 @@ First review
        8.46 MHz, peaking at most 2.27 dB, phase margin at least 45.6 degrees
        (see the loop analysis page). Model bench (model fitted to each
        corner's block benches, phase steps at the lowest and highest of ten
-       seeded Icp x R samples at 2.4, 3.0 and 3.6 GHz): bandwidth 5.05 to
-       7.74 MHz and peaking at most 1.76 dB over tt, ss and ff (see the
-       README for the runs). The passives-against-transistors crossing is
-       not yet run.
+       seeded Icp x R samples at 2.4, 3.0 and 3.6 GHz, sign-off run of
+       56769d8): bandwidth 5.07 to 7.40 MHz and peaking at most 1.68 dB over
+       tt, ss and ff. Crossings (``make crossings``, loop analysis
+       at the lowest and highest of ten seeded Icp x R samples with the rest
+       of the gain stack, model): with R and C x 0.8 at ss, bandwidth 4.87 to
+       7.06 MHz and peaking 1.92 dB; with R and C x 1.2 at ff, 5.17 to
+       6.98 MHz and 2.17 dB (see the crossings page).
    * - 2
      - At ff band 31 stayed above 2.35 GHz, and at ss band 0 fell below
        3.65 GHz, when the ring current followed 1/R.
      - serious
      - Bank widened, and the ring current comes from a transistor reference,
        not from a resistor.
-     - osc bench (schematic): tt 1.49 to 4.93 GHz, ss 0.96 to 3.84 GHz, ff
-       2.25 to 6.02 GHz, smallest band overlap 5.96%, 3.80% and 8.45%. The
-       crossings of the ranges are not yet run.
+     - osc bench (schematic, sign-off run of 56769d8): tt 1.50 to 4.92 GHz,
+       ss 0.96 to 3.83 GHz, ff 2.27 to 6.02 GHz, smallest band overlap
+       6.07%, 3.97% and 8.55%.
+       Crossings (``make crossings``, osc bench, schematic): ss at -40 C
+       1.19 to 4.49 GHz, ff at 125 C and 0.665 V 1.76 to 4.69 GHz, ss with
+       R and C x 0.8 1.24 to 3.83 GHz, ff with R and C x 1.2 1.80 to
+       6.04 GHz, smallest overlap 4.55%.
    * - 3
      - A five-step binary search can stop a whole band step from the target,
        and band 0 was never counted.
@@ -63,8 +70,12 @@ First review
      - serious
      - The ring bias is filtered (1 MOhm and 6 pF, 26.5 kHz at tt) with a
        bypass driven by ring_fast.
-     - Not yet run: the budget bench is not built. The bias settles within
-       1 mV 111 ns after enable with the bypass on (vco_settle, tt,
+     - Budget bench at ss (``make budget``, estimate from .noise and the
+       ring's measured sensitivities on the schematic), with the ring's
+       filtered bias among its sources: the filtered bias gives 0.91 ps
+       against its 1.3 ps allocation, and every source together 2.25 ps
+       against the 5 ps row (see the noise budget page). The bias settles
+       within 1 mV 111 ns after enable with the bypass on (vco_settle, tt,
        schematic).
    * - 5
      - With fractional N a window count of 32 reads 31 to 33, so an
@@ -79,9 +90,12 @@ First review
      - 6 mV of reference ripple on vctrl gave -31.6 dBc at 2.2 GHz/V.
      - moderate
      - Ripple allocation 0.25 mV.
-     - Pump transient cp_tran (schematic): 250 MHz ripple on vctrl at most
-       0.021 mV over tt, ss and ff. The pump bench with seeded offsets is
-       not yet run.
+     - Pump bench (schematic detector, pump and bias with the ring's gain
+       measured in the same bench, nominal and ten seeded threshold-offset
+       samples, sign-off run of 56769d8): worst reference spur -81.2 dBc at
+       tt, -86.3 dBc at ss and -78.2 dBc at ff against the -35 dBc row, with
+       34 uV of 250 MHz ripple at most. Pump transient cp_tran (schematic): ripple at most 0.013 mV
+       over tt, ss and ff.
    * - 7
      - CI time was underestimated, and edges can force more than 50 steps a
        cycle.

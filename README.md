@@ -27,21 +27,25 @@ After CONTROL.enable is set, the logic powers the bias and the ring with the rin
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 640e6dd with `.ci/run` (named the sign-off run below); the figures are the same as in that of d3b36ce. Rows that are not met or not built yet are in signoff/pending, which CI prints.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 56769d8 with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
 | output range inside the window | 1.50 to 4.92 GHz | 0.96 to 3.83 GHz | 2.27 to 6.02 GHz | osc bench, sign-off run | schematic |
 | smallest band overlap | 6.07% | 3.97% | 8.55% | osc bench, sign-off run | schematic |
-| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.26 us | 5.03 us | model bench, sign-off run | model |
-| bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.92 MHz | 5.05 to 6.23 MHz | 6.38 to 7.74 MHz | model bench, sign-off run | model |
-| peaking after trim | 1.37 dB | 1.76 dB | 1.64 dB | model bench, sign-off run | model |
-| deviation error at ±0.5% | 0.16% | 0.006% | 0.12% | model bench, sign-off run | model |
-| modulation frequency error | 0.003% | 0.014% | 0.006% | model bench, sign-off run | model |
-| fundamental peak reduction, 1 MHz RBW | 13.8 dB | 13.9 dB | 13.9 dB | model bench, sign-off run | model |
-| lock from a 100 ps step, last 50 of 100 cycles | 12.6 ps, 38.7 ppm | 2.99 ps, 12.5 ppm | 8.10 ps, 46.8 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
-| model against the ten-cycle transistor run | 12.5% (settling run 5.0%) | 10.5% (settling run 3.4%) | 11.5% (settling run 6.7%) | loop bench, sign-off run | model and schematic |
-| ten cycles on transistors alone | 12 output cycles in every divided cycle, +20.0 fC | 12 in every cycle, +22.9 fC | 12 in every cycle, +22.2 fC | loop bench, sign-off run | schematic |
+| divided periods that miscount, moduli 4 to 31 and ten seeded moduli, driven by the ring at band 0 | 0 | 0 | 0 | div bench, sign-off run | schematic |
+| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.29 us | 5.04 us | model bench, sign-off run | model |
+| bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.95 MHz | 5.07 to 5.80 MHz | 6.07 to 7.40 MHz | model bench, sign-off run | model |
+| peaking after trim | 1.38 dB | 1.58 dB | 1.68 dB | model bench, sign-off run | model |
+| deviation error at ±0.5% | 0.15% | 0.085% | 0.17% | model bench, sign-off run | model |
+| modulation frequency error | 0.025% | 0.0043% | 0.034% | model bench, sign-off run | model |
+| fundamental peak reduction, 1 MHz RBW | 13.6 dB | 13.9 dB | 13.9 dB | model bench, sign-off run | model |
+| reference spur at 3.0 GHz, worst of the nominal circuit and ten seeded threshold-offset samples | -81.2 dBc | -86.3 dBc | -78.2 dBc | pump bench, sign-off run | schematic detector, pump and bias, with the ring's gain from the same bench |
+| estimated random jitter, 10 kHz to 100 MHz, spread off, N = 12 | | 2.25 ps | | budget bench, sign-off run (doc/noise_budget.rst) | estimate from .noise and the ring's impulse sensitivity on the schematic |
+| power at 3.0 GHz with ±0.5% spread | 3.04 mW: ring 2.268, logic 0.635, pump, bias and filter 0.082, output buffer and load 0.043, divider 0.011, detector 0.002 | | | power bench, sign-off run | schematic analog blocks, averaged over three whole reference cycles; the logic's share an estimate from its synthesised netlist and OpenSTA |
+| lock from a 100 ps step, last 50 of 100 cycles | 10.9 ps, 32.3 ppm | 8.69 ps, 39.7 ppm | 10.8 ps, 60.3 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
+| model against the ten-cycle transistor run | 8.9% (settling run 5.1%) | 4.9% (settling run 3.3%) | 6.0% (settling run 6.8%) | loop bench, sign-off run | model and schematic |
+| ten cycles on transistors alone | 12 output cycles in every divided cycle, +18.8 fC | 12 in every cycle, +18.6 fC | 12 in every cycle, +20.2 fC | loop bench, sign-off run | schematic |
 | logic bench | 25 cases passed, 0 failures | | | logic bench, sign-off run | logic in Icarus |
 | unknown outputs after reset | 0 | | | reset bench, sign-off run | logic in Icarus |
 | Icp x R over 30 seeded samples, against the corner's nominal | -6.1% to +2.8% | -5.8% to +2.7% | -6.1% to +2.8% | `make pump-mismatch` | schematic |
@@ -53,8 +57,16 @@ Every figure names the run that made it and whether it comes from the schematic 
 | detector pulse, dead zone, offset | 48.5 ps, none, +0.19 ps | 67.1 ps, none, +0.25 ps | 36.6 ps, none, +0.04 ps | `benches/pfd.py` (doc/pfd.rst) | schematic |
 | 250 MHz ripple on vctrl, worst of the window's bottom, middle and top | 0.010 mV | 0.010 mV | 0.013 mV | cp_tran deck (`python -m benches.ngrun benches/cp_tran.sp --corner X --kit INVx2_ASAP7_75t_L`), C2 = 2.4 pF | schematic |
 | held band over supply and temperature | the ring moves -25% to +37% at the calibrated band and vctrl | | | `make drift`, five corner cases, run with the oscillator and pump of the first loop | schematic |
+| ring supply pushing at 3.0 GHz on a held band | +4.36 GHz/V | +4.80 GHz/V | +3.55 GHz/V | `make drift`, pushing table (doc/supply_drift.rst) | schematic |
+| drift that a band held at 3.0 GHz with ±1% spread tolerates, from its calibration point | -21.9 mV of supply, +39 C | +26.3 mV, -70 C | -35.7 mV, +40 C | `make drift`, pushing table | schematic |
+| crossings: ss at -40 C, ff at 125 C and 0.665 V, the passives at 0.8 at ss and 1.2 at ff | | every row met; the detector's pulse is 67.1 and 36.6 ps at the passives crossings, outside its 40 to 60 ps target | | `make crossings` (doc/crossings.rst) | schematic, the loop analysis model |
+| every bench at its worst corner with the wire load doubled to 0.30 fF | | every row met; the settling run's phase error moved most (10.9 to 8.5 ps at tt), and range_low's margin at ff grew from 83 to 84 MHz | | `make wireload` (doc/wire_load.rst) | schematic, and the model fitted at that load |
 
-The loop filter's C2 is 2.4 pF. It was 1.6 pF until the 2.4 GHz cold start at ff missed the lock criterion: the modulator's noise through the widest loop kept the 32-cycle frequency at 100 to 120 ppm (doc/failures/model-lock-mash-ppm.rst). With 2.4 pF the ff cold start to 2.4 GHz still peaks at 90.6 ppm after lock (model), so little of the criterion's 100 ppm is left there. The larger C2 deepened the settling run's undershoot, so the settling run now lasts 0.4 us (doc/failures/loop-settling-length.rst). The ripple row above was rerun with the new C2 (it was 0.015, 0.015 and 0.020 mV with 1.6 pF).
+The loop filter's C2 is 2.4 pF. It was 1.6 pF until the 2.4 GHz cold start at ff missed the lock criterion: the modulator's noise through the widest loop kept the 32-cycle frequency at 100 to 120 ppm (doc/failures/model-lock-mash-ppm.rst). With 2.4 pF the ff cold start to 2.4 GHz still peaked at 90.6 ppm after lock (model, with the oscillator fit of that time, which chose code 3 where the present fit chooses 2), so little of the criterion's 100 ppm was left there. The larger C2 deepened the settling run's undershoot, so the settling run now lasts 0.4 us (doc/failures/loop-settling-length.rst). The ripple row above was rerun with the new C2 (it was 0.015, 0.015 and 0.020 mV with 1.6 pF).
+
+The model bench fits the gain of each operating band over the gain taps' span, because a fit over the whole window read the ring's gain at the lock points 13 to 17% low and chose pump codes one or two steps high (doc/failures/model-osc-gain-interpolation.rst). With that fit the model agreed with the ten-cycle transistor runs within 10.5 to 12.5%. The fit now reads the gain within -6.2% to +6.7% of the ring's.
+
+The pump bench runs the divided clock at zero offset and removes the drift, so its spur bounds the locked spur from above. Runs at the offset that nulls the net charge read the ripple more than 20 dB lower (tt, nominal and seed 2).
 
 The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt in the sign-off run, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model). The model's cold start, spread and phase steps at tt are in doc/plots/model_lock.png, model_spread.png and model_steps.png (`model/bench.py --corner tt --plots`, model).
 
@@ -104,24 +116,30 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 
 The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 7 ps (5 ps at ff), and a run that stops is repeated at the next shorter cap.
 
-The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 640e6dd with `signoff run -j 8` on an 8-core machine (its figures are the sign-off run's above). The model and loop figures are those that the bench prints for its own simulations, the osc figures are ngspice's, and the logic figures Icarus's.
+The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 56769d8 with `signoff run -j 8` on an 8-core machine (its figures are the sign-off run's above). The model, loop, pump, budget, power and div figures are those that each bench prints for its own simulations, the osc figures are ngspice's, and the logic figures Icarus's. A fault reruns its row's bench on a patched copy.
 
 | bench | tt | ss | ff | runs at | sum |
 |---|---|---|---|---|---|
-| osc | 156 | 176 | 152 | every corner | 484 |
-| model | 265 | 273 | 299 | every corner | 836 |
-| loop, block benches and fit | 97 | 95 | 97 | every corner | 289 |
-| loop, transistor runs | 1,187 | 1,203 | 1,747 | every corner | 4,136 |
-| logic | 59 | | | tt, no corners | 59 |
+| osc | 173 | 183 | 155 | every corner | 511 |
+| div | 659 | 530 | 610 | every corner | 1,799 |
+| model | 296 | 292 | 339 | every corner | 927 |
+| loop, block benches and fit | 99 | 98 | 130 | every corner | 327 |
+| loop, transistor runs | 1,019 | 999 | 1,420 | every corner | 3,438 |
+| pump | 134 | 144 | 157 | every corner | 435 |
+| budget | | 301 | | ss | 301 |
+| power | 336 | | | tt | 336 |
+| logic | 52 | | | tt, no corners | 52 |
 | reset | 1 | | | tt, no corners | 1 |
-| logic fault (bench logic rerun on the patched copy) | 63 | | | once | 63 |
-| total | | | | | 5,869 CPU seconds, 97.8 CPU-minutes |
+| logic fault (logic bench, sixth_step_farther) | 58 | | | once | 58 |
+| pump trim fault (model bench, pump_trim_reversed) | 298 | 294 | 389 | every corner | 981 |
+| modulus bits fault (div bench, modulus_bits_crossed) | 958 | 547 | 595 | every corner | 2,100 |
+| total | | | | | 11,266 CPU seconds, 187.8 CPU-minutes |
 
-The transistor runs split into the aim (143, 232 and 240 CPU seconds at tt, ss and ff), the ten-cycle run (357, 313 and 504) and the settling run (679, 650 and 989). The CI run of d3b36ce took 98.2 CPU-minutes.
+The transistor runs of the loop bench split into the aim (155, 157 and 249 CPU seconds at tt, ss and ff), the ten-cycle run (298, 269 and 448) and the settling run (560, 567 and 715). The div bench at tt and its fault run at tt each stopped once on the time step at a 5 ps cap, after 92 and 370 CPU seconds, and were repeated at 3.75 ps. The whole CI run took 58.5 minutes on 8 cores.
 
-The CPU figures move with the machine's load by more than the changes between runs. The sign-off run of the previous commit (4ee3158, settling run at a 6 ps cap at tt and ss) took 90.9 CPU-minutes in all, with 67,828 time points in each settling run at tt and ss against 58,429 here, and a development run of the tt settling deck at the 7 ps cap took 466 CPU seconds against 652 in this sign-off run, for the same time points.
+The CPU figures move with the machine's load by more than some of the changes between runs. In an earlier CI run a development run of the tt settling deck at the 7 ps cap took 466 CPU seconds against 652 in the sign-off run, for the same time points.
 
-The total is over the 90 CPU-minutes that this stage of the sign-off allows, and it is listed as signoff_cpu in signoff/pending. The loop bench is 21 to 31 CPU-minutes a corner against the stage's 15, the model bench 4.4 to 5.0 against 5, and the osc bench 2.5 to 2.9 against 4. The settling run costs most: it grew from 0.3 to 0.4 us when C2 was raised for the lock row at ff, and its step stays at 7 ps (5 ps at ff) because the detector's latches stop the run at 10 ps.
+The total is over the 140 CPU-minutes that this stage of the sign-off allows, and over the 160 of the whole, so it is listed as signoff_cpu in signoff/pending. On a 2-core machine it would take about 94 minutes of the CI's 120. The div bench and its fault take 65 CPU-minutes against the 12 that were planned for them. The divider alone is about 300 transistors, the sweep of moduli 4 to 31 is 490 ring periods at the top band, and trap needs a 5 ps step (3 ps at ff) there (doc/failures/div-bench-cost.rst). The loop bench is 19 to 26 CPU-minutes a corner against 15, the model bench 4.9 to 5.7 against 5, and the osc bench 2.6 to 3.1 against 4.
 
 ## Whole transistor loop
 
@@ -136,5 +154,5 @@ The total is over the 90 CPU-minutes that this stage of the sign-off allows, and
 | model/ | the loop analysis, the profile solver, the Verilog-A blocks and the model bench |
 | benches/ | the ngspice decks and bench scripts |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| tests/ | the Python tests, the logic testbenches, the behavioural loop of the logic bench, the planted fault and their cases |
+| tests/ | the Python tests, the logic testbenches, the behavioural loop of the logic bench, the planted faults and their cases |
 | doc/ | the design review table, the register map, the detector's figures, the loop analysis, failure notes and plots |
