@@ -481,13 +481,6 @@ def commit():
     return f"{head} with local changes" if dirty else head
 
 
-def table(header, body):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *(line(row) for row in body), rule])
-
-
 def format_value(figure):
     if figure.value is None or not math.isfinite(figure.value):
         return "none"
@@ -518,7 +511,7 @@ def write_document(done, path, samples, notes, commits):
                             f"``{' '.join(step.command)}``.{state}")
         heading = f"{title[0].upper()}{title[1:]}"
         sections.append(f"{heading}\n{'-' * len(heading)}\n\n"
-                        f"{table(['block', 'figure', 'value', 'limit', 'result', 'run'], case_rows(steps))}\n\n"
+                        f"{corners.table(['block', 'figure', 'value', 'limit', 'result', 'run'], case_rows(steps))}\n\n"
                         "The runs of this case:\n\n" + "\n".join(commands) + "\n")
     limits = sorted({(figure.name, figure.about, figure.source) for steps in done.values() for step in steps
                      for figure in step.figures})
@@ -545,7 +538,7 @@ ranges, where process, supply, temperature and the passives move against each
 other. The sign-off corners pair ss with 0.665 V, 125 C and R and C x 1.2, and ff
 with 0.735 V, -40 C and R and C x 0.8. The crossings are these four cases:
 
-{table(["case", "corner", "changes"], [[case, corner, ", ".join(f"{k} = {v:g}" for k, v in changes.items())]
+{corners.table(["case", "corner", "changes"], [[case, corner, ", ".join(f"{k} = {v:g}" for k, v in changes.items())]
                                       for case, (corner, changes, _) in CASES.items()])}
 
 Every figure is held to its row of the specification where it has one, and
@@ -573,7 +566,7 @@ Results
 Limits
 ------
 
-{table(["figure", "meaning", "limit taken from"], limit_rows)}
+{corners.table(["figure", "meaning", "limit taken from"], limit_rows)}
 """
     path.write_text(text)
 
