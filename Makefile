@@ -13,7 +13,7 @@ BRINGUP := build/bringup
 BRINGUP_DRIVER := $(BRINGUP)/bringup
 BRINGUP_LOGIC := $(BRINGUP)/ravspread_bus.so
 
-.PHONY: all venv osdi cosim loop loop-whole model analysis budget drift pump-mismatch startup crossings wireload area datasheet bringup flow layout-plot test clean
+.PHONY: all venv osdi cosim loop loop-whole model analysis budget drift drift-range tracking pump-mismatch trk-mismatch pushing startup crossings wireload area datasheet bringup flow layout-plot test clean
 
 all: osdi cosim
 
@@ -60,8 +60,20 @@ wireload: venv osdi cosim
 drift: venv
 	$(PYTHON) benches/drift.py
 
+drift-range: venv
+	$(PYTHON) benches/drift.py --range --corner $(CORNER)
+
+tracking: venv
+	$(PYTHON) benches/tracking.py
+
 pump-mismatch: venv
 	$(PYTHON) benches/pump_mismatch.py
+
+trk-mismatch: venv
+	$(PYTHON) benches/trk_mismatch.py
+
+pushing: venv
+	$(PYTHON) benches/pushing.py
 
 startup: venv
 	$(PYTHON) benches/startup.py

@@ -83,13 +83,15 @@ ELEMENT_NODES = {"N": 4, "R": 2, "C": 2}
 CORE_NODES = ("a1", "a2", "a3", "out")
 CORE_PREFIXES = ("pl", "bandb", "bandr")
 CORE_PORTS = "vdd vss vtop band0 band1 band2 band3 band4 a1 a2 a3 out"
-HEAD_PORTS = "vdd vss vctrl vco_en ring_fast vtop vbp"
+CODE_PORTS = " ".join([f"trk{bit}" for bit in range(4)] + [f"tseg{segment}" for segment in range(15)])
+HEAD_PORTS = "vdd vss vctrl vco_en ring_fast vtop vbp " + CODE_PORTS
 
 
 def split_ring(cells):
     """The ring oscillator of the netlist as two subcircuits that meet at vtop: ring_core (stages, bank, tap) and
     ring_head (enable, bias, filter, V-to-I and supply heads). Every element keeps its line."""
-    found = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", cells)
+    joined = re.sub(r"\n\+", " ", cells)
+    found = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", joined)
     if not found:
         raise BudgetError("the netlist has no vco subcircuit")
     core, head, core_nodes, head_nodes = [], [], set(), set()
@@ -498,22 +500,36 @@ def measure_sensitivities(folder, found, point):
     return base, per_volt, per_amp
 
 
+# Devices of the ring's bias reference ahead of its filter, and of the tracking DAC among them
+DAC_DEVICES = ("nfix", "nbit", "nseg", "ntsw")
+BIAS_DEVICES = ("nref", "rfilt", "nbypass", "npower", "ntie") + DAC_DEVICES
+
+
 def measure_supply_noise(folder, point, vtop):
+    """Noise of the ring's supply current from the heads, of the filtered bias, and of the tracking DAC's share of
+    the filtered bias, each as (frequency, PSD)."""
     run_deck(folder, "budget_head_noise.sp", {"vctrl": point["vctrl"], "vvtop": vtop},
              outputs=["noise_supply.raw", "noise_bias.raw"])
     supply = read_raw(folder / "noise_supply.raw")
     bias = read_raw(folder / "noise_bias.raw")
-    bias_devices = ("nref", "rfilt", "nbypass", "npower", "ntie")
+    return head_groups(supply, bias)
 
-    def group(vectors, inside):
+
+def head_groups(supply, bias):
+    def group(vectors, kinds, inside):
         parts = device_spectra(vectors)
         chosen = [total for device, (total, _) in parts.items()
-                  if (device.split(".")[-1].startswith(bias_devices)) == inside]
+                  if (device.split(".")[-1].startswith(kinds)) == inside]
         if not chosen:
             raise BudgetError("a device group of the ring's heads is empty")
         return vectors["frequency"], sum(chosen)
 
-    return group(supply, False), group(bias, True)
+    # Take the DAC apart by its own names, so a renamed DAC stops the bench rather than leaving the bias group
+    names = [device.split(".")[-1] for device in device_spectra(bias)]
+    missing = [kind for kind in DAC_DEVICES if not any(name.startswith(kind) for name in names)]
+    if missing:
+        raise BudgetError(f"the ring bias noise has no tracking DAC devices named {', '.join(missing)}")
+    return group(supply, BIAS_DEVICES, False), group(bias, BIAS_DEVICES, True), group(bias, DAC_DEVICES, True)
 
 
 def fins(cells, subckt, device):
@@ -593,9 +609,10 @@ def budget(args):
         f"{10 * math.log10(np.interp(1e6, f, stage_free) / 2):.1f} dBc/Hz")
 
     # Ring heads and filtered bias
-    (supply_f, supply_psd), (bias_f, bias_psd) = measure_supply_noise(folder, point, vtop)
+    (supply_f, supply_psd), (bias_f, bias_psd), (dac_f, dac_psd) = measure_supply_noise(folder, point, vtop)
     supply_free = per_amp ** 2 * np.exp(np.interp(np.log(f), np.log(supply_f), np.log(supply_psd))) / f ** 2
     bias_free = per_volt ** 2 * np.exp(np.interp(np.log(f), np.log(bias_f), np.log(bias_psd))) / f ** 2
+    dac_free = per_volt ** 2 * np.exp(np.interp(np.log(f), np.log(dac_f), np.log(dac_psd))) / f ** 2
 
     # Pump and its bias, gated by the reset pulse
     run_deck(folder, "budget_pump_noise.sp", {"code": point["code"], "vctrl": point["vctrl"]},
@@ -632,6 +649,7 @@ def budget(args):
              "divider and detector": in_loop,
              "buffer": buffer_out}
     details = {"ring stages": stage_free * open_shaped, "ring supply heads": supply_free * open_shaped,
+               "ring bias tracking DAC": dac_free * open_shaped,
                "pump": pump_out["pump"], "pump bias": pump_out["pump bias"]}
     total = sum(terms.values())
     figures = {key: jitter_ps(f, value) for key, value in terms.items()}

@@ -15,7 +15,8 @@ vcontrol vctrl 0 {vctrl}
 vhold hold 0 {vvtop} ac 1
 vsense hold vtop 0
 hsense sense 0 vsense 1
-xhead vdd 0 vctrl vco_en ring_fast vtop vbp ring_head
+* tracking code 128
+xhead vdd 0 vctrl vco_en ring_fast vtop vbp 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 ring_head
 
 * KLU breaks .noise, so this deck keeps the default solver
 .control

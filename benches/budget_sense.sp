@@ -20,7 +20,8 @@ vcontrol control 0 {vctrl}
 rcontrol control vctrl 1k
 ccontrol vctrl 0 20f
 
-xhead vdd 0 vctrl vco_en ring_fast vtop vbp ring_head
+* tracking code 128
+xhead vdd 0 vctrl vco_en ring_fast vtop vbp 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 ring_head
 xcore vdd 0 vtop band0 band1 band2 band3 band4 a1 a2 a3 out ring_core
 xbuf vdd 0 out clk_out outbuf
 cclk clk_out 0 30f

@@ -36,13 +36,56 @@ cband3 band3 0 {cline}
 rband4 band_src band4 {rline}
 cband4 band4 0 {cline}
 
+* tracking code 128 through the same line drive
+vcodehi codehi_src 0 {vdd}
+vcodelo codelo_src 0 0
+rtrk0 codelo_src trk0 {rline}
+ctrk0 trk0 0 {cline}
+rtrk1 codelo_src trk1 {rline}
+ctrk1 trk1 0 {cline}
+rtrk2 codelo_src trk2 {rline}
+ctrk2 trk2 0 {cline}
+rtrk3 codelo_src trk3 {rline}
+ctrk3 trk3 0 {cline}
+rtseg0 codehi_src tseg0 {rline}
+ctseg0 tseg0 0 {cline}
+rtseg1 codehi_src tseg1 {rline}
+ctseg1 tseg1 0 {cline}
+rtseg2 codehi_src tseg2 {rline}
+ctseg2 tseg2 0 {cline}
+rtseg3 codehi_src tseg3 {rline}
+ctseg3 tseg3 0 {cline}
+rtseg4 codehi_src tseg4 {rline}
+ctseg4 tseg4 0 {cline}
+rtseg5 codehi_src tseg5 {rline}
+ctseg5 tseg5 0 {cline}
+rtseg6 codehi_src tseg6 {rline}
+ctseg6 tseg6 0 {cline}
+rtseg7 codehi_src tseg7 {rline}
+ctseg7 tseg7 0 {cline}
+rtseg8 codelo_src tseg8 {rline}
+ctseg8 tseg8 0 {cline}
+rtseg9 codelo_src tseg9 {rline}
+ctseg9 tseg9 0 {cline}
+rtseg10 codelo_src tseg10 {rline}
+ctseg10 tseg10 0 {cline}
+rtseg11 codelo_src tseg11 {rline}
+ctseg11 tseg11 0 {cline}
+rtseg12 codelo_src tseg12 {rline}
+ctseg12 tseg12 0 {cline}
+rtseg13 codelo_src tseg13 {rline}
+ctseg13 tseg13 0 {cline}
+rtseg14 codelo_src tseg14 {rline}
+ctseg14 tseg14 0 {cline}
+
 * control voltage at the top of the window, through 1 kOhm and 20 fF as in the osc bench
 vctl ctl_src 0 {vdd-margin}
 rctl ctl_src vctrl 1k
 cctl vctrl 0 20f
 
 * ring on band 0, its tap into the output buffer and the divider as in the analog top
-xvco vdd vss vctrl vco_en ring_fast band0 band1 band2 band3 band4 ring vco
+xvco vdd vss vctrl vco_en ring_fast band0 band1 band2 band3 band4
++ trk0 trk1 trk2 trk3 tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6 tseg7 tseg8 tseg9 tseg10 tseg11 tseg12 tseg13 tseg14 ring vco
 cring ring 0 {cwire}
 xout vdd vss ring clk_out outbuf
 xmmd vdd vss ring m0 m1 m2 m3 m4 fb mmd

@@ -14,7 +14,9 @@ vb3 b3 0 0
 vb4 b4 0 0
 
 * oscillator with its output buffer and tree load
-xvco vdd 0 vctrl en fast b0 b1 b2 b3 b4 ring vco
+* tracking code 128
+xvco vdd 0 vctrl en fast b0 b1 b2 b3 b4
++ 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 ring vco
 xout vdd 0 ring clk_out outbuf
 ctree clk_out 0 30f
 

@@ -22,7 +22,9 @@ vb3 b3 0 {band3*vdd}
 vb4 b4 0 {band4*vdd}
 
 * oscillator with its output buffer, tree load and first divider cell
-xvco vdd 0 vctrl en fast b0 b1 b2 b3 b4 ring vco
+* tracking code 128
+xvco vdd 0 vctrl en fast b0 b1 b2 b3 b4
++ 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 ring vco
 xout vdd 0 ring clk_out outbuf
 ctree clk_out 0 30f
 xdiv vdd 0 ring 0 0 modout divout div23

@@ -42,8 +42,14 @@ xref vdd 0 refin ref_clk refdrv
 vrst rst 0 pwl(0 0 0.2n 0 0.22n {vdd})
 aadc [rst fb_clk ref_clk] [d_rst d_fb d_ref] clock_in
 .model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-alogic [d_rst d_fb d_ref] [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0 d_force_en d_pump_en
-+ d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0 d_m4 d_m3 d_m2 d_m1 d_m0] logic
+* The tracker's comparator inputs are held low, inside its dead band, and
+* its code outputs are left open, because the code lines stay at 128.
+vwindow window 0 0
+awindow [window window window] [d_vc_hi d_vc_mid d_vc_lo] clock_in
+alogic [d_rst d_fb d_ref d_vc_hi d_vc_mid d_vc_lo]
++ [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0 d_force_en d_pump_en
++ d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0 d_m4 d_m3 d_m2 d_m1 d_m0
++ d_t19 d_t18 d_t17 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] logic
 .model logic d_cosim(simulation="ivlng" delay=1p sim_args=["logic.vvp"])
 adac [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0 d_force_en d_pump_en d_icp2 d_icp1 d_icp0
 + d_band4 d_band3 d_band2 d_band1 d_band0 d_m4 d_m3 d_m2 d_m1 d_m0] [a_cal_fail a_lock a_ring_fast a_vco_en a_bias_en
@@ -81,15 +87,37 @@ cw4 dn 0 {cwire}
 cw5 dn_b 0 {cwire}
 cw6 vctrl 0 {cwire}
 
+* window comparators on vctrl, clocked by the reference, enabled with the loop
+vtrack_en a_track_en 0 {vdd}
+rd_track_en a_track_en track_en {rline}
+cd_track_en track_en 0 {cline}
+xtrack vdd 0 vctrl track_en ref_clk vc_hi vc_mid vc_lo track
+cvc_hi vc_hi 0 {cline}
+cvc_mid vc_mid 0 {cline}
+cvc_lo vc_lo 0 {cline}
+
 * behavioural oscillator and divider, fitted at this corner
 .model ring ravspread_vco fcenter={fcenter} bcenter=0 vcenter={vcenter} gain={gain} curve={curve} band=0
 + vhigh={vdd} fnom=3e9
 .model count ravspread_div fref=250e6 fnom=3e9 modulus=-1 vhigh={vdd}
-nvco vctrl 0 0 0 0 0 a_vco_en bank freq phase ring
+* The tracking code stays at the middle code and the drift at zero, the inputs
+* after phase.
+nvco vctrl 0 0 0 0 0 a_vco_en bank freq phase 0 0 0 ring
 ndiv freq a_m0 a_m1 a_m2 a_m3 a_m4 0 slip held fb_model count
 rfb fb_model fbin 200
 xfb vdd 0 fbin fb_clk refdrv
 cw7 fb_clk 0 {cwire}
+
+* copy of the comparators' clock load on the divided clock's driver
+* The comparators' clocks slowed the reference's edge by 10.5 ps (tt), which
+* cut the step at the detector from 100 to 89.5 ps. With the copy both drivers
+* carry the same load, as the divided edge's placement assumes. The copy
+* compares a fixed level, so it leaves vctrl alone.
+vcopy_in copy_in 0 {vctrl0}
+xcopy vdd 0 copy_in track_en fb_clk copy_hi copy_mid copy_lo track
+ccopy_hi copy_hi 0 {cline}
+ccopy_mid copy_mid 0 {cline}
+ccopy_lo copy_lo 0 {cline}
 
 * start from the aimed control voltage with the divided edge behind the reference
 .ic v(a_ring_fast)=0 v(a_vco_en)={vdd} v(a_bias_en)={vdd} v(a_force_sel1)=0 v(a_force_sel0)={vdd} v(a_force_en)=0

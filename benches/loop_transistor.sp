@@ -38,8 +38,14 @@ xref vdd 0 refin ref_clk refdrv
 vrst rst 0 pwl(0 0 0.2n 0 0.22n {vdd})
 aadc [rst fb_clk ref_clk] [d_rst d_fb d_ref] clock_in
 .model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-alogic [d_rst d_fb d_ref] [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0 d_force_en d_pump_en
-+ d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0 d_m4 d_m3 d_m2 d_m1 d_m0] logic
+* The tracker's comparator inputs are held low, inside its dead band, and
+* its code outputs are left open, because the code lines stay at 128.
+vwindow window 0 0
+awindow [window window window] [d_vc_hi d_vc_mid d_vc_lo] clock_in
+alogic [d_rst d_fb d_ref d_vc_hi d_vc_mid d_vc_lo]
++ [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0 d_force_en d_pump_en
++ d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0 d_m4 d_m3 d_m2 d_m1 d_m0
++ d_t19 d_t18 d_t17 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] logic
 .model logic d_cosim(simulation="ivlng" delay=1p sim_args=["logic.vvp"])
 adac [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0 d_force_en d_pump_en d_icp2 d_icp1 d_icp0
 + d_band4 d_band3 d_band2 d_band1 d_band0 d_m4 d_m3 d_m2 d_m1 d_m0] [a_cal_fail a_lock a_ring_fast a_vco_en a_bias_en
@@ -47,7 +53,49 @@ adac [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0
 + a_m4 a_m3 a_m2 a_m1 a_m0] level_out
 .model level_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5p t_fall=5p)
 
+* tracking code 128 from fixed sources
+vcodehi a_codehi 0 {vdd}
+vcodelo a_codelo 0 0
+
 * driver resistance and wire of each line
+rd_trk0 a_codelo trk0 {rline}
+cd_trk0 trk0 0 {cline}
+rd_trk1 a_codelo trk1 {rline}
+cd_trk1 trk1 0 {cline}
+rd_trk2 a_codelo trk2 {rline}
+cd_trk2 trk2 0 {cline}
+rd_trk3 a_codelo trk3 {rline}
+cd_trk3 trk3 0 {cline}
+rd_tseg0 a_codehi tseg0 {rline}
+cd_tseg0 tseg0 0 {cline}
+rd_tseg1 a_codehi tseg1 {rline}
+cd_tseg1 tseg1 0 {cline}
+rd_tseg2 a_codehi tseg2 {rline}
+cd_tseg2 tseg2 0 {cline}
+rd_tseg3 a_codehi tseg3 {rline}
+cd_tseg3 tseg3 0 {cline}
+rd_tseg4 a_codehi tseg4 {rline}
+cd_tseg4 tseg4 0 {cline}
+rd_tseg5 a_codehi tseg5 {rline}
+cd_tseg5 tseg5 0 {cline}
+rd_tseg6 a_codehi tseg6 {rline}
+cd_tseg6 tseg6 0 {cline}
+rd_tseg7 a_codehi tseg7 {rline}
+cd_tseg7 tseg7 0 {cline}
+rd_tseg8 a_codelo tseg8 {rline}
+cd_tseg8 tseg8 0 {cline}
+rd_tseg9 a_codelo tseg9 {rline}
+cd_tseg9 tseg9 0 {cline}
+rd_tseg10 a_codelo tseg10 {rline}
+cd_tseg10 tseg10 0 {cline}
+rd_tseg11 a_codelo tseg11 {rline}
+cd_tseg11 tseg11 0 {cline}
+rd_tseg12 a_codelo tseg12 {rline}
+cd_tseg12 tseg12 0 {cline}
+rd_tseg13 a_codelo tseg13 {rline}
+cd_tseg13 tseg13 0 {cline}
+rd_tseg14 a_codelo tseg14 {rline}
+cd_tseg14 tseg14 0 {cline}
 rd_ring_fast a_ring_fast ring_fast {rline}
 cd_ring_fast ring_fast 0 {cline}
 rd_vco_en a_vco_en vco_en {rline}
@@ -91,7 +139,11 @@ cd_m4 m4 0 {cline}
 
 * analog top, and the clock tree's first inverter and wire
 xtop vdd 0 ref_clk clk_out fb_clk bias_en vco_en ring_fast pump_en force_en force_sel0 force_sel1
-+ band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4 ravspread
++ band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4
++ trk0 trk1 trk2 trk3 tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6 tseg7 tseg8 tseg9 tseg10 tseg11 tseg12 tseg13 tseg14 vco_en vc_hi vc_mid vc_lo ravspread
+cvc_hi vc_hi 0 {cline}
+cvc_mid vc_mid 0 {cline}
+cvc_lo vc_lo 0 {cline}
 Ntreen tree clk_out 0 0 nmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
 Ntreep tree clk_out vdd vdd pmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
 ctreeout tree 0 20f

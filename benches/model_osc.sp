@@ -25,7 +25,9 @@ rstair stair vctrl 1k
 cstair vctrl 0 20f
 
 * ring with its output buffer, the clock-tree estimate and the first divider cell
-xvco vdd 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4 out vco
+* tracking code 128
+xvco vdd 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4
++ 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 out vco
 xbuf vdd 0 out clk_out outbuf
 cclk clk_out 0 30f
 xdiv vdd 0 out 0 0 modout divout div23

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ravspread.limits.toml"
-LEAVES = ["bias", "pfd", "cp", "lpf", "vco", "div23", "outbuf"]
+LEAVES = ["bias", "pfd", "cp", "lpf", "vco", "div23", "outbuf", "track"]
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_L.sp"
 KIT_CELL = re.compile(r"\b(\w+_ASAP7_75t_L)\b")
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"

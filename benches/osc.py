@@ -50,7 +50,9 @@ vstair stair 0 pwl(0 {vlow:g} 1 {vlow:g})
 rstair stair vctrl 1k
 cstair vctrl 0 20f
 
-xvco vddvco 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4 out vco
+* tracking code 128, its high lines on the load supply
+xvco vddvco 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4
++ 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 out vco
 {load}
 * rshunt keeps the operating point of bands 8, 11 and 13 from failing at ff with R and C x 1.2
 .ic v(xvco.a1)=0

@@ -47,7 +47,7 @@ MIN_POINTS_PER_CYCLE = 40
 
 # block supplies of the IP, in the deck's order, and the bench's own supplies
 BLOCKS = [("pump, bias and filter", "bias"), ("detector", "pfd"), ("ring", "ring"),
-          ("output buffer and load", "outbuf"), ("divider", "div")]
+          ("output buffer and load", "outbuf"), ("divider", "div"), ("window comparators", "track")]
 OUTSIDE = [("reference driver", "refdrv"), ("clock tree's first inverter", "tree")]
 COLUMNS = ["ref", "fb", "clk_out", "vctrl"] + [name for _, name in BLOCKS + OUTSIDE]
 

@@ -34,15 +34,19 @@ ravspread supply power with spread on
 * analog top with one supply a block
 * The blocks and wire loads are those of the ravspread subcircuit. Only the
 * supply pins are split, so that each block's current is read on its own.
-.subckt ravspread_supplies vdd_bias vdd_pfd vdd_ring vdd_out vdd_div vss ref_clk clk_out fb_clk bias_en vco_en
-+ ring_fast pump_en force_en force_sel0 force_sel1 band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4
+.subckt ravspread_supplies vdd_bias vdd_pfd vdd_ring vdd_out vdd_div vdd_track vss ref_clk clk_out fb_clk bias_en
++ vco_en ring_fast pump_en force_en force_sel0 force_sel1 band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4
++ trk0 trk1 trk2 trk3 tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6 tseg7 tseg8 tseg9 tseg10 tseg11 tseg12 tseg13 tseg14
++ track_en vc_hi vc_mid vc_lo
 xbias vdd_bias vss bias_en iref bias
 xpfd vdd_pfd vss ref_clk fb_clk up up_b dn dn_b pfd
 xcp vdd_bias vss iref up up_b dn dn_b pump_en icp0 icp1 icp2 vctrl cp
 xlpf vdd_bias vss vctrl force_en force_sel0 force_sel1 lpf
-xvco vdd_ring vss vctrl vco_en ring_fast band0 band1 band2 band3 band4 ring vco
+xvco vdd_ring vss vctrl vco_en ring_fast band0 band1 band2 band3 band4 trk0 trk1 trk2 trk3
++ tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6 tseg7 tseg8 tseg9 tseg10 tseg11 tseg12 tseg13 tseg14 ring vco
 xout vdd_out vss ring clk_out outbuf
 xmmd vdd_div vss ring m0 m1 m2 m3 m4 fb_clk mmd
+xtrack vdd_track vss vctrl track_en ref_clk vc_hi vc_mid vc_lo track
 cw1 iref vss {cwire}
 cw2 up vss {cwire}
 cw3 up_b vss {cwire}
@@ -58,6 +62,7 @@ vpfd vdd_pfd 0 {vdd}
 vring vdd_ring 0 {vdd}
 vout vdd_out 0 {vdd}
 vdiv vdd_div 0 {vdd}
+vtrack vdd_track 0 {vdd}
 
 * supplies outside the IP
 vrefdrv vdd_refdrv 0 {vdd}
@@ -92,8 +97,14 @@ afb_logic [d_fast_on d_fb_on] d_fb_logic gate_or
 .model gate_or d_or(rise_delay=0.1p fall_delay=0.1p)
 
 * logic from preset codes, spread on
-alogic [d_rst d_fb_logic d_ref_logic] [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0
-+ d_force_en d_pump_en d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0 d_l4 d_l3 d_l2 d_l1 d_l0] logic
+* The tracker's comparator inputs are held low, inside its dead band, and
+* its code outputs are left open, because the code lines stay at 128.
+vwindow window 0 0
+awindow [window window window] [d_vc_hi d_vc_mid d_vc_lo] clock_in
+alogic [d_rst d_fb_logic d_ref_logic d_vc_hi d_vc_mid d_vc_lo]
++ [d_cal_fail d_lock d_ring_fast d_vco_en d_bias_en d_force_sel1 d_force_sel0
++ d_force_en d_pump_en d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0 d_l4 d_l3 d_l2 d_l1 d_l0
++ d_t19 d_t18 d_t17 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] logic
 .model logic d_cosim(simulation="ivlng" delay=1p sim_args=["logic.vvp" "+spread=1" "+spread_start=0" "+n_int=12"
 + "+n_frac=0" "+table=./profile.hex"])
 
@@ -152,9 +163,76 @@ cd_m3 m3 0 {cline}
 rd_m4 a_m4 m4 {rline}
 cd_m4 m4 0 {cline}
 
+* tracking code 128 and the window comparators on, as static lines
+vtrk0 a_trk0 0 0
+vtrk1 a_trk1 0 0
+vtrk2 a_trk2 0 0
+vtrk3 a_trk3 0 0
+vtseg0 a_tseg0 0 {vdd}
+vtseg1 a_tseg1 0 {vdd}
+vtseg2 a_tseg2 0 {vdd}
+vtseg3 a_tseg3 0 {vdd}
+vtseg4 a_tseg4 0 {vdd}
+vtseg5 a_tseg5 0 {vdd}
+vtseg6 a_tseg6 0 {vdd}
+vtseg7 a_tseg7 0 {vdd}
+vtseg8 a_tseg8 0 0
+vtseg9 a_tseg9 0 0
+vtseg10 a_tseg10 0 0
+vtseg11 a_tseg11 0 0
+vtseg12 a_tseg12 0 0
+vtseg13 a_tseg13 0 0
+vtseg14 a_tseg14 0 0
+vtrack_en a_track_en 0 {vdd}
+rd_trk0 a_trk0 trk0 {rline}
+cd_trk0 trk0 0 {cline}
+rd_trk1 a_trk1 trk1 {rline}
+cd_trk1 trk1 0 {cline}
+rd_trk2 a_trk2 trk2 {rline}
+cd_trk2 trk2 0 {cline}
+rd_trk3 a_trk3 trk3 {rline}
+cd_trk3 trk3 0 {cline}
+rd_tseg0 a_tseg0 tseg0 {rline}
+cd_tseg0 tseg0 0 {cline}
+rd_tseg1 a_tseg1 tseg1 {rline}
+cd_tseg1 tseg1 0 {cline}
+rd_tseg2 a_tseg2 tseg2 {rline}
+cd_tseg2 tseg2 0 {cline}
+rd_tseg3 a_tseg3 tseg3 {rline}
+cd_tseg3 tseg3 0 {cline}
+rd_tseg4 a_tseg4 tseg4 {rline}
+cd_tseg4 tseg4 0 {cline}
+rd_tseg5 a_tseg5 tseg5 {rline}
+cd_tseg5 tseg5 0 {cline}
+rd_tseg6 a_tseg6 tseg6 {rline}
+cd_tseg6 tseg6 0 {cline}
+rd_tseg7 a_tseg7 tseg7 {rline}
+cd_tseg7 tseg7 0 {cline}
+rd_tseg8 a_tseg8 tseg8 {rline}
+cd_tseg8 tseg8 0 {cline}
+rd_tseg9 a_tseg9 tseg9 {rline}
+cd_tseg9 tseg9 0 {cline}
+rd_tseg10 a_tseg10 tseg10 {rline}
+cd_tseg10 tseg10 0 {cline}
+rd_tseg11 a_tseg11 tseg11 {rline}
+cd_tseg11 tseg11 0 {cline}
+rd_tseg12 a_tseg12 tseg12 {rline}
+cd_tseg12 tseg12 0 {cline}
+rd_tseg13 a_tseg13 tseg13 {rline}
+cd_tseg13 tseg13 0 {cline}
+rd_tseg14 a_tseg14 tseg14 {rline}
+cd_tseg14 tseg14 0 {cline}
+rd_track_en a_track_en track_en {rline}
+cd_track_en track_en 0 {cline}
+cvc_hi vc_hi 0 {cline}
+cvc_mid vc_mid 0 {cline}
+cvc_lo vc_lo 0 {cline}
+
 * analog top, and the clock tree's first inverter and wire
-xtop vdd_bias vdd_pfd vdd_ring vdd_out vdd_div 0 ref_clk clk_out fb_clk bias_en vco_en ring_fast pump_en force_en
-+ force_sel0 force_sel1 band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4 ravspread_supplies
+xtop vdd_bias vdd_pfd vdd_ring vdd_out vdd_div vdd_track 0 ref_clk clk_out fb_clk bias_en vco_en ring_fast pump_en
++ force_en force_sel0 force_sel1 band0 band1 band2 band3 band4 icp0 icp1 icp2 m0 m1 m2 m3 m4
++ trk0 trk1 trk2 trk3 tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6 tseg7 tseg8 tseg9 tseg10 tseg11 tseg12 tseg13 tseg14
++ track_en vc_hi vc_mid vc_lo ravspread_supplies
 Ntreen tree clk_out 0 0 nmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
 Ntreep tree clk_out vdd_tree vdd_tree pmos_lvt nfin=20 l=20n $ input charge of a BUFx16f within 3%
 ctreeout tree 0 20f
@@ -187,10 +265,11 @@ ctree clk_out 0 20f
 
 .tran {step} {stop} 0 {step}
 .control
-save v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) i(vbias) i(vpfd) i(vring) i(vout) i(vdiv) i(vrefdrv) i(vtree)
-run
-wrdata power.dat v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) i(vbias) i(vpfd) i(vring) i(vout) i(vdiv) i(vrefdrv)
+save v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) i(vbias) i(vpfd) i(vring) i(vout) i(vdiv) i(vtrack) i(vrefdrv)
 + i(vtree)
+run
+wrdata power.dat v(ref_clk) v(fb_clk) v(clk_out) v(xtop.vctrl) i(vbias) i(vpfd) i(vring) i(vout) i(vdiv) i(vtrack)
++ i(vrefdrv) i(vtree)
 rusage totcputime traniter accept rejected
 .endc
 .end

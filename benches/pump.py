@@ -24,7 +24,9 @@ RATIO = 12
 TARGET = REFERENCE * RATIO
 SIGMA = 6.7e-3
 SEEDS = tuple(range(1, 11))
-CELLS = ("bias", "pfd", "cp")
+# Offsets are drawn cell by cell in this order. The window comparators come last, so each seed gives the other
+# cells the same offsets with or without them.
+CELLS = ("bias", "pfd", "cp", "track")
 
 # One reference cycle is measured, from QUIET before the first edge. In a run at a 1 ps cap its net charge came
 # within 1% and its ripple within 2% of the second cycle's (tt).
@@ -147,7 +149,7 @@ def read_waveform(path):
 # Threshold offsets
 
 def devices(text):
-    """(line index, cell, name) of every FinFET in the detector, pump and bias subcircuits."""
+    """(line index, cell, name) of every FinFET in the subcircuits of CELLS."""
     found, inside = [], None
     lines = text.split("\n")
     for index, line in enumerate(lines):

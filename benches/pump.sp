@@ -1,4 +1,4 @@
-ravspread pump ripple at 3.0 GHz, detector, pump, bias and filter on transistors
+ravspread pump ripple at 3.0 GHz, detector, pump, bias, filter and window comparators on transistors
 .include header.spice
 .include cells.spice
 .include $ROOT/benches/refdrv.sp
@@ -60,9 +60,10 @@ vgrid grid 0 pwl(
 + r=0 td={refstart-20p}
 rgrid grid 0 1k
 
-* static control lines, pump on
+* static control lines, pump and window comparators on
 vbias_en a_bias_en 0 {vdd}
 vpump_en a_pump_en 0 {vdd}
+vtrack_en a_track_en 0 {vdd}
 vicp0 a_icp0 0 {icp0*vdd}
 vicp1 a_icp1 0 {icp1*vdd}
 vicp2 a_icp2 0 {icp2*vdd}
@@ -72,6 +73,8 @@ rd_bias_en a_bias_en bias_en {rline}
 cd_bias_en bias_en 0 {cline}
 rd_pump_en a_pump_en pump_en {rline}
 cd_pump_en pump_en 0 {cline}
+rd_track_en a_track_en track_en {rline}
+cd_track_en track_en 0 {cline}
 rd_icp0 a_icp0 icp0 {rline}
 cd_icp0 icp0 0 {cline}
 rd_icp1 a_icp1 icp1 {rline}
@@ -88,6 +91,12 @@ vq pump_out vctrl 0
 r1 vctrl c1top {rfilter*rscale}
 c1 c1top 0 {c1filter*cscale}
 c2 vctrl 0 {c2filter*cscale}
+
+* window comparators on vctrl, clocked by the reference, into the logic's lines
+xtrack vdd 0 vctrl track_en ref_clk vc_hi vc_mid vc_lo track
+cvc_hi vc_hi 0 {cline}
+cvc_mid vc_mid 0 {cline}
+cvc_lo vc_lo 0 {cline}
 
 * oscillator's control input as the load on vctrl
 * Only the two gate stacks of its V-to-I are placed, sized as in the

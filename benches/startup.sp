@@ -44,7 +44,9 @@ xbias vdd 0 bias_en iref bias
 vmeter iref irefcp 0
 xcp vdd 0 irefcp up up_b dn dn_b pump_en icp0 icp1 icp2 vctrl cp
 xlpf vdd 0 vctrl force_en force_sel0 force_sel1 lpf
-xvco vdd 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4 ring vco
+* tracking code 128
+xvco vdd 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4
++ 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 ring vco
 cw1 iref 0 {cwire}
 cw1cp irefcp 0 {cwire}
 cw6 vctrl 0 {cwire}

@@ -13,7 +13,9 @@ vb2 band2 0 0
 vb3 band3 0 {vdd}
 vb4 band4 0 0
 
-xvco vdd 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4 out vco
+* tracking code 128
+xvco vdd 0 vctrl vco_en ring_fast band0 band1 band2 band3 band4
++ 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 out vco
 xload 0 vdd out loady INVx2_ASAP7_75t_L
 cout out 0 10f
 cloady loady 0 1f

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from benches import ngrun  # noqa: E402
 from model import bench  # noqa: E402
 
-# Bus lines that the driver sets, as named in the deck, din[3] upwards
+# Bus lines that the driver sets, as named in the deck, din[6] upwards
 BUS_NODES = ["bsel", "bwrite", *(f"ba{bit}" for bit in range(7)), *(f"bd{bit}" for bit in range(16))]
 READ_NODES = [f"rd{bit}" for bit in range(16)]
 SAVED = " ".join(f"v({node})" for node in ["ophase", "freq", "held", "vctrl", "lockflag", "calfail", "b0", "b1", "b2",
@@ -103,16 +103,20 @@ def logic_block(library, vdd):
     digital = [f"d{node}" for node in inputs]
     outputs = [f"q{bit}" for bit in range(len(bench.OUTPUT_NODES))]
     reads = [f"r{bit}" for bit in range(16)]
+    track = [f"t{bit}" for bit in range(20)]
     lines = ["* Logic in Verilator, bus from the driver", bench.bridges(vdd).rstrip()]
     # Clock the logic from a copy of the reference that stays low until its second rising edge. An output of
     # d_cosim that falls among the divider's femtosecond start-up edges is lost, and the shim never sends it again.
     lines.append(f"vlogicref logicref 0 sin({vdd / 2:.4g} {vdd / 2:.4g} {bench.FREF:.6g} {0.75 / bench.FREF:.6g} 0 -90)")
     lines += [f"v{node} {node} 0 external" for node in ["rstn", *BUS_NODES]]
     lines.append(f"abus [{' '.join(inputs)}] [{' '.join(digital)}] toggle")
-    # The shim takes each vector from its top bit down, and Verilator lists the 16-bit read port before the
-    # 22-bit control port
-    lines.append(f"alogic [{' '.join(reversed(digital))}] [{' '.join(reversed(reads))} {' '.join(reversed(outputs))}]"
-                 " logic")
+    # The model has no window comparators, so hold vctrl inside the tracker's dead band
+    lines.append("vwindow window 0 0")
+    lines.append("awindow [window window window] [dvchi dvcmid dvclo] toggle")
+    # The shim takes each vector from its top bit down, with the comparators at the bottom of din, and Verilator
+    # lists the 16-bit read port before the 22-bit control port and the tracker's 20 lines after it
+    lines.append(f"alogic [{' '.join(reversed(digital))} dvchi dvcmid dvclo] [{' '.join(reversed(reads))} "
+                 f"{' '.join(reversed(outputs))} {' '.join(reversed(track))}] logic")
     lines.append(f".model logic d_cosim delay=1p simulation=\"{library}\"")
     lines.append(f"alevels [{' '.join(outputs)}] [{' '.join(bench.OUTPUT_NODES)}] level")
     lines.append(f"areads [{' '.join(reads)}] [{' '.join(READ_NODES)}] level")

@@ -37,8 +37,8 @@ Nutp2 ust ustb utp vdd pmos_lvt nfin=2 l=20n $ two-stack, starts the pulse
 * and up_b cross together.
 Numn umid ust vss vss nmos_lvt nfin=2 l=20n $ drives one inverter and the pass gate
 Nump umid ust vdd vdd pmos_lvt nfin=2 l=20n $ drives one inverter and the pass gate
-Nuon up umid vss vss nmos_lvt nfin=2 l=20n $ one 12-fin switch gate
-Nuop up umid vdd vdd pmos_lvt nfin=3 l=20n $ one 12-fin switch gate, rises with the pass gate's fall
+Nuon up umid vss vss nmos_lvt nfin=2 l=20n $ one 16-fin switch gate
+Nuop up umid vdd vdd pmos_lvt nfin=3 l=20n $ one 16-fin switch gate, rises with the pass gate's fall
 Nuxn umid vdd up_b vss nmos_lvt nfin=1 l=20n $ one fin, as slow as the inverter into one switch gate
 Nuxp umid vss up_b vdd pmos_lvt nfin=1 l=20n $ one fin, as slow as the inverter into one switch gate
 
@@ -71,8 +71,8 @@ Ndtp2 dst dstb dtp vdd pmos_lvt nfin=2 l=20n $ two-stack, starts the pulse
 * feedback side, dn and dn_b into the pump switches
 Ndmn dmid dst vss vss nmos_lvt nfin=2 l=20n $ drives one inverter and the pass gate
 Ndmp dmid dst vdd vdd pmos_lvt nfin=2 l=20n $ drives one inverter and the pass gate
-Ndon dn dmid vss vss nmos_lvt nfin=2 l=20n $ one 12-fin switch gate
-Ndop dn dmid vdd vdd pmos_lvt nfin=3 l=20n $ one 12-fin switch gate, rises with the pass gate's fall
+Ndon dn dmid vss vss nmos_lvt nfin=2 l=20n $ one 16-fin switch gate
+Ndop dn dmid vdd vdd pmos_lvt nfin=3 l=20n $ one 16-fin switch gate, rises with the pass gate's fall
 Ndxn dmid vdd dn_b vss nmos_lvt nfin=1 l=20n $ one fin, as slow as the inverter into one switch gate
 Ndxp dmid vss dn_b vdd pmos_lvt nfin=1 l=20n $ one fin, as slow as the inverter into one switch gate
 

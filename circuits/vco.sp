@@ -1,6 +1,7 @@
 * ravspread ring oscillator
 
-.subckt vco vdd vss vctrl vco_en ring_fast band0 band1 band2 band3 band4 out
+.subckt vco vdd vss vctrl vco_en ring_fast band0 band1 band2 band3 band4 trk0 trk1 trk2 trk3
++ tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6 tseg7 tseg8 tseg9 tseg10 tseg11 tseg12 tseg13 tseg14 out
 
 * enable restored to the rails
 * The line from the logic is a gate input only. The bias reference and the
@@ -16,10 +17,61 @@ Rsoft enr ensoft {1e4*rscale}
 Csoft ensoft vss {5e-15*cscale}
 
 * ring bias reference, supply referred
-Nrefn1 vbpr ensoft rn1 vss nmos_lvt nfin=4 l=20n $ reference sink, its current follows vdd
-Nrefn2 rn1 ensoft vss vss nmos_lvt nfin=4 l=20n $ series half
-Nrefp1 rp1 vbpr vdd vdd pmos_lvt nfin=8 l=20n $ diode, 1/60 of the fixed head
-Nrefp2 vbpr vbpr rp1 vdd pmos_lvt nfin=8 l=20n $ series half
+Nrefp1 rp1 vbpr vdd vdd pmos_lvt nfin=29 l=20n $ diode, about 1/17 of the fixed head
+Nrefp2 vbpr vbpr rp1 vdd pmos_lvt nfin=28 l=20n $ series half
+
+* tracking DAC, fixed part
+* A stack of ten carries the 96 fixed units. The low bits shunt one or more of
+* its sections, so a unit needs no device smaller than a fin and every device
+* keeps its gate at the rail, where threshold offsets matter least.
+Nfix1 vbpr ensoft fx1 vss nmos_lvt nfin=30 l=20n $ fixed, 96 units with the other nine
+Nfix2 fx1 ensoft fx2 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix3 fx2 ensoft fx3 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix4 fx3 ensoft fx4 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix5 fx4 ensoft fx5 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix6 fx5 ensoft fx6 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix7 fx6 ensoft fx7 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix8 fx7 ensoft fx8 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix9 fx8 ensoft fx9 vss nmos_lvt nfin=30 l=20n $ fixed
+Nfix10 fx9 ensoft vss vss nmos_lvt nfin=27 l=20n $ never shunted so power-down holds; 27 fins put code 128 on the ring without tracking
+
+* tracking DAC, low bits
+Nbit3 vbpr trk3 fx5 vss nmos_lvt nfin=1 l=20n $ 8 units, across five sections
+Nbit2 fx5 trk2 fx7 vss nmos_lvt nfin=3 l=20n $ 4 units, across two sections
+Nbit1 fx7 trk1 fx8 vss nmos_lvt nfin=6 l=20n $ 2 units, across one section
+Nbit0 fx8 trk0 fx9 vss nmos_lvt nfin=3 l=20n $ 1 unit, across one section
+
+* tracking DAC, segments of 16 units
+Nseg0 vbpr ensoft sg0 vss nmos_lvt nfin=1 l=20n $ segment 0, 16 units
+Ntsw0 sg0 tseg0 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg1 vbpr ensoft sg1 vss nmos_lvt nfin=1 l=20n $ segment 1, 16 units
+Ntsw1 sg1 tseg1 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg2 vbpr ensoft sg2 vss nmos_lvt nfin=1 l=20n $ segment 2, 16 units
+Ntsw2 sg2 tseg2 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg3 vbpr ensoft sg3 vss nmos_lvt nfin=1 l=20n $ segment 3, 16 units
+Ntsw3 sg3 tseg3 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg4 vbpr ensoft sg4 vss nmos_lvt nfin=1 l=20n $ segment 4, 16 units
+Ntsw4 sg4 tseg4 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg5 vbpr ensoft sg5 vss nmos_lvt nfin=1 l=20n $ segment 5, 16 units
+Ntsw5 sg5 tseg5 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg6 vbpr ensoft sg6 vss nmos_lvt nfin=1 l=20n $ segment 6, 16 units
+Ntsw6 sg6 tseg6 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg7 vbpr ensoft sg7 vss nmos_lvt nfin=1 l=20n $ segment 7, 16 units
+Ntsw7 sg7 tseg7 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg8 vbpr ensoft sg8 vss nmos_lvt nfin=1 l=20n $ segment 8, 16 units
+Ntsw8 sg8 tseg8 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg9 vbpr ensoft sg9 vss nmos_lvt nfin=1 l=20n $ segment 9, 16 units
+Ntsw9 sg9 tseg9 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg10 vbpr ensoft sg10 vss nmos_lvt nfin=1 l=20n $ segment 10, 16 units
+Ntsw10 sg10 tseg10 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg11 vbpr ensoft sg11 vss nmos_lvt nfin=1 l=20n $ segment 11, 16 units
+Ntsw11 sg11 tseg11 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg12 vbpr ensoft sg12 vss nmos_lvt nfin=1 l=20n $ segment 12, 16 units
+Ntsw12 sg12 tseg12 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg13 vbpr ensoft sg13 vss nmos_lvt nfin=1 l=20n $ segment 13, 16 units
+Ntsw13 sg13 tseg13 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
+Nseg14 vbpr ensoft sg14 vss nmos_lvt nfin=1 l=20n $ segment 14, 16 units
+Ntsw14 sg14 tseg14 vss vss nmos_lvt nfin=1 l=20n $ switch and series half
 
 * ring bias filter with start-up bypass
 Rfilt vbpr vbp {1e6*rscale}
@@ -158,7 +210,30 @@ Cwensoft ensoft vss {cwire}
 Cwvbpr vbpr vss {cwire}
 Cwvbp vbp vss {cwire}
 Cwpmid pmid vss {cwire}
-Cwrn1 rn1 vss {cwire}
+Cwfx1 fx1 vss {cwire}
+Cwfx2 fx2 vss {cwire}
+Cwfx3 fx3 vss {cwire}
+Cwfx4 fx4 vss {cwire}
+Cwfx5 fx5 vss {cwire}
+Cwfx6 fx6 vss {cwire}
+Cwfx7 fx7 vss {cwire}
+Cwfx8 fx8 vss {cwire}
+Cwfx9 fx9 vss {cwire}
+Cwsg0 sg0 vss {cwire}
+Cwsg1 sg1 vss {cwire}
+Cwsg2 sg2 vss {cwire}
+Cwsg3 sg3 vss {cwire}
+Cwsg4 sg4 vss {cwire}
+Cwsg5 sg5 vss {cwire}
+Cwsg6 sg6 vss {cwire}
+Cwsg7 sg7 vss {cwire}
+Cwsg8 sg8 vss {cwire}
+Cwsg9 sg9 vss {cwire}
+Cwsg10 sg10 vss {cwire}
+Cwsg11 sg11 vss {cwire}
+Cwsg12 sg12 vss {cwire}
+Cwsg13 sg13 vss {cwire}
+Cwsg14 sg14 vss {cwire}
 Cwrp1 rp1 vss {cwire}
 Cwvcp vcp vss {cwire}
 Cwvn1 vn1 vss {cwire}

@@ -53,10 +53,13 @@ cp      current-steering charge pump with replica bias and a 3-bit current trim
 lpf     R = 8.5 kOhm in series with C1 = 32 pF, C2 = 2.4 pF in shunt, and the
         switches that force vctrl and C1 to a ladder tap during calibration
 vco     three-stage current-starved inverter ring with a 5-bit switched-capacitor
-        bank on each stage
+        bank on each stage, and an 8-bit tracking DAC in its bias reference
 mmd     four 2/3 cells with range extension, modulus 4 to 31
 outbuf  two inverters from the ring's tap into the clock-tree load (30 fF)
-logic   sequencer, lock detector, register block, spread profile and modulator
+track   tap string at 0.40, 0.50 and 0.60 vdd and three clocked comparators on
+        vctrl, sampled once a reference cycle
+logic   sequencer, lock detector, register block, spread profile, modulator and
+        drift tracker
 ======  =========================================================================
 
 Pins
@@ -119,6 +122,35 @@ Spread starts only after lock and always at the table's zero crossing
 (entry 0). Clearing CONTROL.spread_en stops it at the end of its period. Writes
 to the table are dropped while spread is requested or running, so write the
 table before you set spread_en.
+
+Drift tracking
+--------------
+
+While the loop is locked, the drift tracker keeps vctrl near the middle of its
+window as supply and temperature move. It steps an 8-bit tracking code that
+sets the ring-bias reference current ahead of the bias filter (1 MOhm, 6 pF,
+about 6 us at tt), so each step reaches the ring as a slow ramp. The track
+block compares vctrl with 0.40, 0.50 and 0.60 of vdd on each rising edge of
+ref_clk.
+
+A tap held for a whole interval (TRACK_INTERVAL, 512 reference cycles by
+default) trips the tracker, and the code moves one step at the end of every
+interval while vctrl stays beyond that tap. Once vctrl is back inside, the
+tracker stops when the middle comparator's majority changes, taken over one
+spread period while spread runs, so the triangle's own swing of vctrl is never
+taken for drift. Inside the dead band the code does not move.
+
+Calibration always runs at code 128, and tracking stops when lock falls.
+STATUS.track_end is set when the code is at 0 or 255 and vctrl is still beyond
+a tap. It stays set until STATUS is read. With TRACK[1] set the same event
+starts a new calibration from code 128. You can clear TRACK[0] to freeze the
+code, and TRACK_CODE reads it back.
+
+The code reaches x0.68 to x0.74 of the middle code's frequency at code 0 and
+x1.10 to x1.12 at code 255 (drift bench, schematic, tt, ss and ff). That covers cooling and
+rising supply after calibration, but not the x1.37 that a part calibrated at
+-40 C and 0.735 V needs at 125 C and 0.665 V, so the rows drift_range and
+drift_hold are open (see Open items).
 
 Bring-up sequence
 -----------------
@@ -295,8 +327,38 @@ Over the whole supply and temperature ranges a held band moves by -25% to
 moves further after calibration loses lock and must calibrate again, which
 CONTROL.recal makes it do by itself.
 
-A background tracker that keeps vctrl near the middle of its window is
-planned work and is not built. Its rows, drift_range and drift_hold, are open.
+The drift tracker above follows such drift while lock holds, as far as its
+code reaches. The figures of the tracker are below (schematic unless marked).
+
+====================================================  ==========================  ==========================  ==========================
+quantity                                              tt                          ss                          ff
+====================================================  ==========================  ==========================  ==========================
+frequency at codes 0 and 255 against code 128 [1]_    x0.701, x1.116              x0.740, x1.095              x0.680, x1.123
+reach over every calibrated and moved case [1]_       x0.666 to x0.764,           x0.661 to x0.793,           x0.667 to x0.756,
+                                                      x1.085 to x1.129            x1.069 to x1.134            x1.090 to x1.128
+margin_pct, row drift_range [1]_                      -18.72%                     -18.11%                     -16.35%
+largest code step [1]_                                0.503%                      0.467%                      0.517%
+Kvco with the code tracked, against calibration [1]_  x0.737 to x1.921            x0.740 to x1.839            x0.728 to x1.832
+comparator thresholds, rising [1]_                    0.425, 0.354, 0.284 V       0.403, 0.336, 0.268 V       0.447, 0.372, 0.296 V
+code steps, 20 seeds, codes 116 to 139 [2]_                                       0.184 to 0.494%             0.193 to 0.513%
+bias filter time constant [1]_                        6.07 us                     8.69 us                     3.90 us
+====================================================  ==========================  ==========================  ==========================
+
+.. [1] Drift bench, ``signoff sim signoff/ravspread.toml drift --corner X``
+   (doc/drift_range.rst).
+.. [2] ``make trk-mismatch``, no reversal in any sample (doc/tracking_records.rst).
+
+The ring's supply sensitivity at a held band, with code 128 on band 11 at
+vctrl 0.35 V and tt, is +147 %/V (4.39 GHz/V) for a slow supply change, and
+18.6 %/V (0.56 GHz/V) for supply ripple at 1 MHz and 18.4 %/V at 10 MHz,
+where the bias filter no longer passes the supply to the ring and the ring
+slows as the supply rises (``make pushing``, schematic,
+doc/tracking_records.rst).
+
+In the logic closed around the loop model with these figures (tracking bench,
+model), lock holds on the cooling ramps and through a 20 mV supply droop, and
+the warming ramps at ss and tt lose lock once the code is at 255. With the
+code's reach of the plan, x0.71 and x1.37, no case lost lock.
 
 Plots
 =====

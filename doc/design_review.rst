@@ -333,39 +333,57 @@ has been run.
      - A background tracker: window comparators on vctrl and a tracking
        code in the ring-bias reference ahead of its filter, stepped slowly
        while locked.
-     - Not yet run: rows drift_range and drift_hold are not built.
+     - Drift bench (``signoff sim signoff/ravspread.toml drift --corner X``,
+       schematic) and tracking bench (``benches/tracking.py``, model). Both
+       rows miss: margin_pct is -18.72% at tt, -18.11% at ss and -16.35% at
+       ff, and the crossed warming ramps at ss and tt lose lock, because
+       code 255 reaches only x1.07 to x1.13 (doc/drift_range.rst). Open in
+       signoff/pending.
    * - 22
      - A 7-bit linear code with no step above 0.6% cannot span the 1.93 to
        1 of reference current that the drift needs.
      - serious
      - An 8-bit code with a unit of about 0.34% of the middle current.
-     - Not yet run: the drift bench is not built.
+     - Drift bench, all corners (schematic): the largest step is 0.467 to
+       0.517%, from code 0 to 1, and 0.06 to 0.07% at the top. The reach is
+       short at the top (finding 21).
    * - 23
      - Calibrating only at each corner's own supply and temperature never
        runs the die that needs the most current.
      - serious
      - The drift bench calibrates at every extreme and moves to every
        other, and the tracking bench ramps between the crossed extremes.
-     - Not yet run: rows drift_range and drift_hold are not built.
+     - Drift bench: four or five places a corner, each band moved to every
+       other extreme (schematic). Tracking bench: ramps between the crossed
+       extremes at ss, ff and both ways at tt (model). The crossed cases set
+       both rows' misses.
    * - 24
      - With the control head unscaled, Kvco falls up to 27% on warming and
        rises up to 37% on cooling once the tracker restores the frequency.
      - serious
      - The control path's current follows the tracking code.
-     - Not yet run: the drift bench's gain change and the loop analysis at
-       those gains are not built.
+     - Not met. The code-scaled control path clamped the tuning line at
+       code 128 (doc/failures/tracking-control-path-clamp.rst) and was
+       taken out, so Kvco changes by x0.73 to x1.92 with the code tracked,
+       and the loop analysis at the rising gain misses the bandwidth and
+       peaking rows (drift bench and model.corners, doc/drift_range.rst).
+       Open as tracking_gain in signoff/pending.
    * - 25
      - A tracker with only two taps leaves vctrl at a tap, and a 20 mV droop
        then takes the spread's peaks out of the window.
      - moderate
      - A third comparator at 0.50 vdd, and steps until its majority
        changes, over one spread period with spread on.
-     - Not yet run: the tracking bench's droop case is not built.
+     - Tracking bench (model): each ramp case drops the supply 20 mV for
+       50 us after the tracker has acted, and near_tap rides spread beside
+       a tap without hunting. The droop held lock in every case that kept
+       lock through its ramp.
    * - 26
      - A binary code switches 64 units against 63 near the middle code, so
        a step can reverse under threshold mismatch.
      - minor
      - The upper bits thermometer-coded in segments, each unit its own
        instance and degenerated.
-     - Not yet run: the seeded mismatch run of the code's current is not
-       built.
+     - ``make trk-mismatch`` (schematic, 20 seeds at ss and ff): steps of
+       0.184 to 0.513% over codes 116 to 139, no reversal
+       (doc/tracking_records.rst).

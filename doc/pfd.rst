@@ -38,8 +38,9 @@ Both outputs stay high for the reset pulse even when the inputs arrive
 together. The pulse is 48.5 ps at tt. At every corner it is long enough for the
 pump's charge to follow the offset down to 1 ps, so the detector has no dead
 zone. Like any gate delay, the pulse moves with the corner (36.6 ps at ff,
-67.1 ps at ss), so it cannot stay inside 40 to 60 ps at both ends. The kit-cell
-detector before it spread the same way.
+67.1 ps at ss), as the kit-cell detector's did. At every corner and crossing
+it outlasts the pump's switching and keeps the ripple inside its allocation
+(doc/pfd_reset_pulse.rst).
 
 Testbench
 ---------

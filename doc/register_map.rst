@@ -17,23 +17,26 @@ Registers
 
 Unlisted addresses read 0. Bits not named below read 0 and ignore writes.
 
-========== ============ ====== ======= ==============================================================
-Address    Name         Access Reset   Fields
-========== ============ ====== ======= ==============================================================
-0x00       CONTROL      rw     0       [0] enable, [1] spread_en, [2] recal, [3] manual
-0x01       RATIO_INT    rw     12      [4:0] integer part of N (9 to 14 in service, 4 to 31 legal)
-0x02       RATIO_FRAC   rw     0       [15:0] fraction of N in units of 2^-16
-0x03       RING_HOLD    rw     80      [9:0] reference cycles that ring_fast is held after enable
-0x04       MANUAL       rw     0       [4:0] band, [10:8] icp, [11] ring_fast, [12] pump_en,
-                                       [13] force_en, [15:14] force_sel
-0x05       GAIN_TARGET  rw     361     [11:0] G in units of 1/16 (22.56 x 16 = 361)
-0x08       STATUS       ro     0       [0] lock, [1] cal_fail, [2] loss_seen, [6:3] state,
-                                       [9:8] failure cause
-0x09       RESULT       ro     0       [4:0] chosen band, [10:8] pump code
-0x0A       BAND_COUNT   ro     0       [11:0] count of the last band-search window
-0x0B       GAIN_DELTA   ro     0       [15:0] count at 0.64 vdd minus count at 0.36 vdd, signed
-0x40-0x7F  TABLE        wo     0       64 signed 16-bit profile offsets of the fraction
-========== ============ ====== ======= ==============================================================
+========== ================ ====== ======= ==============================================================
+Address    Name             Access Reset   Fields
+========== ================ ====== ======= ==============================================================
+0x00       CONTROL          rw     0       [0] enable, [1] spread_en, [2] recal, [3] manual
+0x01       RATIO_INT        rw     12      [4:0] integer part of N (9 to 14 in service, 4 to 31 legal)
+0x02       RATIO_FRAC       rw     0       [15:0] fraction of N in units of 2^-16
+0x03       RING_HOLD        rw     80      [9:0] reference cycles that ring_fast is held after enable
+0x04       MANUAL           rw     0       [4:0] band, [10:8] icp, [11] ring_fast, [12] pump_en,
+                                           [13] force_en, [15:14] force_sel
+0x05       GAIN_TARGET      rw     361     [11:0] G in units of 1/16 (22.56 x 16 = 361)
+0x06       TRACK            rw     1       [0] enable, [1] recal at a code end
+0x07       TRACK_INTERVAL   rw     512     [15:0] tracker interval in reference cycles (under 16 acts as 16)
+0x08       STATUS           ro     0       [0] lock, [1] cal_fail, [2] loss_seen, [6:3] state,
+                                           [7] track_end, [9:8] failure cause
+0x09       RESULT           ro     0       [4:0] chosen band, [10:8] pump code
+0x0A       BAND_COUNT       ro     0       [11:0] count of the last band-search window
+0x0B       GAIN_DELTA       ro     0       [15:0] count at 0.64 vdd minus count at 0.36 vdd, signed
+0x0C       TRACK_CODE       ro     128     [7:0] tracking code of the ring-bias reference
+0x40-0x7F  TABLE            wo     0       64 signed 16-bit profile offsets of the fraction
+========== ================ ====== ======= ==============================================================
 
 CONTROL.enable starts the sequence below when it rises and powers the loop
 down when it falls, which also clears lock, cal_fail and the failure cause.
@@ -49,6 +52,43 @@ requested or the profile is still running.
 
 MANUAL[11] (ring_fast) lets a run that starts from preset codes choose the
 ring-bias bypass.
+
+Drift tracking
+--------------
+
+The tracking code sets the ring-bias reference ahead of its filter. It is
+128 whenever the sequencer is not in the running state (power-down,
+calibration, failure and manual mode), so the band search and the gain
+measurement see the ring at the middle code. While the loop is running,
+locked and TRACK.enable is set, the tracker reads the window comparators
+(vctrl above 0.60 vdd, above 0.50 vdd and below 0.40 vdd) through two-flop
+synchronisers once a reference cycle.
+
+A tap held for a whole interval (TRACK_INTERVAL, 512 cycles or 2.05 us by
+default) trips the tracker. It then steps the code by one, up when vctrl is
+high. While the outer tap that tripped it holds its majority over an
+interval, vctrl is still outside the dead band and the code steps again at
+the end of that interval. It also steps each interval while spread runs and
+the middle comparator never crossed in it, because vctrl is then farther
+from mid-window than the triangle's own swing. Otherwise it judges the
+middle comparator by its majority over the interval, or over one spread
+period of 8064 cycles while the profile runs, so that the triangle's swing
+of vctrl is never taken for drift. It steps once more if vctrl stayed on its
+first side and stops when the majority changes. Inside the dead band,
+between the outer taps, it does nothing.
+
+Clearing TRACK.enable or a loss of lock freezes the code where it is. A new
+calibration returns it to 128, with ring_fast bypassing the ring-bias filter
+during the start step as at enable.
+
+When the code is at 0 or 255 and the tap is still held for another
+interval, STATUS.track_end is set. It stays set until STATUS is read. With
+TRACK[1] set the same event starts a new calibration from code 128, and
+track_end stays set through it, so you see it after the relock.
+
+The code leaves the logic as trk[3:0], its low four bits in binary, and
+trk_seg[14:0], a thermometer of its high four bits (trk_seg[k] is high when
+code[7:4] is above k), both straight from flops.
 
 Sequencer states
 ----------------
@@ -231,7 +271,10 @@ rtl/cosim/ravspread_cosim.sv wraps the logic for d_cosim with din =
 {rst_n, fb_clk, ref_clk} and dout = {cal_fail, lock, ring_fast, vco_en,
 bias_en, force_sel[1:0], force_en, pump_en, icp[2:0], band[4:0],
 modulus[4:0]}. Bits 19 to 0 are as in the earlier 20-bit top, so a deck must
-list all 22 outputs.
+list all 22 outputs. The tracker has ports of its own after these, because
+the shims pass at most 32 bits a port: track_in = {vc_hi, vc_mid, vc_lo},
+pulled low so that a deck that leaves them open sees vctrl inside the dead
+band, and track_out = {track_en, trk_seg[14:0], trk[3:0]}.
 
 After reset the top writes the registers over the bus, one a reference cycle.
 By default it writes RATIO_INT, RATIO_FRAC, the table if one is given, MANUAL

@@ -5,15 +5,24 @@ The band is calibrated after enable and then held. The ring's current comes
 from a supply-referred reference, so at a held band and a fixed vctrl the
 output frequency follows the supply and the temperature. The loop follows a
 drift by moving vctrl, and lock holds while the held band still covers the
-target and its spread inside the control window, 0.20 V to vdd - 0.20 V. Once
-the band no longer covers them, loss of lock is flagged, and with the register
-bit set a new calibration starts (see the register map).
+target and its spread inside the control window, 0.20 V to vdd - 0.20 V.
+
+With tracking enabled, the tracker also moves the tracking code of the
+ring-bias reference, so that vctrl returns to mid-window and the window is
+kept for supply droops. The band then covers the target for as long as the
+code's ends reach, and this page gives the drift that the window alone
+absorbs, with tracking off. Once the band no longer covers the target, loss of
+lock is flagged, and with the register bit set a new calibration starts (see
+the register map).
 
 All figures on this page are from the schematic (the ring with its output
 buffer, the clock-tree estimate and one div23 input on transistors), in the run
 ``.venv/bin/python benches/drift.py --pushing-only --out build/i7-cross/drift5``
 at commit 96f3031 with local changes, which took 1,205 CPU seconds. The same
-table ends every ``make drift``.
+table ends every ``make drift``. That ring had no tracking DAC. On the ring
+with the DAC at code 128 the drift bench's range run gives +147.5, +161.5 and
++118.0 %/V and -0.111, -0.053 and -0.152 %/C at tt, ss and ff, close to the
+table below (Drift tracking range).
 
 Pushing at 3.0 GHz
 ------------------
@@ -65,5 +74,10 @@ change of -21.9 mV to +26.3 mV and a temperature change of -70 C to +39 C from
 the point where it was calibrated, each on its own. A supply fall and a warming
 both slow the ring, so together they use up the window faster than either
 alone. Over the whole supply and temperature ranges a held band moves by -25%
-to +37% (``make drift``, five corner cases), far more than the window absorbs,
-so a part that drifts further must calibrate again.
+to +37% (``make drift``, five corner cases), far more than the window absorbs.
+The tracking code is meant to take up the rest, so that a part calibrates
+again only when the code reaches an end. On the present ring it does not
+reach far enough. Code 255 gives only x1.07 to x1.13 of code 128 against the
+x1.37 that the crossed cases need, so a band calibrated at 0.735 V and -40 C
+still leaves the window on its way to 0.665 V and 125 C, by up to 18.7% of
+the target (Drift tracking range).

@@ -62,6 +62,18 @@ GAIN_CYCLES = 128
 GAIN_TARGET = 361
 TAPS = (0.36, 0.50, 0.64)
 
+# Tracking code: the ring at the code ends and the middle, at mid window on the band calibrated for 3.0 GHz, and
+# the ring-bias filter's response to a step of one segment
+CODES = (0, 128, 255)
+CODE_REACH = (0.6, 1.6)
+CODE_START = 1.5e-9
+CODE_PERIODS = 8
+LAG_START = 1e-6
+LAG_GUESS = 6e-6
+LAG_SPAN = 8
+LAG_POINTS = 800
+LAG_FIT = (0.1, 0.9)
+
 # Divider run: N_cal 8, then 4, at the top of the ring's range
 DIVIDER_CYCLES = (3, 4)
 
@@ -269,6 +281,9 @@ def vco_values(fit):
     words = [f"p{index}={value:.8g}" for index, value in enumerate(fit["p"])]
     words += [f"g1{index}={value:.8g}" for index, value in enumerate(fit["g1"])]
     words += [f"g2{index}={value:.8g}" for index, value in enumerate(fit["g2"])]
+    if "code" in fit:
+        words += [f"code_low={fit['code']['low']:.8g}", f"code_high={fit['code']['high']:.8g}",
+                  f"code_tau={fit['code']['tau']:.6g}"]
     return f"vcenter={fit['vcenter']:.6g} " + " ".join(words)
 
 
@@ -317,6 +332,85 @@ def measure_oscillator(folder, found):
 
     # The divider's check takes the top band's frequencies over the window
     return fit, {**fitted, TOP_BAND: points[TOP_BAND]}
+
+
+# Tracking code
+
+def code_frequency(folder, found, band, code, level):
+    """Frequency of one band at one tracking code and control level, the ring bias settled through its bypass."""
+    slow = guess(band, found, True) / CODE_REACH[0]
+    fast = guess(band, found, False) / CODE_REACH[1]
+    values = {"band": band, "code": code, "vlevel": level, "tstop": CODE_START + CODE_PERIODS * slow,
+              "tmax": min(fast / STEPS_PER_PERIOD, LONGEST_STEP.get(found["process"], 4e-12))}
+    run_deck(folder, "model_code.sp", values)
+    time_axis, (out,) = columns(folder / "code.txt", 1)
+    vdd = found["vdd"]
+    inside = time_axis >= CODE_START
+    edges = rising(time_axis[inside], out[inside], vdd / 2)
+    swing = np.ptp(out[inside]) if inside.any() else 0.0
+    if edges.size < 5 or swing < 0.8 * vdd:
+        raise BenchError(f"band {band} at code {code}: {max(edges.size - 1, 0)} periods, swing {swing:.3f} V")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def code_factors(frequencies):
+    """Frequency at code 0 and at code 255 over that at the middle code; the code must raise the frequency."""
+    if sorted(frequencies) != sorted(CODES):
+        raise BenchError(f"the code runs cover codes {sorted(frequencies)}, not {', '.join(map(str, CODES))}")
+    values = [frequencies[code] for code in CODES]
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"a code run gave no frequency: {values}")
+    low, middle, high = values
+    if not low < middle < high:
+        raise BenchError(f"the ring does not speed up with the code: {low / 1e9:.4f}, {middle / 1e9:.4f} and "
+                         f"{high / 1e9:.4f} GHz at codes {', '.join(map(str, CODES))}")
+    return low / middle, high / middle
+
+
+def lag_constant(time_axis, value, start):
+    """Time constant of a first-order step response that starts at start, from the log of the remaining share
+    between LAG_FIT of the whole change; the record must settle by its end."""
+    time_axis, value = np.asarray(time_axis, dtype=float), np.asarray(value, dtype=float)
+    if time_axis.ndim != 1 or time_axis.shape != value.shape or time_axis.size < 20:
+        raise BenchError("the filter's step record is too short")
+    if not (np.all(np.isfinite(time_axis)) and np.all(np.isfinite(value))) or np.any(np.diff(time_axis) <= 0):
+        raise BenchError("the filter's step record is garbled")
+    if not time_axis[0] < start < time_axis[-1]:
+        raise BenchError(f"the step at {start:g} s lies outside the record")
+    before = float(np.interp(start, time_axis, value))
+    after = float(value[-1])
+    if abs(after - before) < 1e-5:
+        raise BenchError(f"the step moved the filtered bias by {(after - before) * 1e3:.4f} mV only")
+    share = (value - before) / (after - before)
+    chosen = (time_axis > start) & (share >= LAG_FIT[0]) & (share <= LAG_FIT[1])
+    if np.count_nonzero(chosen) < 5:
+        raise BenchError("the filter's step record holds too few points inside the fitted span")
+    slope, _ = np.polyfit(time_axis[chosen] - start, np.log(1 - share[chosen]), 1)
+    if not slope < 0:
+        raise BenchError("the filtered bias does not settle towards its final value")
+    tau = -1 / slope
+    tail = time_axis >= time_axis[-1] - tau
+    if np.max(np.abs(share[tail] - 1)) > 0.02:
+        raise BenchError(f"the filtered bias has not settled {(time_axis[-1] - start) * 1e6:.1f} us after the step")
+    return tau
+
+
+def measure_code(folder, found, band):
+    """The code ends against the middle code at mid window, and the bias filter's time constant, on transistors."""
+    level = found["vdd"] / 2
+    frequencies = {code: code_frequency(folder, found, band, code, level) for code in CODES}
+    low, high = code_factors(frequencies)
+    guessed = LAG_GUESS * found["rscale"] * found["cscale"]
+    stop = LAG_START + LAG_SPAN * guessed
+    run_deck(folder, "model_lag.sp", {"band": band, "vlevel": level, "tstep": LAG_START, "tmax": stop / LAG_POINTS,
+                                      "tstop": stop})
+    time_axis, (bias,) = columns(folder / "lag.txt", 1)
+    tau = lag_constant(time_axis, bias, LAG_START)
+    say(f"tracking code on band {band} at {level:.3f} V: " + ", ".join(
+        f"{frequencies[code] / 1e9:.4f} GHz at code {code}" for code in CODES)
+        + f", so x{low:.4f} and x{high:.4f} of the middle code; bias filter {tau * 1e6:.3f} us from a step of "
+        f"one segment")
+    return {"low": low, "high": high, "tau": tau}
 
 
 # Calibration as the logic makes it
@@ -572,17 +666,23 @@ def bridges(vdd):
 # Outputs of the wrapper, bit 0 first
 OUTPUT_NODES = ["m0", "m1", "m2", "m3", "m4", "b0", "b1", "b2", "b3", "b4", "c0", "c1", "c2", "en", "fen", "fs0",
                 "fs1", "biasen", "vcoen", "ringfast", "lockflag", "calfail"]
+TRACK_LINES = 20
 
 
 def cosim_block(image, arguments, vdd):
     """The logic in Icarus, driving every control node of the model."""
     listed = " ".join(f'"{word}"' for word in [f"./{image.name}", *arguments])
-    # List both vectors from their top bit down, as ivlng orders them
+    # List every vector from its top bit down, as ivlng orders them
     outputs = " ".join(f"q{bit}" for bit in range(len(OUTPUT_NODES) - 1, -1, -1))
+    track = " ".join(f"t{bit}" for bit in range(TRACK_LINES - 1, -1, -1))
+    # The deck has no window comparators, so hold vctrl inside the tracker's dead band. Its code then stays at
+    # the middle, which the deck's trk node holds.
     return ("* Logic in Icarus\n" + bridges(vdd)
             + f"vrst rstn 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {vdd})\n"
             + "aclocks [refclk fbclk rstn] [dref dfb drst] toggle\n"
-            + f"alogic [drst dfb dref] [{outputs}] logic\n"
+            + "vwindow window 0 0\n"
+            + "awindow [window window window] [dvchi dvcmid dvclo] toggle\n"
+            + f"alogic [drst dfb dref dvchi dvcmid dvclo] [{outputs} {track}] logic\n"
             + f".model logic d_cosim delay=1p simulation=\"ivlng\" sim_args=[{listed}]\n"
             + f"alevels [{' '.join(f'q{bit}' for bit in range(len(OUTPUT_NODES)))}] [{' '.join(OUTPUT_NODES)}] level\n"
             + "vfrac frac 0 0\n")
@@ -915,6 +1015,11 @@ def run(args, ledger):
             f"lock at {point['vctrl']:.4f} V, Kvco {point['kvco'] / 1e9:.3f} GHz/V")
         if not MARGIN <= point["vctrl"] <= vdd - MARGIN:
             raise BenchError(f"{output / 1e9:.1f} GHz locks at {point['vctrl']:.4f} V, outside the control window")
+    # Measure the tracking code on the band calibrated for the spread output
+    if not args.loop:
+        fit["code"] = measure_code(blocks, found, points[SPREAD_OUTPUT]["band"])
+        ledger.charge("tracking code")
+
     # Prepare the model
     osdi = build_osdi(folder)
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",

@@ -8,10 +8,17 @@
 .model lpf ravspread_lpf r=$r c1=$c1 c2=$c2 rscale=$rscale cscale=$cscale vdd=$vdd vhigh=$vdd rforce=$rforce
 
 * Loop
-nvco vctrl b0 b1 b2 b3 b4 vcoen band freq phase vco
+nvco vctrl b0 b1 b2 b3 b4 vcoen band freq phase trk dvdd dtemp vco
 ndiv freq m0 m1 m2 m3 m4 frac error held fbclk div
 ncp error vctrl c0 c1 c2 en cp
 nlpf vctrl plate fen fs0 fs1 lpf
+
+* Tracking code at the middle, and no drift
+* The deck has no window comparators, so the logic's tracker sees vctrl inside
+* its dead band and keeps the middle code.
+vtrk trk 0 0
+vdvdd dvdd 0 0
+vdtemp dtemp 0 0
 
 * Output phase against N times the reference, in cycles, counted while the pump runs
 * It starts at zero when the loop closes, so it stays small and its time-step error with it.

@@ -26,7 +26,14 @@ module ravspread_logic #(
   output logic [1:0]  force_sel,
   output logic        bias_en,
   output logic        vco_en,
-  output logic        ring_fast
+  output logic        ring_fast,
+
+  input  logic        vc_hi,
+  input  logic        vc_mid,
+  input  logic        vc_lo,
+  output logic [3:0]  trk,
+  output logic [14:0] trk_seg,
+  output logic        track_en
 );
 
   logic ref_rst_n, fb_rst_n;
@@ -59,6 +66,10 @@ module ravspread_logic #(
   logic        spread_allowed, spread_request, spread_fb, spread_busy, busy_fb;
   logic signed [15:0] offset;
 
+  logic        track_enable, track_recal, status_read, track_end, track_request, running;
+  logic [15:0] track_interval;
+  logic [7:0]  track_code;
+
   // Synchronise the reset release in each domain
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .sync_rst_n(ref_rst_n));
   reset_sync fb_reset (.clk(fb_clk), .rst_n(rst_n), .sync_rst_n(fb_rst_n));
@@ -72,9 +83,12 @@ module ravspread_logic #(
     .ratio(ratio), .ring_hold(ring_hold), .gain_target(gain_target),
     .manual_band(manual_band), .manual_icp(manual_icp), .manual_ring_fast(manual_ring_fast),
     .manual_pump_en(manual_pump_en), .manual_force_en(manual_force_en), .manual_force_sel(manual_force_sel),
+    .track_enable(track_enable), .track_recal(track_recal), .track_interval(track_interval),
+    .status_read(status_read),
     .table_write(table_write), .table_addr(table_addr), .table_data(table_data),
     .lock(lock), .cal_fail(cal_fail), .loss_seen(loss_seen), .state(state), .cause(cause),
-    .result_band(result_band), .result_icp(result_icp), .band_count(band_count), .gain_delta(gain_delta)
+    .result_band(result_band), .result_icp(result_icp), .band_count(band_count), .gain_delta(gain_delta),
+    .track_end(track_end), .track_code(track_code)
   );
 
   sequencer #(
@@ -87,6 +101,7 @@ module ravspread_logic #(
     .manual_pump_en(manual_pump_en), .manual_force_en(manual_force_en), .manual_force_sel(manual_force_sel),
     .count_open(count_open), .count_done(count_done), .count(count),
     .lock_run(lock_run), .lock(lock), .loss(loss),
+    .track_recal(track_request), .track_moved(track_code != 8'd128), .running(running),
     .band(band), .icp(icp), .pump_en(pump_en), .force_en(force_en), .force_sel(force_sel),
     .bias_en(bias_en), .vco_en(vco_en), .ring_fast(ring_fast), .mode(mode), .spread_allowed(spread_allowed),
     .cal_fail(cal_fail), .loss_seen(loss_seen), .state(state), .cause(cause),
@@ -101,6 +116,17 @@ module ravspread_logic #(
   lock_detect detector (
     .clk(ref_clk), .rst_n(ref_rst_n), .run(lock_run), .edges(edges), .lock(lock), .loss(loss)
   );
+
+  // Track the drift of vctrl while locked
+  drift_track tracker (
+    .clk(ref_clk), .rst_n(ref_rst_n), .vc_hi(vc_hi), .vc_mid(vc_mid), .vc_lo(vc_lo),
+    .enable(track_enable), .recal_enable(track_recal), .interval(track_interval), .running(running),
+    .lock(lock), .spread_on(spread_busy), .end_clear(status_read),
+    .code(track_code), .trk(trk), .trk_seg(trk_seg), .track_end(track_end), .recal_request(track_request)
+  );
+
+  // Power the window comparators with the ring
+  assign track_en = vco_en;
 
   // Start spread only from an idle profile
   // A request that falls while the profile runs is not raised again until the

@@ -28,6 +28,10 @@ module regs #(
   output logic        manual_pump_en,
   output logic        manual_force_en,
   output logic [1:0]  manual_force_sel,
+  output logic        track_enable,
+  output logic        track_recal,
+  output logic [15:0] track_interval,
+  output logic        status_read,
 
   output logic        table_write,
   output logic [5:0]  table_addr,
@@ -41,7 +45,9 @@ module regs #(
   input  logic [4:0]  result_band,
   input  logic [2:0]  result_icp,
   input  logic [11:0] band_count,
-  input  logic [12:0] gain_delta
+  input  logic [12:0] gain_delta,
+  input  logic        track_end,
+  input  logic [7:0]  track_code
 );
 
   localparam logic [6:0] CONTROL = 7'h00;
@@ -50,16 +56,23 @@ module regs #(
   localparam logic [6:0] RING_HOLD = 7'h03;
   localparam logic [6:0] MANUAL = 7'h04;
   localparam logic [6:0] GAIN_TARGET = 7'h05;
+  localparam logic [6:0] TRACK = 7'h06;
+  localparam logic [6:0] TRACK_INTERVAL = 7'h07;
   localparam logic [6:0] STATUS = 7'h08;
   localparam logic [6:0] RESULT = 7'h09;
   localparam logic [6:0] BAND_COUNT = 7'h0A;
   localparam logic [6:0] GAIN_DELTA = 7'h0B;
+  localparam logic [6:0] TRACK_CODE = 7'h0C;
 
   logic [15:0] control_word, ratio_int_word, ratio_frac_word, ring_hold_word, manual_word, gain_target_word;
   logic [15:0] status_word, result_word, band_count_word, gain_delta_word;
+  logic [15:0] track_word, track_code_word;
   logic        write;
 
   assign write = bus_sel && bus_write;
+
+  // Clear STATUS.track_end on the edge that reads it
+  assign status_read = bus_sel && !bus_write && bus_addr == STATUS;
 
   // Write the control registers
   // RESET_MANUAL brings the block up in manual mode with the preset codes on,
@@ -79,6 +92,9 @@ module regs #(
       manual_pump_en <= RESET_MANUAL && RESET_PUMP_EN;
       manual_force_en <= 1'b0;
       manual_force_sel <= 2'd0;
+      track_enable <= 1'b1;
+      track_recal <= 1'b0;
+      track_interval <= 16'd512;
     end else if (write) begin
       case (bus_addr)
         CONTROL: {manual, recal, spread_en, enable} <= bus_wdata[3:0];
@@ -94,6 +110,8 @@ module regs #(
           manual_force_sel <= bus_wdata[15:14];
         end
         GAIN_TARGET: gain_target <= bus_wdata[11:0];
+        TRACK: {track_recal, track_enable} <= bus_wdata[1:0];
+        TRACK_INTERVAL: track_interval <= bus_wdata;
         default: ;
       endcase
     end
@@ -112,10 +130,12 @@ module regs #(
   assign manual_word = {manual_force_sel, manual_force_en, manual_pump_en, manual_ring_fast, manual_icp,
                         3'd0, manual_band};
   assign gain_target_word = {4'd0, gain_target};
-  assign status_word = {6'd0, cause, 1'b0, state, loss_seen, cal_fail, lock};
+  assign status_word = {6'd0, cause, track_end, state, loss_seen, cal_fail, lock};
   assign result_word = {5'd0, result_icp, 3'd0, result_band};
   assign band_count_word = {4'd0, band_count};
   assign gain_delta_word = {{3{gain_delta[12]}}, gain_delta};
+  assign track_word = {14'd0, track_recal, track_enable};
+  assign track_code_word = {8'd0, track_code};
 
   always_comb begin
     bus_rdata = '0;
@@ -127,10 +147,13 @@ module regs #(
         RING_HOLD: bus_rdata = ring_hold_word;
         MANUAL: bus_rdata = manual_word;
         GAIN_TARGET: bus_rdata = gain_target_word;
+        TRACK: bus_rdata = track_word;
+        TRACK_INTERVAL: bus_rdata = track_interval;
         STATUS: bus_rdata = status_word;
         RESULT: bus_rdata = result_word;
         BAND_COUNT: bus_rdata = band_count_word;
         GAIN_DELTA: bus_rdata = gain_delta_word;
+        TRACK_CODE: bus_rdata = track_code_word;
         default: ;
       endcase
     end

@@ -30,6 +30,10 @@ module sequencer #(
   input  logic        lock,
   input  logic        loss,
 
+  input  logic        track_recal,
+  input  logic        track_moved,
+  output logic        running,
+
   output logic [4:0]  band,
   output logic [2:0]  icp,
   output logic        pump_en,
@@ -332,9 +336,13 @@ module sequencer #(
           end
 
         // Recalibrate on a loss of lock, or at once if recal is set while lock is lost
+        // The tracking code returns to the middle for calibration, so a tracker
+        // that has moved it, or that asks for the recalibration at a code end,
+        // restarts from START to bypass the ring-bias filter while it settles.
         RUN:
-          if (recal && !lock) begin
-            current <= SETTLE;
+          if (track_recal || (recal && !lock)) begin
+            if (track_recal || track_moved) current <= START;
+            else                            current <= SETTLE;
             timer <= '0;
             elapsed <= '0;
             settle_last <= 5'(GAIN_SETTLE_CYCLES - 1);
@@ -367,6 +375,7 @@ module sequencer #(
   end
 
   assign state = current;
+  assign running = current == RUN;
 
   // Decode the analog controls
   always_comb begin

@@ -18,12 +18,15 @@ module spread_profile (
   localparam int FRACTION = 16;
 
   logic signed [15:0] entry [64];
+  logic [63:0]        written;
 
   logic               running;
   logic [5:0]         segment;
   logic [6:0]         position;
   logic [5:0]         ahead;
-  logic [5:0]         start_addr, end_addr;
+  logic [5:0]         read_addr;
+  logic               read_end, at_zero;
+  logic signed [15:0] read_data, first_data, second_data;
   logic signed [15:0] node_start, node_end;
   logic signed [16:0] difference;
   logic signed [36:0] scaled;
@@ -35,29 +38,42 @@ module spread_profile (
   // The table is written in the write clock domain and read here without a
   // synchroniser. Write it only while enable and busy are low, so that the
   // entries are static long before the enable reaches this domain.
+  // Only the written flags are reset. An entry reads as zero until it is
+  // written after a reset, as if the whole table were cleared, so the 1,024
+  // data flops need no reset.
   always_ff @(posedge write_clk or negedge write_rst_n) begin
-    if (!write_rst_n) begin
-      for (int i = 0; i < 64; i++) entry[i] <= '0;
-    end else if (write_enable) begin
-      entry[write_addr] <= write_data;
-    end
+    if (!write_rst_n) written <= '0;
+    else if (write_enable) written[write_addr] <= 1'b1;
+  end
+
+  always_ff @(posedge write_clk) begin
+    if (write_enable) entry[write_addr] <= write_data;
   end
 
   // Look one segment ahead
-  // Each read port gets its own address register, because every address bit
-  // fans out to hundreds of mux inputs. The extra cycle of latency is harmless
-  // as the address holds for a whole segment.
+  // One read port fetches the next segment's start entry on even positions
+  // and its end entry on odd ones, so both are held from the fourth cycle of
+  // the segment. The address is registered because each bit fans out to
+  // hundreds of mux inputs. While the look-ahead is at entry 0 (idle and in
+  // the last segment), entries 0 and 1 come from their own taps every cycle,
+  // so the start value and slope follow a table write within three cycles.
   assign ahead = running ? segment + 6'd1 : 6'd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start_addr <= '0;
-      end_addr <= 6'd1;
+      at_zero <= 1'b1;
+      read_addr <= '0;
+      read_end <= 1'b0;
     end else begin
-      start_addr <= ahead;
-      end_addr <= ahead + 6'd1;
+      at_zero <= (ahead == 6'd0);
+      read_addr <= ahead + 6'(position[0]);
+      read_end <= position[0];
     end
   end
+
+  assign read_data = written[read_addr] ? entry[read_addr] : '0;
+  assign first_data = written[0] ? entry[0] : '0;
+  assign second_data = written[1] ? entry[1] : '0;
 
   // Scale the next segment's difference by 2^16 / 126
   // 2^24 / 63 is 266305.016, and 266305 is 2^18 + 2^12 + 2^6 + 1, so four shifted
@@ -75,8 +91,14 @@ module spread_profile (
       difference <= '0;
       slope_next <= '0;
     end else begin
-      node_start <= entry[start_addr];
-      node_end <= entry[end_addr];
+      if (at_zero) begin
+        node_start <= first_data;
+        node_end <= second_data;
+      end else if (read_end) begin
+        node_end <= read_data;
+      end else begin
+        node_start <= read_data;
+      end
       difference <= $signed({node_end[15], node_end}) - $signed({node_start[15], node_start});
       slope_next <= 28'(scaled >>> 9);
     end

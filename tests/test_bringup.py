@@ -166,7 +166,7 @@ def test_register_header_matches_the_register_map(tmp_path):
         elif open_row and line.startswith(" ") and line.strip():
             rows[-1][3] += " " + line.strip()
         open_row = bool(row) or (open_row and line.startswith(" "))
-    assert len(rows) == 11, rows
+    assert len(rows) == 14, rows
     section = text.split("Sequencer states")[1].split("Cause")[0]
     states = re.findall(r"(?m)^(\d+)\s+([a-z][a-z ]*?)\s{2,}", section)
     assert len(states) == 12, states
@@ -179,7 +179,8 @@ def test_register_header_matches_the_register_map(tmp_path):
     lines += [f'  printf("STATE {state} %u\\n", (unsigned) RAVSPREAD_STATE_{name.upper().replace(" ", "_")});'
               for state, name in states]
     for field in ("CONTROL_ENABLE", "CONTROL_SPREAD_EN", "CONTROL_RECAL", "CONTROL_MANUAL", "STATUS_LOCK",
-                  "STATUS_CAL_FAIL", "STATUS_LOSS_SEEN"):
+                  "STATUS_CAL_FAIL", "STATUS_LOSS_SEEN", "STATUS_TRACK_END", "TRACK_ENABLE", "TRACK_RECAL",
+                  "TRACK_INTERVAL_DEFAULT", "TRACK_CODE_MIDDLE"):
         lines.append(f'  printf("{field} %u\\n", (unsigned) RAVSPREAD_{field});')
     for field in ("STATUS_STATE", "STATUS_CAUSE", "RESULT_BAND", "RESULT_CODE"):
         lines.append(f'  for (unsigned k = 0; k < 16; k++) printf("{field} %u %u\\n", k, '
@@ -207,8 +208,17 @@ def test_register_header_matches_the_register_map(tmp_path):
               for _, name, _, spec in rows}
     for label in ("enable", "spread_en", "recal", "manual"):
         assert values[f"CONTROL_{label.upper()}"] == 1 << int(fields["CONTROL"][label])
-    for label in ("lock", "cal_fail", "loss_seen"):
+    for label in ("lock", "cal_fail", "loss_seen", "track_end"):
         assert values[f"STATUS_{label.upper()}"] == 1 << int(fields["STATUS"][label])
+    assert values["TRACK_ENABLE"] == 1 << int(fields["TRACK"]["enable"])
+    assert values["TRACK_RECAL"] == 1 << int(fields["TRACK"]["recal at a code end"])
+
+    # Reset values of the tracker's registers
+    resets = {name: int(reset) for _, name, _, reset in (
+        re.match(r"(0x[0-9A-F]{2})\s+([A-Z_]+)\s+(rw|ro)\s+(\d+)", line).groups()
+        for line in text.splitlines() if re.match(r"0x0[67C]\s", line))}
+    assert values["TRACK_INTERVAL_DEFAULT"] == resets["TRACK_INTERVAL"]
+    assert values["TRACK_CODE_MIDDLE"] == resets["TRACK_CODE"]
 
     # Wider fields: bit k of the register gives bit k - low of the field
     for macro, register, label in (("STATUS_STATE", "STATUS", "state"), ("STATUS_CAUSE", "STATUS", "failure cause"),

@@ -323,3 +323,43 @@ def test_waveform_file_reads_its_columns(tmp_path):
     np.savetxt(path, np.column_stack([time_axis, 2 * time_axis, time_axis, 3 * time_axis]))
     found, (first, second) = budget.read_table(path, 2)
     assert first[-1] == pytest.approx(2e-9) and second[-1] == pytest.approx(3e-9)
+
+
+# Ring heads: supply, filtered bias and the tracking DAC
+
+def head_noise(powers):
+    vectors = {"frequency": np.array([1e3, 1e6]), "onoise_spectrum": np.array([1.0, 1.0])}
+    for device, power in powers.items():
+        vectors[f"onoise_n.xhead.{device}"] = np.sqrt(np.array([power, power]))
+    return vectors
+
+
+HEAD_POWERS = {"nrefp1": 1.0, "nfix1": 2.0, "nbit0": 4.0, "nseg3": 8.0, "ntsw3": 16.0, "nhf1": 32.0, "nvn1": 64.0}
+
+
+def test_head_groups_put_the_dac_in_the_filtered_bias():
+    (_, supply), (_, bias), (_, dac) = budget.head_groups(head_noise(HEAD_POWERS), head_noise(HEAD_POWERS))
+    assert supply[0] == pytest.approx(96.0)
+    assert bias[0] == pytest.approx(31.0)
+    assert dac[0] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("gone", ["nfix1", "nbit0", "nseg3", "ntsw3"])
+def test_head_groups_need_every_part_of_the_dac(gone):
+    powers = {device: power for device, power in HEAD_POWERS.items() if device != gone}
+    with pytest.raises(budget.BudgetError):
+        budget.head_groups(head_noise(powers), head_noise(powers))
+
+
+def test_ring_head_takes_the_code_lines():
+    head = budget.split_ring(VCO).split(".subckt ring_head")[1].split("\n")[0].split()
+    assert head[:7] == ["vdd", "vss", "vctrl", "vco_en", "ring_fast", "vtop", "vbp"]
+    assert head[7:] == [f"trk{bit}" for bit in range(4)] + [f"tseg{segment}" for segment in range(15)]
+
+
+def test_ring_split_reads_continued_lines():
+    continued = VCO.replace("band4 out\n", "band4\n+ trk0 trk1 trk2 trk3 out\n").replace(
+        "Nhead vtop vbp vdd vdd pmos_lvt nfin=4", "Nhead vtop vbp vdd vdd\n+ pmos_lvt nfin=4")
+    text = budget.split_ring(continued)
+    head = text.split(".subckt ring_head")[1]
+    assert "Nhead vtop vbp vdd vdd  pmos_lvt nfin=4 l=20n" in head and "\n+" not in text

@@ -5,10 +5,14 @@ from model import corners
 from model.loop import Loop, nominal_loop
 
 import math
+import re
+from pathlib import Path
 
 import control
 import numpy as np
 import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def known_case(**changes):
@@ -268,3 +272,32 @@ def test_retry_only_on_the_time_step():
     assert bench.retry_on_time_step(ngrun.SimulationFailed("deck failed: ['TRAN:  Timestep too small; time = 1e-9']")) is None
     with pytest.raises(ngrun.SimulationFailed):
         bench.retry_on_time_step(ngrun.SimulationFailed("deck failed: ['Error: unable to open cells.spice']"))
+
+
+# Logic and tracking lines of the transistor decks
+
+def logic_vectors(text):
+    line = next(line for line in text.replace("\n+", " ").split("\n") if line.startswith("alogic "))
+    inputs, outputs = line.split("[")[1:3]
+    return inputs.split("]")[0].split(), outputs.split("]")[0].split()
+
+
+@pytest.mark.parametrize("deck", ["loop_settle.sp", "loop_transistor.sp", "power.sp"])
+def test_decks_give_the_logic_the_tracker_ports(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    inputs, outputs = logic_vectors(text)
+    print(f"{deck}: {len(inputs)} logic inputs, {len(outputs)} outputs")
+    assert len(inputs) == 6 and inputs[3:] == ["d_vc_hi", "d_vc_mid", "d_vc_lo"]
+    assert len(outputs) == 42 and outputs[22:] == [f"d_t{bit}" for bit in range(19, -1, -1)]
+    assert "awindow [window window window] [d_vc_hi d_vc_mid d_vc_lo] clock_in" in text
+
+
+@pytest.mark.parametrize("deck", ["loop_open.sp", "loop_transistor.sp"])
+def test_transistor_decks_hold_code_128(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    driven = dict(re.findall(r"(?m)^rd_(t\w+) (a_code\w+) ", text))
+    print(f"{deck}: code lines {driven}")
+    assert sorted(driven) == sorted([f"trk{bit}" for bit in range(4)] + [f"tseg{seg}" for seg in range(15)])
+    high = sorted(line for line, source in driven.items() if source == "a_codehi")
+    assert high == sorted(f"tseg{seg}" for seg in range(8))
+    assert "vcodehi a_codehi 0 {vdd}" in text and "vcodelo a_codelo 0 0" in text

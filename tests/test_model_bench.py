@@ -1,6 +1,8 @@
 """Tests of the model bench's measurements and picks"""
 
 import math
+import os
+import subprocess
 import sys
 import types
 
@@ -8,6 +10,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
+from benches import ngrun
 from model import bench, spectrum
 from model.loop import Loop
 
@@ -445,3 +448,141 @@ def test_divider_without_waveform_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run_deck", lambda folder, deck, values, method=None: None)
     with pytest.raises(bench.BenchError):
         bench.measure_divider(tmp_path, {"vdd": 0.7, "process": "tt"}, 5e9)
+
+
+# Tracking code
+
+def lag_record(tau, start=1e-6, stop=60e-6, before=0.19, after=0.185, points=1200):
+    time_axis = np.linspace(0, stop, points)
+    moved = np.where(time_axis > start, 1 - np.exp(-(time_axis - start) / tau), 0.0)
+    return time_axis, before + (after - before) * moved
+
+
+@pytest.mark.parametrize("tau", [3e-6, 6e-6])
+def test_lag_reads_a_known_time_constant(tau):
+    time_axis, value = lag_record(tau)
+    assert bench.lag_constant(time_axis, value, 1e-6) == pytest.approx(tau, rel=0.01)
+
+
+def test_lag_reads_a_rising_step_as_a_falling_one():
+    time_axis, value = lag_record(6e-6, before=0.18, after=0.19)
+    assert bench.lag_constant(time_axis, value, 1e-6) == pytest.approx(6e-6, rel=0.01)
+
+
+def test_lag_fails_on_an_unsettled_record():
+    time_axis, value = lag_record(20e-6)
+    with pytest.raises(bench.BenchError):
+        bench.lag_constant(time_axis, value, 1e-6)
+
+
+@pytest.mark.parametrize("change", ["flat", "nan", "short", "late"])
+def test_lag_fails_on_a_garbled_record(change):
+    time_axis, value = lag_record(6e-6)
+    start = 1e-6
+    if change == "flat":
+        value = np.full_like(value, 0.19)
+    elif change == "nan":
+        value[300] = np.nan
+    elif change == "short":
+        time_axis, value = time_axis[:10], value[:10]
+    else:
+        start = 70e-6
+    with pytest.raises(bench.BenchError):
+        bench.lag_constant(time_axis, value, start)
+
+
+def test_code_factors_are_the_ends_over_the_middle():
+    low, high = bench.code_factors({0: 2.1e9, 128: 3.0e9, 255: 4.2e9})
+    assert low == pytest.approx(0.7)
+    assert high == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("frequencies", [
+    {0: 4.2e9, 128: 3.0e9, 255: 2.1e9},
+    {0: 3.0e9, 128: 2.1e9, 255: 4.2e9},
+    {0: 2.1e9, 255: 4.2e9},
+    {0: 2.1e9, 128: float("nan"), 255: 4.2e9},
+])
+def test_code_factors_fail_on_a_wrong_or_missing_code(frequencies):
+    with pytest.raises(bench.BenchError):
+        bench.code_factors(frequencies)
+
+
+def test_code_values_reach_the_oscillator_model():
+    fit = {"vcenter": 0.35, "p": [2e-10, 1e-11, 0.0, 0.0], "g1": [0.0] * 3, "g2": [0.0] * 3}
+    assert "code_" not in bench.vco_values(fit)
+    words = bench.vco_values({**fit, "code": {"low": 0.7, "high": 1.4, "tau": 6e-6}}).split()
+    assert {"code_low=0.7", "code_high=1.4", "code_tau=6e-06"} <= set(words)
+
+
+STEP_DECK = """vco code step
+.model ring ravspread_vco fcenter=3e9 bcenter=0 vcenter=0.35 gain=0.45 curve=0 band=0 vhigh=0.7 fnom=3e9
++ code_low=0.7 code_high=1.4 code_tau=1u supply_coef=0.02 temp_coef=-0.001
+vc vctrl 0 0.35
+ven en 0 0.7
+vtrk trk 0 pwl(0 0 1u 0 1.001u 16 5u 16 5.001u -64)
+vdv dvdd 0 pwl(0 0 8u 0 8.001u 0.01)
+vdt dtemp 0 pwl(0 0 9u 0 9.001u 10)
+nvco vctrl 0 0 0 0 0 en bank freq phase trk dvdd dtemp ring
+nopen vctrl 0 0 0 0 0 en bank2 freq2 phase2 ring
+.control
+tran 10n 10u 0 10n uic
+meas tran first find v(freq) at=2u
+meas tran settled find v(freq) at=4.999u
+meas tran down find v(freq) at=7.99u
+meas tran supply find v(freq) at=8.5u
+meas tran temp find v(freq) at=9.5u
+meas tran open find v(freq2) at=9.5u
+.endc
+.end
+"""
+
+
+def test_oscillator_model_follows_the_code_through_the_filter_and_the_drift(tmp_path):
+    """Code +16 units, then -64, then 10 mV of supply and 10 C, against the closed forms in MHz from 3.0 GHz.
+
+    The second instance leaves the three inputs open. Its phase node has no DC solution, so the run starts from
+    uic, as every model run does."""
+    image = tmp_path / "vco.osdi"
+    done = subprocess.run(["openvaf", str(bench.SOURCES / "vco.va"), "-o", str(image)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{image}'\n")
+    (tmp_path / "step.sp").write_text(STEP_DECK)
+    done = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    figures = ngrun.measures(done.stdout)
+    assert done.returncode == 0 and len(figures) == 6, done.stdout + done.stderr
+
+    def factor(units):
+        return 1 + (1 - 0.7) * units / 128 if units < 0 else 1 + (1.4 - 1) * units / 127
+
+    def lagged(start, end, elapsed):
+        return end + (start - end) * math.exp(-elapsed)
+
+    expected = {"first": factor(lagged(0, 16, 1)), "settled": factor(lagged(0, 16, 3.999)),
+                "down": factor(lagged(lagged(0, 16, 4), -64, 2.99)),
+                "supply": factor(lagged(lagged(0, 16, 4), -64, 3.5)) * (1 + 0.02 * 0.01),
+                "temp": factor(lagged(lagged(0, 16, 4), -64, 4.5)) * (1 + 0.02 * 0.01 - 0.001 * 10),
+                "open": 1.0}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx((value - 1) * 3e3, abs=0.05), name
+
+
+# Logic in the model deck
+
+def test_cosim_block_gives_the_wrapper_every_port():
+    text = bench.cosim_block(types.SimpleNamespace(name="logic.vvp"), [], 0.7)
+    line = next(line for line in text.split("\n") if line.startswith("alogic "))
+    inputs, outputs = [group.split() for group in line.split("[")[1:3]]
+    outputs = [word.rstrip("]") for word in outputs if word != "logic"]
+    assert inputs == ["drst", "dfb", "dref", "dvchi", "dvcmid", "dvclo]"]
+    assert len(outputs) == len(bench.OUTPUT_NODES) + bench.TRACK_LINES == 42
+    assert outputs[0] == f"q{len(bench.OUTPUT_NODES) - 1}" and outputs[-1] == "t0"
+    assert "awindow [window window window] [dvchi dvcmid dvclo] toggle" in text
+    assert "vwindow window 0 0" in text
+
+
+def test_wrapper_has_the_ports_that_the_model_deck_lists():
+    wrapper = bench.WRAPPER.read_text()
+    assert "[21:0] dout" in wrapper and "[2:0]  track_in" in wrapper
+    assert f"[{bench.TRACK_LINES - 1}:0] track_out" in wrapper

@@ -277,3 +277,13 @@ def test_time_reversals_of_the_icarus_shim():
         power.reversals_in(log + "Error: simulation(s) aborted\n", 5e-12)
     with pytest.raises(power.BenchFailed, match="reported an error"):
         power.reversals_in("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n", 5e-12)
+
+
+def test_deck_writes_the_columns_in_the_bench_order():
+    text = (power.ROOT / "benches" / "power.sp").read_text().replace("\n+", " ")
+    written = next(line for line in text.split("\n") if line.startswith("wrdata power.dat")).split()[2:]
+    assert written[:4] == ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xtop.vctrl)"]
+    assert written[4:] == ["i(vbias)", "i(vpfd)", "i(vring)", "i(vout)", "i(vdiv)", "i(vtrack)", "i(vrefdrv)",
+                           "i(vtree)"]
+    assert power.COLUMNS[4:] == ["bias", "pfd", "ring", "outbuf", "div", "track", "refdrv", "tree"]
+    assert "xtrack vdd_track vss vctrl track_en ref_clk vc_hi vc_mid vc_lo track" in text

@@ -142,6 +142,8 @@ BLOCKS = [
     ".subckt vco vdd vss a\nNv1 a a vss vss nmos_lvt nfin=4 l=20n\n.ends vco\n",
     ".subckt bias vdd vss a\nNb1 a a vss vss nmos_lvt nfin=2 l=20n $ unit\n.ends bias\n",
     ".subckt pfd vdd vss a\nNp1 a a vss vss nmos_lvt nfin=1 l=20n\n.ends pfd\n",
+    ".subckt track vdd vss a\nNt1 a a vss vss nmos_lvt nfin=1 l=20n\nNt2 a a vdd vdd pmos_lvt nfin=1 l=20n\n"
+    ".ends track\n",
 ]
 NETLIST = "".join(BLOCKS)
 
@@ -154,14 +156,14 @@ def offsets(text):
 def test_offsets_go_on_the_listed_cells_only_and_before_the_comment():
     text, count, largest = pump.with_offsets(NETLIST, 3)
     drawn = offsets(text)
-    assert count == 4 and sorted(drawn) == ["Nb1", "Nc1", "Nc2", "Np1"]
+    assert count == 6 and sorted(drawn) == ["Nb1", "Nc1", "Nc2", "Np1", "Nt1", "Nt2"]
     assert "delvtrand" not in text.split("Nv1")[1].split("\n")[0]
     assert "Nc1 a b vss vss nmos_lvt nfin=8 l=20n delvtrand=" in text and text.count("$ unit") == 2
     assert largest == pytest.approx(max(abs(value) for value in drawn.values()))
 
 
 def test_offsets_do_not_follow_the_order_of_the_cells():
-    reordered = "".join([BLOCKS[3], BLOCKS[1], BLOCKS[0], BLOCKS[2]])
+    reordered = "".join([BLOCKS[4], BLOCKS[3], BLOCKS[1], BLOCKS[0], BLOCKS[2]])
     first, second = offsets(pump.with_offsets(NETLIST, 5)[0]), offsets(pump.with_offsets(reordered, 5)[0])
     assert first == second
     assert first != offsets(pump.with_offsets(NETLIST, 6)[0])
@@ -171,12 +173,22 @@ def test_offsets_are_drawn_at_the_stated_sigma():
     many = "".join(f".subckt {cell} a\n" + "".join(f"N{cell}{k} a a 0 0 nmos_lvt nfin=1 l=20n\n" for k in range(400))
                    + f".ends {cell}\n" for cell in pump.CELLS)
     values = np.array(list(offsets(pump.with_offsets(many, 1)[0]).values()))
-    assert values.size == 1200 and np.std(values) == pytest.approx(6.7e-3, rel=0.08)
+    assert values.size == 1600 and np.std(values) == pytest.approx(6.7e-3, rel=0.08)
 
 
 def test_offsets_need_every_cell():
     with pytest.raises(SystemExit):
         pump.with_offsets("".join(BLOCKS[:3]), 1)
+    with pytest.raises(SystemExit):
+        pump.with_offsets("".join(BLOCKS[:4]), 1)
+
+
+def test_window_comparators_leave_the_other_cells_offsets_as_drawn_without_them(monkeypatch):
+    drawn = offsets(pump.with_offsets(NETLIST, 4)[0])
+    monkeypatch.setattr(pump, "CELLS", ("bias", "pfd", "cp"))
+    without = offsets(pump.with_offsets("".join(BLOCKS[:4]), 4)[0])
+    assert sorted(without) == ["Nb1", "Nc1", "Nc2", "Np1"]
+    assert all(drawn[name] == value for name, value in without.items())
 
 
 # operating point from the ring

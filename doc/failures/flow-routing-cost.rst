@@ -36,5 +36,10 @@ netlist and parasitics for the timing check are written by flow/extract.tcl.
 The remedy lies in the logic rather than in the flow. A table of flip-flops
 without reset (DFFHQNx1, 0.292 um2 against 0.379 um2 for DFFASRHQNx1, and
 without its set and reset pins) would remove 1,024 loads from the reset tree,
-and latches (DHLx1, 0.219 um2) would shrink the storage again. Neither is
-built.
+and latches (DHLx1, 0.219 um2) would shrink the storage again. The first is
+built: the table now keeps its data in flops without reset behind one written
+flag an entry (Attempts, in Sign-off time with the logic's flow). With it and
+the drift tracker, the logic maps to 12,724 cells after repair, and the flow
+took 2,949 CPU seconds with no violation after detailed routing
+(``.venv/bin/python flow/run.py --out build/flow_trk`` on two threads, routed
+logic). Latches are not built.

@@ -28,13 +28,33 @@ Attempts
    development run the logic's power at TT read 1.275 mW this way and 1.249 mW
    from the detailed-routed layout with extracted parasitics (OpenSTA, the same
    activity), and the global-routed flow costs about 10 CPU-minutes against 71.
+#. The profile table now resets one written flag for each entry in place of
+   its 1,024 data flops, and an entry that is not written since the reset
+   reads as zero. One read port fetches the next segment's start and end
+   entries on alternate cycles, and entries 0 and 1 have taps of their own for
+   the start. A development testbench ran the table of 183a000 beside the
+   new one (four seeds, 160 random enable bursts with table rewrites and
+   resets between them, 4.3 million samples) and found offset and busy equal
+   at every sample. In yosys onto the kit's low-threshold cells at TT, the profile
+   alone maps to 6,012 cells and 796 um2 against 7,127 and 878, and the logic
+   to 9,099 cells and 1,227 um2 against 10,217 and 1,309 (the synthesis check
+   of the logic's test script, with the other blocks of 183a000). Yosys maps
+   the data flops onto DFFHQx4 (0.364 um2), so little of the area gain comes
+   from the storage. The routed netlist of build/flow/trial2 holds one
+   TIEHIx1 for each of its 1,773 DFFASRHQNx1, so about 960 tie cells should
+   also go. With the new table and the drift tracker (376 cells in yosys), the flow
+   (``.venv/bin/python flow/run.py --out build/flow_trk``, two threads) took
+   2,949 CPU seconds against 4,467 alone before, with 12,724 cells after
+   repair against 14,305, no violation after detailed routing, and setup and
+   hold slack of +0.104 and +0.015 ns.
 
 Cause
 -----
 
 The router's cost follows the logic's cell count, and about a third of the
 cells are the profile table's (see the note on the cost of the logic's
-detailed routing). A smaller table, of flip-flops without reset or of latches
-read through one port, is a change of the logic and its register map and is
-not made here. The item stays open as signoff_cpu with the figures of the last
-CI run in the README.
+detailed routing). The table still holds a hold multiplexer in front of each
+of its 1,024 data flops, because the kit's flip-flops have no enable. Latches
+or gated write clocks for each entry would remove them, but the flow's timing
+checks have not been set up for either. The item stays open as signoff_cpu
+with the figures of the last CI run in the README.

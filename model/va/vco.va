@@ -2,10 +2,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ravspread_vco(vctrl, b0, b1, b2, b3, b4, en, bank_code, freq, phase);
-    input vctrl, b0, b1, b2, b3, b4, en;
+// The last three ports may be left off. Each then reads zero, which is the middle tracking code and no drift.
+module ravspread_vco(vctrl, b0, b1, b2, b3, b4, en, bank_code, freq, phase, trk, dvdd, dtemp);
+    input vctrl, b0, b1, b2, b3, b4, en, trk, dvdd, dtemp;
     output bank_code, freq, phase;
-    electrical vctrl, b0, b1, b2, b3, b4, en, bank_code, freq, phase;
+    electrical vctrl, b0, b1, b2, b3, b4, en, bank_code, freq, phase, trk, dvdd, dtemp, lagged;
 
     // Quadratic form: fcenter at vcenter on band bcenter, bank as relative capacitance per band step
     parameter real fcenter = 3.0e9;
@@ -34,7 +35,18 @@ module ravspread_vco(vctrl, b0, b1, b2, b3, b4, en, bank_code, freq, phase);
     parameter real settle = 50e-12;       // bank code settling time
     parameter real scale = 1e-12;
 
-    real code, bit0, bit1, bit2, bit3, bit4, held, linear, square, dv, f, on;
+    // Tracking code, read as units from the middle code (trk in V): frequency at code 0 and at code 255 over
+    // that at the middle code, and the ring-bias filter's time constant
+    parameter real code_low = 1.0;
+    parameter real code_high = 1.0;
+    parameter real code_tau = 6e-6 from (0:inf);
+
+    // Drift from the calibration point: supply change dvdd in V, temperature change dtemp read in C
+    parameter real supply_coef = 0.0;     // 1/V
+    parameter real temp_coef = 0.0;       // 1/C
+    parameter real leak = 1e-12;          // holds an open input at zero
+
+    real code, bit0, bit1, bit2, bit3, bit4, held, linear, square, dv, f, on, distance, factor, drift;
 
     analog begin
         // Read band bits
@@ -69,6 +81,20 @@ module ravspread_vco(vctrl, b0, b1, b2, b3, b4, en, bank_code, freq, phase);
             f = 1 / ((p0 + p1*held + p2*held*held + p3*held*held*held) * max(1 + linear*dv + square*dv*dv, 0.05));
         end else
             f = fcenter * (1 + bank*bcenter) / (1 + bank*held) * (1 + gain*dv + curve*dv*dv);
+
+        // Scale by the tracking code behind the bias filter, and by the drift
+        I(trk) <+ leak * V(trk);
+        I(dvdd) <+ leak * V(dvdd);
+        I(dtemp) <+ leak * V(dtemp);
+        I(lagged) <+ scale * ddt(V(lagged));
+        I(lagged) <+ -scale * (V(trk) - V(lagged)) / code_tau;
+        distance = V(lagged);
+        if (distance < 0)
+            factor = 1 + (1 - code_low) * distance / 128;
+        else
+            factor = 1 + (code_high - 1) * distance / 127;
+        drift = 1 + supply_coef * V(dvdd) + temp_coef * V(dtemp);
+        f = f * factor * drift;
         f = max(f, 0.05 * fnom);
 
         // Stop the ring while disabled

@@ -19,7 +19,15 @@
 `define RESET_PUMP 1
 `endif
 
-module ravspread_cosim (input wire [2:0] din, output wire [21:0] dout);
+// The tracker's lines are ports of their own after din and dout, because the
+// shims pass at most 32 bits a port. Their inputs are pulled low, so a run
+// that leaves them open sees vctrl inside the dead band.
+module ravspread_cosim (
+  input  wire [2:0]  din,
+  output wire [21:0] dout,
+  input  tri0 [2:0]  track_in,
+  output wire [19:0] track_out
+);
 
   localparam [6:0] CONTROL = 7'h00;
   localparam [6:0] RATIO_INT = 7'h01;
@@ -79,6 +87,9 @@ module ravspread_cosim (input wire [2:0] din, output wire [21:0] dout);
   wire [2:0] icp_out;
   wire [1:0] force_sel_out;
   wire       pump_en_out, force_en_out, bias_en_out, vco_en_out, ring_fast_out, lock, cal_fail;
+  wire [3:0] trk;
+  wire [14:0] trk_seg;
+  wire       track_en;
   reg        lock_seen = 1'b0;
   reg        cal_fail_seen = 1'b0;
 
@@ -263,7 +274,13 @@ module ravspread_cosim (input wire [2:0] din, output wire [21:0] dout);
     .force_sel(force_sel_out),
     .bias_en(bias_en_out),
     .vco_en(vco_en_out),
-    .ring_fast(ring_fast_out)
+    .ring_fast(ring_fast_out),
+    .vc_hi(track_in[2]),
+    .vc_mid(track_in[1]),
+    .vc_lo(track_in[0]),
+    .trk(trk),
+    .trk_seg(trk_seg),
+    .track_en(track_en)
   );
 
   // Report the status flags as they change
@@ -284,5 +301,6 @@ module ravspread_cosim (input wire [2:0] din, output wire [21:0] dout);
   // Drive unknown outputs when the settings are unusable
   assign dout = broken ? 22'bx : {cal_fail, lock, ring_fast_out, vco_en_out, bias_en_out, force_sel_out, force_en_out,
                                   pump_en_out, icp_out, band_out, modulus};
+  assign track_out = broken ? 20'bx : {track_en, trk_seg, trk};
 
 endmodule

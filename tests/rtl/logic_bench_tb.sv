@@ -16,10 +16,13 @@ module logic_bench_tb;
   localparam logic [6:0] RING_HOLD = 7'h03;
   localparam logic [6:0] MANUAL = 7'h04;
   localparam logic [6:0] GAIN_TARGET = 7'h05;
+  localparam logic [6:0] TRACK = 7'h06;
+  localparam logic [6:0] TRACK_INTERVAL = 7'h07;
   localparam logic [6:0] STATUS = 7'h08;
   localparam logic [6:0] RESULT = 7'h09;
   localparam logic [6:0] BAND_COUNT = 7'h0A;
   localparam logic [6:0] GAIN_DELTA = 7'h0B;
+  localparam logic [6:0] TRACK_CODE = 7'h0C;
   localparam logic [6:0] TABLE = 7'h40;
 
   localparam logic [15:0] ENABLE = 16'h1;
@@ -40,6 +43,9 @@ module logic_bench_tb;
   logic        pump_en, force_en, bias_en, vco_en, ring_fast;
   logic [1:0]  force_sel;
   logic        fb_clk;
+  logic        vc_hi, vc_mid, vc_lo, track_en;
+  logic [3:0]  trk;
+  logic [14:0] trk_seg;
 
   string case_name = "";
   string osc_path = "";
@@ -51,12 +57,14 @@ module logic_bench_tb;
     .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n),
     .bus_sel(bus_sel), .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
     .lock(lock), .cal_fail(cal_fail), .modulus(modulus), .band(band), .icp(icp), .pump_en(pump_en),
-    .force_en(force_en), .force_sel(force_sel), .bias_en(bias_en), .vco_en(vco_en), .ring_fast(ring_fast)
+    .force_en(force_en), .force_sel(force_sel), .bias_en(bias_en), .vco_en(vco_en), .ring_fast(ring_fast),
+    .vc_hi(vc_hi), .vc_mid(vc_mid), .vc_lo(vc_lo), .trk(trk), .trk_seg(trk_seg), .track_en(track_en)
   );
 
   loop_model model (
     .ref_clk(ref_clk), .modulus(modulus), .band(band), .icp(icp), .pump_en(pump_en), .force_en(force_en),
-    .force_sel(force_sel), .bias_en(bias_en), .vco_en(vco_en), .ring_fast(ring_fast), .fb_clk(fb_clk)
+    .force_sel(force_sel), .bias_en(bias_en), .vco_en(vco_en), .ring_fast(ring_fast), .trk(trk), .trk_seg(trk_seg),
+    .track_en(track_en), .fb_clk(fb_clk), .vc_hi(vc_hi), .vc_mid(vc_mid), .vc_lo(vc_lo)
   );
 
   always #(REF_PERIOD_PS / 2) ref_clk = ~ref_clk;
@@ -100,8 +108,9 @@ module logic_bench_tb;
     repeat (count) @(posedge ref_clk);
   endtask
 
-  // Reset and load the corner's oscillator
+  // Reset and load the corner's oscillator and drift data
   task automatic begin_case(input string corner_file);
+    string drift_file;
     #1;
     rst_n = 1'b0;
     model.detune = 1.0;
@@ -115,6 +124,13 @@ module logic_bench_tb;
         finish_case();
       end
       $display("  oscillator data %s, vdd %.3f V", corner_file, model.vdd);
+      drift_file = {osc_path, "/drift_", corner_file.substr(corner_file.len() - 6, corner_file.len() - 5), ".txt"};
+      model.load_drift(drift_file);
+      if (!model.drift_loaded) begin
+        $display("  FAIL drift data: %s", model.drift_error);
+        checks_failed++;
+        finish_case();
+      end
     end
     cycles(4);
     rst_n = 1'b1;
@@ -613,31 +629,33 @@ module logic_bench_tb;
   // Register map
   task automatic case_registers;
     logic [15:0] value;
-    logic [6:0]  rw_addr [0:5];
-    logic [15:0] rw_reset [0:5];
-    logic [15:0] rw_mask [0:5];
-    logic [6:0]  other [0:7];
+    logic [6:0]  rw_addr [0:7];
+    logic [15:0] rw_reset [0:7];
+    logic [15:0] rw_mask [0:7];
+    logic [6:0]  other [0:4];
     begin_case("");
-    rw_addr = '{CONTROL, RATIO_INT, RATIO_FRAC, RING_HOLD, MANUAL, GAIN_TARGET};
-    rw_reset = '{16'd0, 16'd12, 16'd0, 16'd80, 16'd0, 16'd361};
-    rw_mask = '{16'h000F, 16'h001F, 16'hFFFF, 16'h03FF, 16'hF71F, 16'h0FFF};
-    other = '{STATUS, RESULT, BAND_COUNT, GAIN_DELTA, 7'h06, 7'h07, 7'h0C, 7'h3F};
+    rw_addr = '{CONTROL, RATIO_INT, RATIO_FRAC, RING_HOLD, MANUAL, GAIN_TARGET, TRACK, TRACK_INTERVAL};
+    rw_reset = '{16'd0, 16'd12, 16'd0, 16'd80, 16'd0, 16'd361, 16'd1, 16'd512};
+    rw_mask = '{16'h000F, 16'h001F, 16'hFFFF, 16'h03FF, 16'hF71F, 16'h0FFF, 16'h0003, 16'hFFFF};
+    other = '{STATUS, RESULT, BAND_COUNT, GAIN_DELTA, 7'h3F};
 
     // Reset values
-    for (int k = 0; k < 6; k++) begin
+    for (int k = 0; k < 8; k++) begin
       read(rw_addr[k], value);
       check((value & rw_mask[k]) == rw_reset[k], $sformatf("register 0x%02h resets to %0d (reads %0d)", rw_addr[k],
                                                            rw_reset[k], value & rw_mask[k]));
     end
-    for (int k = 0; k < 8; k++) begin
+    for (int k = 0; k < 5; k++) begin
       read(other[k], value);
       check(value == 16'd0, $sformatf("register 0x%02h reads 0 after reset (0x%04h)", other[k], value));
     end
+    read(TRACK_CODE, value);
+    check(value == 16'd128, $sformatf("TRACK_CODE reads the middle code 128 after reset (%0d)", value));
     check(lock === 1'b0 && cal_fail === 1'b0 && pump_en === 1'b0 && bias_en === 1'b0 && vco_en === 1'b0 &&
           force_en === 1'b0 && ring_fast === 1'b0, "outputs idle after reset");
 
     // Two patterns through every rw register, CONTROL last with enable clear
-    for (int k = 1; k < 6; k++) begin
+    for (int k = 1; k < 8; k++) begin
       write(rw_addr[k], 16'hA5A5);
       read(rw_addr[k], value);
       check((value & rw_mask[k]) == (16'hA5A5 & rw_mask[k]), $sformatf("register 0x%02h reads back 0x%04h", rw_addr[k],

@@ -19,6 +19,9 @@ module ravspread_logic_tb;
   localparam logic [6:0] RESULT = 7'h09;
   localparam logic [6:0] BAND_COUNT = 7'h0A;
   localparam logic [6:0] GAIN_DELTA = 7'h0B;
+  localparam logic [6:0] TRACK = 7'h06;
+  localparam logic [6:0] TRACK_INTERVAL = 7'h07;
+  localparam logic [6:0] TRACK_CODE = 7'h0C;
 
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
@@ -33,6 +36,12 @@ module ravspread_logic_tb;
   logic [2:0]  icp;
   logic [1:0]  force_sel;
   logic        pump_en, force_en, bias_en, vco_en, ring_fast;
+  logic        vc_hi = 1'b0;
+  logic        vc_mid = 1'b0;
+  logic        vc_lo = 1'b0;
+  logic [3:0]  trk;
+  logic [14:0] trk_seg;
+  logic        track_en;
 
   ravspread_logic dut (.*);
 
@@ -53,6 +62,51 @@ module ravspread_logic_tb;
 
   always #(TREF / 2) ref_clk = ~ref_clk;
   always @(posedge ref_clk) cycle++;
+
+  // Window comparators on a model of vctrl
+  // vctrl sits at mid-window plus the drift's share and falls 0.01 vdd for
+  // each code above 128, the ring running faster with more bias current.
+  real vctrl_drift = 0.0;
+  real vctrl_per_code = 0.01;
+  real vctrl = 0.5;
+  int  track_code = 128;
+  int  code_steps = 0;
+  int  last_code_step = 0;
+  int  step_gap = 0;
+
+  function automatic int code_lines();
+    int segments = 0;
+    for (int k = 0; k < 15; k++) segments += trk_seg[k];
+    return 16 * segments + int'(trk);
+  endfunction
+
+  always @(posedge ref_clk) begin
+    #10;
+    if (code_lines() != track_code) begin
+      step_gap = cycle - last_code_step;
+      last_code_step = cycle;
+      code_steps++;
+    end
+    track_code = code_lines();
+    vctrl = 0.5 + vctrl_drift - vctrl_per_code * (track_code - 128);
+    vc_hi = vctrl > 0.6;
+    vc_mid = vctrl > 0.5;
+    vc_lo = vctrl < 0.4;
+  end
+
+  // Code 128 whenever the sequencer is calibrating
+  // The code follows the state by one cycle, so a state is judged from its second cycle.
+  int  calibrating_cycles = 0;
+  int  calibrating_off_middle = 0;
+  bit  was_calibrating = 1'b0;
+  always @(posedge ref_clk) begin
+    #10;
+    if (was_calibrating && dut.state >= 4'd1 && dut.state <= 4'd8) begin
+      calibrating_cycles++;
+      if (trk != 4'd0 || trk_seg != 15'h00FF) calibrating_off_middle++;
+    end
+    was_calibrating = dut.state >= 4'd1 && dut.state <= 4'd8;
+  end
 
   task automatic check(input bit condition, input string name);
     if (condition) passed++;
@@ -254,6 +308,10 @@ module ravspread_logic_tb;
     read(STATUS, data);      check(data == 16'd0, "STATUS resets to 0");
     read(RESULT, data);      check(data == 16'd0, "RESULT resets to 0");
     read(7'h40, data);       check(data == 16'd0, "TABLE reads 0");
+    read(TRACK, data);       check(data == 16'd1, "TRACK resets to 1");
+    read(TRACK_INTERVAL, data); check(data == 16'd512, "TRACK_INTERVAL resets to 512");
+    read(TRACK_CODE, data);  check(data == 16'd128, "TRACK_CODE resets to 128");
+    check(trk == 4'd0 && trk_seg == 15'h00FF && !track_en, "code 128 and the comparators off after reset");
 
     $display("ravspread_logic_tb: table through the bus");
     for (int i = 0; i < 64; i++) write(7'h40 + 7'(i), entry[i]);
@@ -288,6 +346,8 @@ module ravspread_logic_tb;
     check(data[0] && !data[1] && data[6:3] == 4'd9, "STATUS shows lock in the running state");
     check(dut.profile.running && dut.profile.segment == 0, "spread starts after lock at the zero crossing");
     check(early_spread == 0, "spread never ran before lock");
+    check(track_en && vco_en, "comparators powered with the loop");
+    check(dut.tracker.spread_on, "the tracker sees spread running");
 
     $display("ravspread_logic_tb: spread in lock");
     do @(posedge fb_clk); while (!(dut.profile.running && dut.profile.segment == 0 && dut.profile.position == 0));
@@ -391,6 +451,77 @@ module ravspread_logic_tb;
     check(dut.profile.running, "spread runs in manual mode");
     do @(posedge fb_clk); while (!(dut.profile.running && dut.profile.segment == 0 && dut.profile.position == 0));
     check_mean("manual spread at N = 10.9155", 10.0 + 60000.0 / 65536.0, table_sum, 1);
+
+    power_down();
+
+    $display("ravspread_logic_tb: drift tracking");
+    check(!track_en, "comparators off with the loop");
+    set_ratio(12.0);
+    write(CONTROL, 1);
+    wait_status(5000, cycles);
+    check(lock && track_code == 128, "locked on code 128");
+    start = cycle;
+    while (dut.spread_busy && cycle - start < 2 * PERIOD) @(posedge ref_clk);
+    check(!dut.spread_busy, "the profile has finished its last period");
+    code_steps = 0;
+    vctrl_drift = 0.155;
+    start = cycle;
+    while (code_steps < 2 && cycle - start < 3000) @(posedge ref_clk);
+    check(code_steps == 2 && step_gap == 512, $sformatf("the default interval steps every 512 cycles (%0d)", step_gap));
+    write(TRACK_INTERVAL, 64);
+    start = cycle;
+    while (cycle - start < 3000) @(posedge ref_clk);
+    read(TRACK_CODE, data);
+    $display("code %0d with vctrl at %0.3f vdd", data, vctrl);
+    check(data == 16'd144 && track_code == 144, "the code rises until vctrl crosses mid-window");
+    check(vctrl > 0.4 && vctrl < 0.5, "vctrl left just below mid-window");
+    read(STATUS, data);
+    check(lock && !data[7] && data[6:3] == 4'd9, "locked and no code end");
+
+    $display("ravspread_logic_tb: loss of lock with recal after the code has moved");
+    write(CONTROL, 5);
+    error = 0.005;
+    start = cycle;
+    while (dut.state == 4'd9 && cycle - start < 3000) @(posedge ref_clk);
+    check(dut.state == 4'd1, $sformatf("the loss restarts calibration from START (state %0d)", dut.state));
+    error = 0.0;
+    wait_status(5000, cycles);
+    check(lock && track_code == 128, "relocks on code 128");
+    write(CONTROL, 1);
+
+    $display("ravspread_logic_tb: code end");
+    vctrl_per_code = 0.0;
+    vctrl_drift = 0.2;
+    write(TRACK_INTERVAL, 4);
+    start = cycle;
+    while (!dut.track_end && cycle - start < 5000) @(posedge ref_clk);
+    check(track_code == 255 && dut.state == 4'd9, "the code stops at 255 with the loop running");
+    read(STATUS, data);
+    check(data[7], "STATUS.track_end set");
+    read(STATUS, data);
+    check(!data[7], "STATUS.track_end cleared by the read");
+
+    $display("ravspread_logic_tb: code end with recal");
+    write(TRACK, 3);
+    start = cycle;
+    while (dut.state != 4'd1 && cycle - start < 500) @(posedge ref_clk);
+    check(dut.state == 4'd1 && dut.track_end, "the code end sets track_end and starts a calibration from START");
+    check(track_code == 255, "the code had reached 255");
+    repeat (2) @(posedge ref_clk);
+    #20;
+    check(ring_fast && track_code == 128, "the calibration bypasses the ring-bias filter on code 128");
+    read(STATUS, data);
+    check(data[7], "STATUS.track_end kept through the new calibration");
+    read(STATUS, data);
+    check(!data[7], "STATUS.track_end cleared by the read");
+    vctrl_drift = 0.0;
+    wait_status(5000, cycles);
+    check(lock, "relocks after the recalibration");
+    check(calibrating_cycles > 1000 && calibrating_off_middle == 0,
+          $sformatf("code 128 in every calibrating cycle (%0d of %0d were not)", calibrating_off_middle,
+                    calibrating_cycles));
+    write(TRACK, 1);
+    power_down();
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -4,7 +4,7 @@
 
 module reset_check_tb;
 
-  localparam int OUTPUTS = 12;
+  localparam int OUTPUTS = 15;
 
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
@@ -13,14 +13,20 @@ module reset_check_tb;
   logic        bus_write = 1'bx;
   logic [6:0]  bus_addr = 'x;
   logic [15:0] bus_wdata = 'x;
+  logic        vc_hi = 1'bx;
+  logic        vc_mid = 1'bx;
+  logic        vc_lo = 1'bx;
   logic [15:0] bus_rdata;
+  logic [3:0]  trk;
+  logic [14:0] trk_seg;
+  logic        track_en;
   logic        lock, cal_fail, pump_en, force_en, bias_en, vco_en, ring_fast;
   logic [4:0]  modulus, band;
   logic [2:0]  icp;
   logic [1:0]  force_sel;
 
   string names [0:OUTPUTS-1] = '{"bus_rdata", "lock", "cal_fail", "modulus", "band", "icp", "pump_en", "force_en",
-                                  "force_sel", "bias_en", "vco_en", "ring_fast"};
+                                  "force_sel", "bias_en", "vco_en", "ring_fast", "trk", "trk_seg", "track_en"};
   int    unknown [0:OUTPUTS-1];
   int    samples = 0;
   bit    clocks_on = 1'b0;
@@ -39,7 +45,7 @@ module reset_check_tb;
   task automatic sample;
     logic [15:0] value [0:OUTPUTS-1];
     value = '{bus_known ? bus_rdata : 16'd0, 16'(lock), 16'(cal_fail), 16'(modulus), 16'(band), 16'(icp), 16'(pump_en), 16'(force_en),
-              16'(force_sel), 16'(bias_en), 16'(vco_en), 16'(ring_fast)};
+              16'(force_sel), 16'(bias_en), 16'(vco_en), 16'(ring_fast), 16'(trk), 16'(trk_seg), 16'(track_en)};
     samples++;
     for (int k = 0; k < OUTPUTS; k++)
       if ((^value[k]) === 1'bx) begin
@@ -87,6 +93,7 @@ module reset_check_tb;
     $display("reset_check: release, read every address, run the sequence");
     @(negedge ref_clk);
     {bus_sel, bus_write, bus_addr, bus_wdata} = '0;
+    {vc_hi, vc_mid, vc_lo} = 3'b110;
     bus_known = 1'b1;
     rst_n = 1'b1;
     repeat (20) @(posedge ref_clk);

@@ -11,6 +11,9 @@ module reset_tb;
   logic        bus_write = 'x;
   logic [6:0]  bus_addr = 'x;
   logic [15:0] bus_wdata = 'x;
+  logic        vc_hi = 'x;
+  logic        vc_mid = 'x;
+  logic        vc_lo = 'x;
 
   logic [15:0] bus_rdata, preset_rdata;
   logic        lock, cal_fail, preset_lock, preset_cal_fail;
@@ -20,6 +23,10 @@ module reset_tb;
   logic        pump_en, force_en, bias_en, vco_en, ring_fast;
   logic        preset_pump_en, preset_force_en, preset_bias_en, preset_vco_en, preset_ring_fast;
   wire  [21:0] dout;
+  logic [3:0]  trk, preset_trk;
+  logic [14:0] trk_seg, preset_trk_seg;
+  logic        track_en, preset_track_en;
+  wire  [19:0] track_out;
 
   int passed = 0;
   int failed = 0;
@@ -35,10 +42,12 @@ module reset_tb;
     .bus_wdata(16'd0), .bus_rdata(preset_rdata), .lock(preset_lock), .cal_fail(preset_cal_fail),
     .modulus(preset_modulus), .band(preset_band), .icp(preset_icp), .pump_en(preset_pump_en),
     .force_en(preset_force_en), .force_sel(preset_force_sel), .bias_en(preset_bias_en), .vco_en(preset_vco_en),
-    .ring_fast(preset_ring_fast)
+    .ring_fast(preset_ring_fast), .vc_hi(1'b0), .vc_mid(1'b0), .vc_lo(1'b0), .trk(preset_trk),
+    .trk_seg(preset_trk_seg), .track_en(preset_track_en)
   );
 
-  ravspread_cosim cosim (.din({rst_n, fb_clk, ref_clk}), .dout(dout));
+  // The co-simulation top's comparator inputs are left open, as in a run that does not drive them
+  ravspread_cosim cosim (.din({rst_n, fb_clk, ref_clk}), .dout(dout), .track_in(), .track_out(track_out));
 
   bit clocks_on = 1'b0;
 
@@ -62,7 +71,7 @@ module reset_tb;
     return (^{bus_rdata, lock, cal_fail, modulus, band, icp, pump_en, force_en, force_sel, bias_en, vco_en,
               ring_fast, preset_rdata, preset_lock, preset_cal_fail, preset_modulus, preset_band, preset_icp,
               preset_pump_en, preset_force_en, preset_force_sel, preset_bias_en, preset_vco_en, preset_ring_fast,
-              dout}) === 1'bx;
+              dout, trk, trk_seg, track_en, preset_trk, preset_trk_seg, preset_track_en, track_out}) === 1'bx;
   endfunction
 
   // Look for x or z on every output
@@ -72,8 +81,8 @@ module reset_tb;
       samples++;
       if (outputs_unknown()) begin
         if (unknown < 5)
-          $display("unknown output at %0t: rdata %h modulus %b band %b icp %b lock %b cal_fail %b dout %b", $time,
-                   bus_rdata, modulus, band, icp, lock, cal_fail, dout);
+          $display("unknown output at %0t: rdata %h modulus %b band %b icp %b lock %b cal_fail %b dout %b trk %b %b",
+                   $time, bus_rdata, modulus, band, icp, lock, cal_fail, dout, trk, trk_seg);
         unknown++;
       end
     end
@@ -101,6 +110,8 @@ module reset_tb;
           && !preset_force_en && !preset_ring_fast && preset_modulus == 5'd12,
           "RESET_MANUAL image carries the preset codes from reset");
     check(!bias_en && !vco_en && !pump_en && !ring_fast && modulus == 5'd12, "default image powered down in reset");
+    check(trk == 4'd0 && trk_seg == 15'h00FF && !track_en && preset_trk == 4'd0 && preset_trk_seg == 15'h00FF
+          && preset_track_en && track_out == 20'h00FF0, "code 128 in reset, comparators on only in the preset image");
     clocks_on = 1'b1;
     watching = 1'b1;
     repeat (10) @(posedge ref_clk);
@@ -111,6 +122,7 @@ module reset_tb;
     bus_write = 1'b0;
     bus_addr = 7'h08;
     bus_wdata = 16'd0;
+    {vc_hi, vc_mid, vc_lo} = 3'b110;
     rst_n = 1'b1;
     for (int i = 0; i < 64; i++) write(7'h40 + 7'(i), (i % 32) * 500 - 8000);
     write(7'h02, 777);
@@ -129,6 +141,7 @@ module reset_tb;
     check(modulus == 5'd12 && !pump_en && !bias_en && !vco_en && !lock && !cal_fail && !dut.profile.running,
           "outputs take reset values at once");
     check(dout[4:0] == 5'd12 && dout[21:17] == 5'd0 && !dout[14] && !dout[13], "co-simulation top takes reset values");
+    check(trk == 4'd0 && trk_seg == 15'h00FF && !track_en && track_out == 20'h00FF0, "tracking code takes 128 at once");
     repeat (5) @(posedge ref_clk);
     rst_n = 1'b1;
     repeat (1000) @(posedge fb_clk);

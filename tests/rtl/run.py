@@ -26,6 +26,7 @@ BENCHES = [
     ("regs_tb", ["rtl/regs.sv"]),
     ("fb_counter_tb", SYNC + ["rtl/fb_counter.sv"]),
     ("lock_detect_tb", ["rtl/lock_detect.sv"]),
+    ("drift_track_tb", SYNC + ["rtl/drift_track.sv"]),
     ("sequencer_tb", ["rtl/sequencer.sv"]),
     ("mash3_tb", ["rtl/mash3.sv"]),
     ("spread_profile_tb", ["rtl/spread_profile.sv"]),
@@ -60,6 +61,9 @@ SMOKE_EXPECTED = {
     "icp_code": (5.0, 5.0),
     "flag_bits": (53.0, 53.0),
     "status_bits": (0.0, 0.0),
+    "track_code_reset": (128.0, 128.0),
+    "track_code": (128.0, 128.0),
+    "track_power": (1.0, 1.0),
 }
 
 

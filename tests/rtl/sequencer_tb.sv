@@ -48,6 +48,9 @@ module sequencer_tb;
   int  band_windows = 0;
   int  gain_windows = 0;
   bit  wrong_mode = 1'b0;
+  logic track_recal = 1'b0;
+  logic track_moved = 1'b0;
+  logic running;
 
   sequencer dut (.*);
 

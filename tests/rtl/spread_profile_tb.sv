@@ -38,14 +38,16 @@ module spread_profile_tb;
     end
   endtask
 
-  // Write the table through the port
-  task automatic load_table();
-    for (int i = 0; i < 64; i++) begin
-      @(negedge write_clk);
-      write_enable = 1'b1;
-      write_addr = 6'(i);
-      write_data = 16'(entry[i]);
-    end
+  // Write entries through the port
+  task automatic write_entry(input int index);
+    @(negedge write_clk);
+    write_enable = 1'b1;
+    write_addr = 6'(index);
+    write_data = 16'(entry[index]);
+  endtask
+
+  task automatic load_table(input int step);
+    for (int i = 0; i < 64; i += step) write_entry(i);
     @(negedge write_clk);
     write_enable = 1'b0;
   endtask
@@ -108,7 +110,7 @@ module spread_profile_tb;
     $display("spread_profile_tb: reset and load");
     repeat (3) @(negedge write_clk);
     rst_n = 1'b1;
-    load_table();
+    load_table(1);
 
     // Hold zero while disabled
     zero_cycles = 0;
@@ -180,6 +182,51 @@ module spread_profile_tb;
     while (!busy) tick();
     check(offset == entry[0], "restarts at entry 0");
     check_period(4);
+
+    // Reset the table and write only the even entries
+    // The odd entries must read as zero, as the reset left them.
+    $display("spread_profile_tb: reset, then write the even entries only");
+    @(negedge clk);
+    enable = 1'b0;
+    cycles = 0;
+    while (busy && cycles < 2 * PERIOD) begin
+      tick();
+      cycles++;
+    end
+    @(negedge write_clk);
+    rst_n = 1'b0;
+    repeat (2) @(negedge write_clk);
+    rst_n = 1'b1;
+    for (int i = 0; i < 64; i++) entry[i] = (i % 2 == 0) ? 1000 * (i - 32) + 9 : 0;
+    load_table(2);
+    @(negedge clk);
+    enable = 1'b1;
+    tick();
+    while (!busy) tick();
+    check(offset == entry[0], "half-written table starts at entry 0");
+    check_period(5);
+
+    // Rewrite entries 0 and 1 just before a start
+    $display("spread_profile_tb: rewrite entries 0 and 1, then enable");
+    @(negedge clk);
+    enable = 1'b0;
+    cycles = 0;
+    while (busy && cycles < 2 * PERIOD) begin
+      tick();
+      cycles++;
+    end
+    entry[0] = -20000;
+    entry[1] = 25000;
+    write_entry(0);
+    write_entry(1);
+    @(negedge write_clk);
+    write_enable = 1'b0;
+    @(negedge clk);
+    enable = 1'b1;
+    tick();
+    while (!busy) tick();
+    check(offset == entry[0], $sformatf("first value %0d is the new entry 0 (%0d)", offset, entry[0]));
+    check_period(6);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -25,6 +25,12 @@ The spread is made in the feedback path. A third-order MASH modulator, clocked b
 
 After CONTROL.enable is set, the logic powers the bias and the ring with the ring's bias filter bypassed for 80 reference cycles, finds the band by a counting binary search with a sixth step to the nearer neighbour, measures the gain between two filter taps, sets the 3-bit pump code from it, closes the loop and waits for lock. Lock is read from the running difference of divided and reference edge counts, so it works at fractional N and with spread on. A calibration that cannot succeed ends with cal_fail set, the pump off and lock low, and a register bit lets a loss of lock start a new calibration. The registers, the sequence and its cycle counts are in doc/register_map.rst.
 
+## Drift tracking
+
+After calibration the band is held, and the ring's frequency at a held band follows supply and temperature by -25% to +37% over their ranges, far more than the control window absorbs. A background tracker in the logic therefore moves an 8-bit tracking code, which sets the ring-bias reference current ahead of its 1 MOhm and 6 pF filter, so that vctrl stays near mid-window while the loop is locked. The track block (circuits/track.sp) compares vctrl with 0.40, 0.50 and 0.60 of vdd once a reference cycle. A tap held for an interval (TRACK_INTERVAL, 512 reference cycles by default) trips the tracker, which then steps the code each interval while vctrl stays outside the dead band, and stops on the majority of the middle comparator, taken over one spread period while spread runs. Calibration always runs at code 128, tracking is frozen when lock falls, and STATUS.track_end flags a code end, where TRACK[1] can start a new calibration. The registers are in doc/register_map.rst, and the DAC and the comparators in doc/tracking_dac.rst.
+
+The tracker holds lock only as far as the code reaches, and the present DAC reaches x0.68 to x0.74 of the middle code's frequency at code 0 but only x1.10 to x1.12 at code 255 (drift bench, tt, ss and ff, schematic), where the ring needs x1.37 when a part calibrated cold at high supply warms to 125 C at low supply. The fixed head of the ring runs in triode at code 128, so more reference current gives it little more current (doc/failures/tracking-dac-head-range.rst). The rows drift_range and drift_hold are therefore open, with their figures below and in signoff/pending. The control path's current does not follow the code either, so Kvco changes by x0.73 to x1.92 once the code is tracked, and the loop analysis at the high end misses the bandwidth and peaking rows (doc/drift_range.rst).
+
 ## Results
 
 Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 6c3e98f with `.ci/run` (named the sign-off run below). Every figure that the benches printed for the rows of the sign-off run of 56769d8 came out the same in this run. Rows that are not met or not built yet are in signoff/pending, which CI prints.
@@ -60,12 +66,22 @@ Every figure names the run that made it and whether it comes from the schematic 
 | ring from the start of the band search after power-up | +0.181% | +0.352% | +0.090% | `make startup` | schematic |
 | ring behind 1 kOhm and 5 kOhm drivers | +1420.2 ppm for both | | | open-loop runs of the whole loop | schematic |
 | detector pulse, dead zone, offset | 48.5 ps, none, +0.19 ps | 67.1 ps, none, +0.25 ps | 36.6 ps, none, +0.04 ps | `benches/pfd.py` (doc/pfd.rst) | schematic |
+| detector pulse beyond the pump's switching (codes 0 and 7), and its 250 MHz ripple against the 0.25 mV allocation | 34.1 ps, 0.028 mV | 35.3 ps, 0.016 mV | 22.8 ps, 0.034 mV | `benches/pfd.py --switching`, pump bench (doc/pfd_reset_pulse.rst) | schematic |
 | 250 MHz ripple on vctrl, worst of the window's bottom, middle and top | 0.010 mV | 0.010 mV | 0.013 mV | cp_tran deck (`python -m benches.ngrun benches/cp_tran.sp --corner X --kit INVx2_ASAP7_75t_L`), C2 = 2.4 pF | schematic |
 | held band over supply and temperature | the ring moves -25% to +37% at the calibrated band and vctrl | | | `make drift`, five corner cases, run with the oscillator and pump of the first loop | schematic |
 | ring supply pushing at 3.0 GHz on a held band | +4.36 GHz/V | +4.80 GHz/V | +3.55 GHz/V | `make drift`, pushing table (doc/supply_drift.rst) | schematic |
 | drift that a band held at 3.0 GHz with ±1% spread tolerates, from its calibration point | -21.9 mV of supply, +39 C | +26.3 mV, -70 C | -35.7 mV, +40 C | `make drift`, pushing table | schematic |
-| crossings: ss at -40 C, ff at 125 C and 0.665 V, the passives at 0.8 at ss and 1.2 at ff | | every row met; the detector's pulse is 67.1 and 36.6 ps at the passives crossings, outside its 40 to 60 ps target | | `make crossings` (doc/crossings.rst) | schematic, the loop analysis model |
+| tracking code's reach at mid-window, codes 0 and 255 against 128, on the band held at 3.0 GHz | x0.701, x1.116 | x0.740, x1.095 | x0.680, x1.122 | drift bench, `signoff sim signoff/ravspread.toml drift --corner X` (doc/drift_range.rst) | schematic |
+| drift_range: smallest room for ±1% spread at the code ends, every band calibrated at each extreme and moved to every other | -18.72% | -18.11% | -16.35% | drift bench, as above | schematic |
+| largest code step, and the comparators' rising thresholds (hi, mid, lo) | 0.503%, 0.425, 0.354, 0.284 V | 0.467%, 0.403, 0.336, 0.268 V | 0.517%, 0.447, 0.372, 0.296 V | drift bench, as above | schematic |
+| Kvco with the code tracked, against calibration, and the loop analysis at the rising gain and the seeded Icp x R extremes | x0.737 to x1.921; 10.18 to 10.58 MHz, up to 2.58 dB | x0.740 to x1.839; up to 9.03 MHz, 3.31 to 3.51 dB | x0.728 to x1.832; 10.99 to 11.52 MHz, up to 1.57 dB | drift bench, as above | schematic, and the loop analysis model |
+| code steps over codes 116 to 139, 20 seeded threshold samples | | 0.184 to 0.494%, no reversal | 0.193 to 0.513%, no reversal | `make trk-mismatch` (doc/tracking_records.rst) | schematic |
+| ring supply sensitivity at a held band, code 128, band 11, vctrl 0.35 V | +147 %/V static, 18.6 %/V at 1 MHz, 18.4 %/V at 10 MHz | | | `make pushing` (doc/tracking_records.rst) | schematic |
+| drift_hold: losses of lock on the crossed 400 us ramps with ±1% spread and a 20 mV droop | 18 in all: 10 on the ss ramp and 8 on the tt warming ramp, none on the ff and tt cooling ramps or in their droops | | | tracking bench, `.venv/bin/python benches/tracking.py` | model, with the drift bench's figures of each corner |
+| crossings: ss at -40 C, ff at 125 C and 0.665 V, the passives at 0.8 at ss and 1.2 at ff | | every row met; the detector's pulse is 67.1 and 36.6 ps at the passives crossings, and still outlasts the pump's switching and meets the ripple allocation there (doc/pfd_reset_pulse.rst) | | `make crossings` (doc/crossings.rst) | schematic, the loop analysis model |
 | every bench at its worst corner with the wire load doubled to 0.30 fF | | every row met; the settling run's phase error moved most (10.9 to 8.5 ps at tt), and range_low's margin at ff grew from 83 to 84 MHz | | `make wireload` (doc/wire_load.rst) | schematic, and the model fitted at that load |
+
+The tracking DAC and the track block changed the ring's bias reference and put the comparators on vctrl and on the reference clock. Each bench of the sign-off was run again at tt on the circuits of this commit before it landed (`signoff sim signoff/ravspread.toml BENCH --corner tt`, the budget bench at ss). Every row met before stayed met. The osc bench gave 1.4965 to 4.9214 GHz and a smallest overlap of 6.085%, the div bench 0 miscounts, the model bench a lock time of 5.05 us, 5.88 to 6.92 MHz and 1.37 dB, the budget bench 2.247 ps at ss (0.026 ps of it from the DAC), and the loop bench 13.47 ps and 40.2 ppm over the settling run's last cycles, with the model within 6.7% of the ten-cycle run. The reference spur rose from -81.2 to -71.8 dBc, because the comparators move 0.18 fC on and off vctrl within each reference cycle even with their 100 kOhm input filter, and the power at 3.0 GHz rose from 3.681 to 3.861 mW (ring 2.381 mW, with a larger reference diode, logic 1.339 mW, comparators 0.003 mW). The settling run's reference now drives a copy of the comparators' clock load on the divided clock's side too, so that both edges see the same delay (doc/failures/loop-settling-reference-load.rst).
 
 The loop filter's C2 is 2.4 pF. It was 1.6 pF until the 2.4 GHz cold start at ff missed the lock criterion: the modulator's noise through the widest loop kept the 32-cycle frequency at 100 to 120 ppm (doc/failures/model-lock-mash-ppm.rst). With 2.4 pF the ff cold start to 2.4 GHz still peaked at 90.6 ppm after lock (model, with the oscillator fit of that time, which chose code 3 where the present fit chooses 2), so little of the criterion's 100 ppm was left there. The larger C2 deepened the settling run's undershoot, so the settling run now lasts 0.4 us (doc/failures/loop-settling-length.rst). The ripple row above was rerun with the new C2 (it was 0.015, 0.015 and 0.020 mV with 1.6 pF).
 
@@ -107,6 +123,10 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 | `make loop-whole CORNER=tt` | the whole loop on transistors for 1.0 us |
 | `make analysis` | the loop analysis over corners and loop gain, which writes doc/loop_analysis.rst |
 | `make drift` | each calibrated band held over the supply and temperature ranges, against the control window, and the ring's supply pushing at 3.0 GHz with the drift that a held band tolerates (doc/supply_drift.rst) |
+| `make drift-range CORNER=tt` | the drift bench of row drift_range: bands calibrated at each extreme of supply and temperature and at the corner's own point, moved to every other extreme, with the code ends' reach, the steps, the comparators' thresholds, the gain change and the loop analysis at those gains (doc/drift_range.rst) |
+| `make tracking` | the tracking bench of row drift_hold: the logic in Icarus closed around the loop model with each corner's drift data from tests/cases, through crossed ramps, a droop, code ends and spread near a tap |
+| `make trk-mismatch` | the tracking code's steps over codes 116 to 139 under 20 seeded threshold samples at ss and ff (doc/tracking_records.rst) |
+| `make pushing` | the ring's supply pushing at a held band at DC, 1 MHz and 10 MHz (doc/tracking_records.rst) |
 | `make budget` | the noise budget at ss, an estimate from .noise and the ring's impulse sensitivity, which redraws doc/plots/phase_noise_budget.png (doc/noise_budget.rst) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, which writes doc/crossings.rst |
 | `make wireload` | every bench at its worst corner with the wire load doubled to 0.30 fF, against the figures of a sign-off run in build/signoff (doc/wire_load.rst) |
