@@ -29,6 +29,7 @@ CYCLES = 10
 AIM_PPM = 200
 AIM_TRIES = 3
 RING_STEPS = [5e-12, 4e-12, 3e-12]
+SOLVER = {"klu": True}
 SETTLE_STEPS = [7e-12, 6e-12, 5e-12, 4e-12, 3e-12]
 # Start ff at the caps that completed there. Its ring runs stopped at 5 and 4 ps and its settling run at 6 ps in
 # every ff loop run so far, and each stopped attempt cost up to 300 CPU seconds. A 0.4 us ff settling run completed
@@ -71,6 +72,8 @@ def run_deck(name, folder, values, log_name=None):
     """Run benches/NAME in the folder with its params set; returns the log and the CPU seconds it took."""
     deck = BENCHES / name
     text = set_params(deck.read_text(), values)
+    if not SOLVER["klu"]:
+        text = re.sub(r"(?m)^(\.options\b.*?)\bklu\b ?", r"\1", text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngrun.run(folder / (log_name or name), folder, text=text)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -234,9 +237,21 @@ def retry_on_time_step(failure):
 
 
 def steps(found, run, caps):
-    """The step caps to try in turn for one kind of run at this corner, longest first."""
+    """The step caps to try in turn for one kind of run at this corner, longest first.
+
+    Each cap is tried with KLU and then with the default sparse solver. At ff the loop decks with the window
+    comparators stopped at their initial time point with KLU after a singular matrix in the operating point,
+    and ran with the default solver."""
     first = FIRST_STEP.get(found["process"], {}).get(run, caps[0])
-    return [cap for cap in caps if cap <= first]
+    for cap in caps:
+        if cap > first:
+            continue
+        for klu in (True, False):
+            SOLVER["klu"] = klu
+            if not klu:
+                print(f"loop: repeating the {run} run at {cap * 1e12:g} ps without KLU", flush=True)
+            yield cap
+    SOLVER["klu"] = True
 
 
 def settle(folder, found, band, code, shape, vctrl, stop):

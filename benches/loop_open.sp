@@ -153,8 +153,11 @@ ctreeout tree 0 20f
 ctree clk_out 0 20f
 
 * start from the running state
+* The head's middle node starts halfway between vdd and vtop. Left free, the
+* operating point at ff found it 0.26 V low, with the supply feeding the forced
+* vtop, and the first time point failed.
 .ic v(xtop.vctrl)={vctrl0} v(xtop.xlpf.c1top)={vctrl0} v(xtop.xvco.a1)={vdd} v(xtop.xvco.vtop)={vtop0}
-+ v(xtop.xvco.vbp)={vbp0}
++ v(xtop.xvco.vbp)={vbp0} v(xtop.xvco.hf1)={(vdd+vtop0)/2}
 .ic v(xtop.xmmd.xc0.qm)=0 v(xtop.xmmd.xc0.mm)=0 v(xtop.xmmd.xc1.qm)=0 v(xtop.xmmd.xc1.mm)=0
 + v(xtop.xmmd.xc2.qm)=0 v(xtop.xmmd.xc2.mm)=0 v(xtop.xmmd.xc3.qm)=0 v(xtop.xmmd.xc3.mm)=0
 + v(xtop.xmmd.xr0.mm)=0 v(xtop.xmmd.xr1.mm)=0 v(xtop.xmmd.xr2.mm)=0 v(xtop.xmmd.xr3.mm)=0 v(xtop.xmmd.xr4.mm)=0

@@ -150,6 +150,9 @@ ctreeout tree 0 20f
 ctree clk_out 0 20f
 
 * start from the running state
+* The head's middle node starts halfway between vdd and vtop. Left free, the
+* operating point at ff found it 0.26 V low, with the supply feeding the forced
+* vtop, and the first time point failed.
 .ic v(a_ring_fast)=0 v(ring_fast)=0 v(a_vco_en)={vdd} v(vco_en)={vdd} v(a_bias_en)={vdd} v(bias_en)={vdd}
 + v(a_force_sel1)=0 v(force_sel1)=0 v(a_force_sel0)={vdd} v(force_sel0)={vdd} v(a_force_en)=0 v(force_en)=0
 + v(a_pump_en)={vdd} v(pump_en)={vdd} v(a_icp2)={icp2*vdd} v(icp2)={icp2*vdd} v(a_icp1)={icp1*vdd} v(icp1)={icp1*vdd}
@@ -158,7 +161,7 @@ ctree clk_out 0 20f
 + v(a_m4)=0 v(m4)=0 v(a_m3)={vdd} v(m3)={vdd} v(a_m2)={vdd} v(m2)={vdd}
 + v(a_m1)=0 v(m1)=0 v(a_m0)=0 v(m0)=0
 .ic v(xtop.vctrl)={vctrl0} v(xtop.xlpf.c1top)={vctrl0} v(xtop.xvco.a1)={vdd} v(xtop.xvco.vtop)={vtop0}
-+ v(xtop.xvco.vbp)={vbp0}
++ v(xtop.xvco.vbp)={vbp0} v(xtop.xvco.hf1)={(vdd+vtop0)/2}
 * Clear the detector and leave both sides unarmed, so each arms once its input
 * is low. The divided clock starts high here, and an armed feedback side set dn
 * at once and pulled vctrl down 13 mV before the first reference edge.

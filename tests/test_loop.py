@@ -261,10 +261,31 @@ def test_pump_charge_adds_both_capacitors():
 
 
 def test_step_caps_start_lower_at_ff_only():
-    assert bench.steps({"process": "ff"}, "ring", bench.RING_STEPS) == [3e-12]
-    assert bench.steps({"process": "ff"}, "settle", bench.SETTLE_STEPS) == [5e-12, 4e-12, 3e-12]
-    assert bench.steps({"process": "tt"}, "ring", bench.RING_STEPS) == bench.RING_STEPS
-    assert bench.steps({"process": "ss"}, "settle", bench.SETTLE_STEPS) == bench.SETTLE_STEPS
+    def caps(process, run, given):
+        return [cap for cap in bench.steps({"process": process}, run, given) if bench.SOLVER["klu"]]
+    assert caps("ff", "ring", bench.RING_STEPS) == [3e-12]
+    assert caps("ff", "settle", bench.SETTLE_STEPS) == [5e-12, 4e-12, 3e-12]
+    assert caps("tt", "ring", bench.RING_STEPS) == bench.RING_STEPS
+    assert caps("ss", "settle", bench.SETTLE_STEPS) == bench.SETTLE_STEPS
+
+
+def test_each_cap_is_tried_with_klu_and_then_without(tmp_path, monkeypatch):
+    tried = [(cap, bench.SOLVER["klu"]) for cap in bench.steps({"process": "ff"}, "ring", bench.RING_STEPS)]
+    assert tried == [(3e-12, True), (3e-12, False)]
+    assert bench.SOLVER["klu"]
+
+    # Strip klu from the options line only while the solver is switched off
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param stop=1n\n.options klu method=trap gmin=1e-10\n")
+    written = []
+    monkeypatch.setattr(bench, "BENCHES", tmp_path)
+    monkeypatch.setattr(bench.ngrun, "run", lambda path, folder, text: written.append(text) or "")
+    for klu in (True, False):
+        bench.SOLVER["klu"] = klu
+        bench.run_deck("deck.sp", tmp_path, {"stop": 2e-9})
+    bench.SOLVER["klu"] = True
+    assert ".options klu method=trap" in written[0]
+    assert ".options method=trap gmin=1e-10" in written[1]
 
 
 def test_retry_only_on_the_time_step():

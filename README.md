@@ -31,6 +31,8 @@ After calibration the band is held, and the ring's frequency at a held band foll
 
 The tracker holds lock only as far as the code reaches, and the present DAC reaches x0.68 to x0.74 of the middle code's frequency at code 0 but only x1.10 to x1.12 at code 255 (drift bench, tt, ss and ff, schematic), where the ring needs x1.37 when a part calibrated cold at high supply warms to 125 C at low supply. The fixed head of the ring runs in triode at code 128, so more reference current gives it little more current (doc/failures/tracking-dac-head-range.rst). The rows drift_range and drift_hold are therefore open, with their figures below and in signoff/pending. The control path's current does not follow the code either, so Kvco changes by x0.73 to x1.92 once the code is tracked, and the loop analysis at the high end misses the bandwidth and peaking rows (doc/drift_range.rst).
 
+The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) passed 1 of 8 cases against 5 of 8 for the product, and lost lock on the ff and tt cooling ramps, which the product holds, but its drift_losses was 11 against the product's 18, because a loop that has lost lock early loses it fewer times. This is listed as track_fault_contrast in signoff/pending.
+
 ## Results
 
 Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 6c3e98f with `.ci/run` (named the sign-off run below). Every figure that the benches printed for the rows of the sign-off run of 56769d8 came out the same in this run. Rows that are not met or not built yet are in signoff/pending, which CI prints.
