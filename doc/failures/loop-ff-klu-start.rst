@@ -25,3 +25,7 @@ trapezoidal and Gear integration, and the loop bench at ff ran to the end
 (``signoff sim signoff/ravspread.toml loop --corner ff``, schematic). The
 loop bench still tries each step cap once more without KLU after a time-step
 stop.
+
+In the CI run of 41d3644 the aiming runs at ff started with KLU, but the
+ten-cycle transistor run at ff and the settling run at ss each stopped once on
+the time step with KLU and ran without it at the same cap.

@@ -31,34 +31,34 @@ After calibration the band is held, and the ring's frequency at a held band foll
 
 The tracker holds lock only as far as the code reaches, and the present DAC reaches x0.68 to x0.74 of the middle code's frequency at code 0 but only x1.10 to x1.12 at code 255 (drift bench, tt, ss and ff, schematic), where the ring needs x1.37 when a part calibrated cold at high supply warms to 125 C at low supply. The fixed head of the ring runs in triode at code 128, so more reference current gives it little more current (doc/failures/tracking-dac-head-range.rst). The rows drift_range and drift_hold are therefore open, with their figures below and in signoff/pending. The control path's current does not follow the code either, so Kvco changes by x0.73 to x1.92 once the code is tracked, and the loop analysis at the high end misses the bandwidth and peaking rows (doc/drift_range.rst).
 
-The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) passed 1 of 8 cases against 5 of 8 for the product, and lost lock on the ff and tt cooling ramps, which the product holds, but its drift_losses was 11 against the product's 18, because a loop that has lost lock early loses it fewer times. This is listed as track_fault_contrast in signoff/pending.
+The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) passed 1 of 8 cases against 5 of 8 for the product, and lost lock on the ff and tt cooling ramps, which the product holds, but its drift_losses was 11 against the product's 18, because a loop that has lost lock early loses it fewer times. The sign-off cannot count the fault as caught while the row fails without it, so it is listed as ravspread:faults:track_wrong_way in signoff/pending until drift_hold is met.
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 6c3e98f with `.ci/run` (named the sign-off run below). Every figure that the benches printed for the rows of the sign-off run of 56769d8 came out the same in this run. Rows that are not met or not built yet are in signoff/pending, which CI prints.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 41d3644 with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
 | output range inside the window | 1.50 to 4.92 GHz | 0.96 to 3.83 GHz | 2.27 to 6.02 GHz | osc bench, sign-off run | schematic |
-| smallest band overlap | 6.07% | 3.97% | 8.55% | osc bench, sign-off run | schematic |
+| smallest band overlap | 6.09% | 4.01% | 8.56% | osc bench, sign-off run | schematic |
 | divided periods that miscount, moduli 4 to 31 and ten seeded moduli, driven by the ring at band 0 | 0 | 0 | 0 | div bench, sign-off run | schematic |
-| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.04 us | 5.29 us | 5.04 us | model bench, sign-off run | model |
-| bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.95 MHz | 5.07 to 5.80 MHz | 6.07 to 7.40 MHz | model bench, sign-off run | model |
-| peaking after trim | 1.38 dB | 1.58 dB | 1.68 dB | model bench, sign-off run | model |
-| deviation error at ±0.5% | 0.15% | 0.085% | 0.17% | model bench, sign-off run | model |
-| modulation frequency error | 0.025% | 0.0043% | 0.034% | model bench, sign-off run | model |
-| fundamental peak reduction, 1 MHz RBW | 13.6 dB | 13.9 dB | 13.9 dB | model bench, sign-off run | model |
-| reference spur at 3.0 GHz, worst of the nominal circuit and ten seeded threshold-offset samples | -81.2 dBc | -86.3 dBc | -78.2 dBc | pump bench, sign-off run | schematic detector, pump and bias, with the ring's gain from the same bench |
-| estimated random jitter, 10 kHz to 100 MHz, spread off, N = 12 | | 2.25 ps | | budget bench, sign-off run (doc/noise_budget.rst) | estimate from .noise and the ring's impulse sensitivity on the schematic |
-| power at 3.0 GHz with ±0.5% spread | 3.681 mW: ring 2.268, logic 1.275, pump, bias and filter 0.082, output buffer and load 0.043, divider 0.011, detector 0.002 | | | power bench, sign-off run | schematic analog blocks, averaged over three whole reference cycles; the logic's share an estimate from OpenSTA at TT on the flow's netlist after global routing, with parasitics estimated from the global routes and the toggles of an Icarus run with spread on (254 of 2,435 named nets found on that netlist, the rest propagated) |
+| lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.05 us | 5.31 us | 5.04 us | model bench, sign-off run | model |
+| bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.92 MHz | 5.04 to 5.81 MHz | 6.62 to 7.48 MHz | model bench, sign-off run | model |
+| peaking after trim | 1.37 dB | 1.58 dB | 1.61 dB | model bench, sign-off run | model |
+| deviation error at ±0.5% | 0.17% | 0.11% | 0.26% | model bench, sign-off run | model |
+| modulation frequency error | 0.017% | 0.038% | 0.037% | model bench, sign-off run | model |
+| fundamental peak reduction, 1 MHz RBW | 13.9 dB | 13.9 dB | 13.9 dB | model bench, sign-off run | model |
+| reference spur at 3.0 GHz, worst of the nominal circuit and ten seeded threshold-offset samples | -71.8 dBc | -73.6 dBc | -68.5 dBc | pump bench, sign-off run | schematic detector, pump and bias, with the ring's gain from the same bench |
+| estimated random jitter, 10 kHz to 100 MHz, spread off, N = 12 | | 2.25 ps (0.026 ps of it from the tracking DAC) | | budget bench, sign-off run (doc/noise_budget.rst) | estimate from .noise and the ring's impulse sensitivity on the schematic |
+| power at 3.0 GHz with ±0.5% spread | 3.860 mW: ring 2.380, logic 1.339, pump, bias and filter 0.082, output buffer and load 0.042, divider 0.011, window comparators 0.003, detector 0.002 | | | power bench, sign-off run | schematic analog blocks, averaged over three whole reference cycles; the logic's share an estimate from OpenSTA at TT on the flow's netlist after global routing, with parasitics estimated from the global routes and the toggles of an Icarus run with spread on (254 of 2,435 named nets found on that netlist, the rest propagated) |
 | the logic's power from the detailed-routed layout with extracted parasitics | 1.249 mW, against 1.275 mW from the global routes of the same run | | | a development run of the flow with the settings of 6c3e98f, OpenSTA with the power bench's activity | routed logic |
-| logic through the stock OpenROAD flow | 0 violations after detailed routing, worst setup slack +0.133 ns (SS Liberty corner), worst hold slack +0.016 ns (FF Liberty corner), with ref_clk at 4 ns, fb_clk at 1.0 ns and a 5% derate | | | flow bench, sign-off run | routed logic with extracted parasitics |
-| logic's size | 14,305 cells, 1,806 um2 of standard cells in a core of 3,737 um2 | | | flow bench, sign-off run | routed logic |
+| logic through the stock OpenROAD flow | 0 violations after detailed routing, worst setup slack +0.104 ns (SS Liberty corner), worst hold slack +0.015 ns (FF Liberty corner), with ref_clk at 4 ns, fb_clk at 1.0 ns and a 5% derate | | | flow bench, sign-off run | routed logic with extracted parasitics |
+| logic's size | 12,724 cells, 1,737 um2 of standard cells in a core of 3,664 um2 | | | flow bench, sign-off run | routed logic |
 | estimated analog area | 23,120 um2, of which C1 alone 16,000 | | | `make area` | estimate from the schematics' fins, capacitors and resistors (doc/datasheet.rst) |
 | bring-up at 3.0 GHz with ±0.5% spread | lock 5.04 us after enable, band 11, code 3, spread followed for 2,058 cycles with lock held | | | `make bringup FOUT=3.0e9 SPREAD=0.5` | model, with the logic built by Verilator |
-| lock from a 100 ps step, last 50 of 100 cycles | 10.9 ps, 32.3 ppm | 8.69 ps, 39.7 ppm | 10.8 ps, 60.3 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
-| model against the ten-cycle transistor run | 8.9% (settling run 5.1%) | 4.9% (settling run 3.3%) | 6.0% (settling run 6.8%) | loop bench, sign-off run | model and schematic |
-| ten cycles on transistors alone | 12 output cycles in every divided cycle, +18.8 fC | 12 in every cycle, +18.6 fC | 12 in every cycle, +20.2 fC | loop bench, sign-off run | schematic |
+| lock from a 100 ps step, last 50 of 100 cycles | 13.7 ps, 40.9 ppm | 11.1 ps, 49.1 ppm | 10.2 ps, 44.4 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
+| model against the ten-cycle transistor run | 5.4% (settling run 4.5%) | 2.6% (settling run 2.5%) | 5.7% (settling run 6.7%) | loop bench, sign-off run | model and schematic |
+| ten cycles on transistors alone | 12 output cycles in every divided cycle, +17.4 fC | 12 in every cycle, +16.6 fC | 12 in every cycle, +20.7 fC | loop bench, sign-off run | schematic |
 | logic bench | 25 cases passed, 0 failures | | | logic bench, sign-off run | logic in Icarus |
 | unknown outputs after reset | 0 | | | reset bench, sign-off run | logic in Icarus |
 | Icp x R over 30 seeded samples, against the corner's nominal | -6.1% to +2.8% | -5.8% to +2.7% | -6.1% to +2.8% | `make pump-mismatch` | schematic |
@@ -148,45 +148,34 @@ Each command builds what it needs (the Python environment, the OpenVAF models an
 
 The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 7 ps (5 ps at ff), and a run that stops is repeated at the next shorter cap.
 
-The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 6c3e98f with an empty HOME and CI=true, confined to four cores of the 8-core machine so that `signoff run` ran with `-j 4`, beside the release run below on the other four cores (its figures are the sign-off run's above). The model, loop, pump, budget, power, div and flow figures are those that each bench prints for its own simulations and tools, the osc figures are ngspice's, and the logic figures Icarus's. A fault reruns its row's bench on a patched copy, and its figure is read from that rerun's log in the same way.
+The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 41d3644 with an empty HOME and CI=true on the 8-core machine, so that `signoff run` ran with `-j 8`. The model, loop, pump, budget, power, div, drift and flow figures are those that each bench prints for its own simulations and tools, the osc figures are ngspice's, and the logic and tracking figures Icarus's. A fault reruns its row's bench on a patched copy, and its figure is read from that rerun's log in the same way.
 
 | bench | tt | ss | ff | runs at | sum |
 |---|---|---|---|---|---|
-| osc | 124 | 132 | 108 | every corner | 364 |
-| div | 476 | 420 | 430 | every corner | 1,326 |
-| model | 208 | 176 | 203 | every corner | 587 |
-| loop, block benches and fit | 65 | 61 | 80 | every corner | 206 |
-| loop, transistor runs | 801 | 791 | 1,130 | every corner | 2,722 |
-| pump | 99 | 95 | 86 | every corner | 280 |
-| budget | | 192 | | ss | 192 |
-| power, 737 of it in the flow to global routing | 969 | | | tt | 969 |
-| logic | 48 | | | tt, no corners | 48 |
-| reset | 2 | | | tt, no corners | 2 |
-| flow | 4,740 | | | tt, no corners | 4,740 |
-| logic fault (logic bench, sixth_step_farther) | 46 | | | once | 46 |
-| pump trim fault (model bench, pump_trim_reversed) | 158 | 186 | 216 | every corner | 560 |
-| band bits fault (osc bench, band_bits_crossed) | 144 | 144 | 124 | every corner | 412 |
-| router fault (flow bench, router_one_pass) | 3,791 | | | once | 3,791 |
-| total | | | | | 16,245 CPU seconds, 270.8 CPU-minutes |
+| osc | 94 | 95 | 87 | every corner | 276 |
+| div | 207 | 238 | 267 | every corner | 712 |
+| model | 147 | 144 | 168 | every corner | 459 |
+| loop, block benches, fit and transistor runs | 734 | 743 | 1,168 | every corner | 2,645 |
+| pump | 69 | 66 | 72 | every corner | 207 |
+| budget | | 158 | | ss | 158 |
+| power, with the flow to global routing | 626 | | | tt | 626 |
+| drift | 618 | 535 | 825 | every corner | 1,978 |
+| logic | 41 | | | tt, no corners | 41 |
+| reset | 1 | | | tt, no corners | 1 |
+| tracking | 385 | | | tt, no corners | 385 |
+| flow | 2,571 | | | tt, no corners | 2,571 |
+| logic fault (logic bench, sixth_step_farther) | 47 | | | once | 47 |
+| pump trim fault (model bench, pump_trim_reversed) | 177 | 154 | 196 | every corner | 528 |
+| band bits fault (osc bench, band_bits_crossed) | 105 | 112 | 115 | every corner | 332 |
+| tracker fault (tracking bench, track_wrong_way) | 426 | | | once | 426 |
+| router fault (flow bench, router_one_pass) | 2,170 | | | once | 2,170 |
+| total | | | | | 13,561 CPU seconds, 226.0 CPU-minutes |
 
-The div bench at tt stopped once on the time step at a 5 ps cap, after 63 CPU seconds, and was repeated at 3.75 ps. The whole CI run took 103 minutes on its four cores, and the release run 101 minutes on the other four. The flow bench took 42 minutes of wall time on its two threads and started 27 minutes into the sign-off, and its fault another 34 minutes after the benches had finished, so the flow sets the CI's length.
-
-The total is over the 160 CPU-minutes that the whole sign-off may take, and on a 2-core machine it would take about 135 minutes, over the CI's 120, so it is listed as signoff_cpu in signoff/pending. The flow and its planted fault take 142 CPU-minutes of it, most of it the detailed router on the logic's 14,305 cells (doc/failures/flow-routing-cost.rst). The attempts to bring the sum down are in doc/failures/signoff-cpu-flow.rst: the divider's planted fault moved to the osc bench (412 CPU seconds against 2,100 for the div bench's fault in the run of 56769d8), a sparser floorplan (no gain in the router), and the power bench's logic taken through global routing only (737 CPU seconds against about 4,700 for a whole flow). Without the flow and its fault the benches and faults took 129 CPU-minutes. The other figures moved down from the run of 56769d8 because that run shared its machine with other work, which the CPU time follows by more than some of the changes between runs.
+The whole CI run took 49 minutes of wall time on 8 cores, and 222 CPU-minutes of user time in all, tests and builds included. The total is over the 160 CPU-minutes that the whole sign-off may take, and on a 2-core machine it would take about 115 minutes, close to the CI's 120, so signoff_cpu stays in signoff/pending. The flow and its planted fault take 79 CPU-minutes of it. The drift bench (33 CPU-minutes over its three corners, against the plan's 3 a corner) and the tracking bench and its fault (14 CPU-minutes) are new. The flow bench fell from 4,740 to 2,571 CPU seconds and its fault from 3,791 to 2,170 since the CI run of 6c3e98f, because the logic now maps to 12,724 cells against 14,305 (doc/failures/signoff-cpu-flow.rst). In this run the loop bench repeated its ten-cycle transistor run at ff and its settling run at ss once without KLU after a time-step stop with it, and both then ran (doc/failures/loop-ff-klu-start.rst).
 
 ## Release
 
-`signoff run signoff/ravspread.toml --release -j 4`, run on a clean clone of 6c3e98f beside the CI run above, ended as follows. Every row that is built passed, the four planted faults were caught, and the two drift rows failed because their benches are not built yet:
-
-```
-PASS  lock         2 of 2 items passed, 0 s
-FAIL  spec         23 of 25 items passed, 4006 s
-        fail drift_range: there is no [[bench]] named drift yet [open: not built yet: ...]
-        fail drift_hold: there is no [[bench]] named tracking yet [open: not built yet: ...]
-PASS  faults       4 of 4 items passed, 2068 s
-SIGNOFF FAIL ravspread (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-Only SIGNOFF PASS is signed off, so no release is cut. The lines above are the verdict lines of its output, with the pending reasons shortened and the notes left out.
+No release run was made for 41d3644. Its CI run ended SIGNOFF OPEN with 23 of the 25 rows met and the rows drift_range and drift_hold failed on their figures, so `signoff run signoff/ravspread.toml --release`, in which nothing may be open, cannot pass. Only SIGNOFF PASS is signed off, so no release is cut.
 
 ## Logic through the OpenROAD flow
 
@@ -208,12 +197,12 @@ At tt (`make bringup FOUT=3.0e9 SPREAD=0.5`, model) the lock line rose 5.038 us 
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file, as hand-written SPICE: bias, pfd, cp, lpf, vco, div23, mmd, outbuf and the analog top ravspread.sp |
+| circuits/ | one block a file, as hand-written SPICE: bias, pfd, cp, lpf, vco, div23, mmd, outbuf, track and the analog top ravspread.sp |
 | rtl/ | the logic in SystemVerilog, and rtl/cosim/ the wrapper for d_cosim |
 | model/ | the loop analysis, the profile solver, the Verilog-A blocks and the model bench |
 | benches/ | the ngspice decks and bench scripts |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| tests/ | the Python tests, the logic testbenches, the behavioural loop of the logic bench, the planted faults and their cases |
+| tests/ | the Python tests, the logic testbenches, the behavioural loop of the logic and tracking benches, the planted faults, and the cases with each corner's drift data |
 | bringup/ | the C bring-up driver, its register header and the Python step that fits, solves the profile and runs it |
 | flow/ | the flow script, its settings, constraints, extraction and timing scripts, and the layout plot |
 | doc/ | the datasheet and its generators, the design review table, the register map, the detector's figures, the loop analysis, failure notes and plots |
