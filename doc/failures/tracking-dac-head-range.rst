@@ -167,3 +167,86 @@ the swing, so that the fast bands follow the current. The fixed part must stay
 large enough for the step at code 0. Kvco/f must be brought back near 0.55 /V
 by scaling the control head with the new vtop, and the band plan, the output
 tap and the 3.6 GHz band at ss must be checked again.
+
+Fourth attempt: a wider head trimmed by the reference diode
+-----------------------------------------------------------
+
+The second attempt cut the fixed part of the DAC to hold code 128, which
+raised the step at code 0. Here the fixed part stays at 96 units and the
+reference diode is widened instead, so that the wider head sits at a lower
+overdrive for the same ring current and the code keeps its present share of
+the reference. The head went to 960 and to 1440 fins a half, and the diode was
+trimmed on band 11 at tt (diodes of 70, 85, 90, 100 and 120 fins a half for the
+960-fin head, 130, 150 and 160 for the 1440-fin head). The kept trims are
+90/88 fins (``reach.py h960r90``) and 150/148 fins (``reach.py h1440r150``).
+
+The runs and the script are those of the second attempt, with one change: the
+script now takes ``--vdd`` and ``--temp``, so the moved case that sets
+margin_pct at tt (0.665 V and 125 C at the tt process) was run as well.
+
+Reach, f0/f128 and f255/f128 at vctrl = vdd/2:
+
+=========== ================= ====== ====== =======
+ring        point             band   f0     f255
+=========== ================= ====== ====== =======
+present     tt 0.665 V 125 C  11     x0.729 x1.107
+present     tt 0.665 V 125 C  22     x0.727 x1.111
+present     tt 0.665 V 125 C  31     x0.732 x1.109
+head 960    tt                0      x0.653 x1.165
+head 960    tt                11     x0.592 x1.241
+head 960    tt                31     x0.584 x1.261
+head 960    ss                0      x0.676 x1.140
+head 960    ss                11     x0.591 x1.241
+head 960    ss                31     x0.608 x1.236
+head 960    tt 0.665 V 125 C  11     x0.619 x1.213
+head 960    tt 0.665 V 125 C  22     x0.618 x1.225
+head 960    tt 0.665 V 125 C  31     x0.622 x1.221
+head 1440   tt                0      x0.631 x1.206
+head 1440   tt                11     x0.571 x1.303
+head 1440   tt                31     x0.564 x1.330
+head 1440   tt 0.665 V 125 C  11     x0.594 x1.269
+head 1440   tt 0.665 V 125 C  22     x0.593 x1.285
+head 1440   tt 0.665 V 125 C  31     x0.598 x1.280
+=========== ================= ====== ====== =======
+
+Code 128 and the step at code 0 (tt):
+
+=========== ============== ============ ================== =================
+ring        band 11 at 128 Kvco/f,      step 0 to 1,       head mA, vtop V,
+            GHz            band 11 /V   band 16            vbp V at 128
+=========== ============== ============ ================== =================
+present     2.982          0.546        +0.508%            3.13, 0.506, 0.197
+head 960    2.931          0.655        +0.628%            3.08, 0.503, 0.302
+head 1440   2.884          0.701        +0.647%            3.03, 0.500, 0.342
+=========== ============== ============ ================== =================
+
+The head now follows the reference better (its current rises x1.25 and x1.32
+from code 128 to 255 at tt against x1.16 for the present head), and the ring
+follows the head almost one for one. The reach still falls short of x1.37 on
+every band, because the DAC's sinks, resistors with their gates at the rail,
+give less than the unit count as vbpr falls, and because the head leaves
+saturation as vtop rises toward the supply at code 255. The step at code 0
+rises over the 0.6% target, since the frequency now follows the current more
+closely, and Kvco/f at code 128 rises by 20% and 28%, because the head shunts
+less of the control current. Code 128 itself stays within 3.3% of the present
+ring, so a trim between 90 and 150 fins would hold the band plan.
+
+What the arithmetic leaves
+--------------------------
+
+When the frequency follows the current one for one, a linear DAC with F fixed
+units and a unit u gives a step of u/F at code 0, a top reach of
+(F + 255u)/(F + 128u) and a bottom reach of F/(F + 128u). A step of at most
+0.6% needs F of at least 167 units, and then the top code reaches at most
+x1.43 and the bottom x0.57; these are the architecture's unit (0.34% of the
+middle current) and range. So the plan leaves about 4% for every loss between
+the DAC's units and the ring's frequency together: sinks that are current
+sources at the vbpr they see, a head that stays in saturation up to code 255
+at 0.665 V, and a ring whose frequency follows its current to within a few
+percent. The present ring runs vtop near 0.47 to 0.51 V at code 128, which
+leaves the head 0.16 to 0.20 V at 0.665 V and less at code 255, so none of the
+four attempts comes near. A DAC whose step grows with the code (constant in
+percent, about 0.26% a step for x0.72 to x1.39) would meet both the step and
+the range with less current at code 255, but the tracking lines carry a binary
+low part that cannot scale with the segment, so that needs new lines from the
+logic as well as a new ring; it has not been tried.
