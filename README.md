@@ -35,7 +35,7 @@ The planted fault tests/faults/track_wrong_way.patch makes the tracker step the 
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 41d3644 with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 41d3644 with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints. The CI run of 2674623 on a clean clone (exit 0, 44 minutes, SIGNOFF OPEN with 23 of 25 rows and 4 of 5 faults) changed no circuit after 41d3644 and printed the same figures; the datasheet's row tables name that run.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
