@@ -221,7 +221,7 @@ head 1440   2.884          0.701        +0.647%            3.03, 0.500, 0.342
 =========== ============== ============ ================== =================
 
 The head now follows the reference better (its current rises x1.25 and x1.32
-from code 128 to 255 at tt against x1.16 for the present head), and the ring
+from code 128 to 255 on band 11 at tt against x1.12 for the present head), and the ring
 follows the head almost one for one. The reach still falls short of x1.37 on
 every band, because the DAC's sinks, resistors with their gates at the rail,
 give less than the unit count as vbpr falls, and because the head leaves
