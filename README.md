@@ -2,36 +2,45 @@
 
 ravspread is a spread-spectrum clock generator IP for the general clock of an SoC. It is a charge-pump PLL that makes 2.4 to 3.6 GHz from a 250 MHz reference on ASAP7 low-threshold FinFETs at 0.7 V. It can apply a centre spread of up to ±1% at 31.0 kHz (8064 reference cycles) to lower the peak emissions of the clock.
 
-The spread is made in the feedback path. A third-order MASH modulator, clocked by the divided clock, drives a multi-modulus divider with a ratio that follows a profile stored in a 64-entry table. The profile is the least-squares solution of a finite-difference state-variable model of the loop, so that the filtered output frequency, not the divider ratio, follows the target triangle.
+The spread is made in the feedback path. A third-order MASH modulator, clocked by the divided clock, drives a multi-modulus divider with a ratio that follows a profile stored in a table of 32 entries, the first half of the period, which the logic plays negated for the second half. The profile is the least-squares solution of a finite-difference state-variable model of the loop, so that the filtered output frequency, not the divider ratio, follows the target triangle.
 
 ```
-              +-----+   up    +----+        +-----+  vctrl  +-----+  ring  +--------+
- ref_clk ---->| pfd |-------->| cp |------->| lpf |-------->| vco |---+--->| outbuf |---> clk_out
-              |     |   dn    |    |        |     |         |     |   |    +--------+
-        +---->|     |-------->|    |        +-----+         +-----+   |
-        |     +-----+         +----+           ^               ^      |
-        |                        ^ iref        | force         | band |
-        |                     +------+         |               |      v
-        |                     | bias |     +-------------------------------+
-        |                     +------+     | logic: mash3, spread_profile, |
-        |                                  | presets (d_cosim in ngspice)  |
-        |      fb_clk   +-----+  modulus   +-------------------------------+
-        +---------------| mmd |<----------------------+       ^
-                        +-----+                               |
-                           ^------------ ring                 fb_clk
+               +-----+  up, dn +----+        +-----+   vctrl    +-----+   ring    +--------+
+ ref_clk --+-->| pfd |-------->| cp |------->| lpf |-----+----->| vco |----+----->| outbuf |---> clk_out
+           |   +-----+         +----+        +-----+     |      +-----+    |      +--------+
+           |      ^               ^ iref                 v       ^   ^     |
+           |      |           +------+              +-------+    |   |     |
+           |      |           | bias |              | track |    |   |     |
+           |      |           +------+              +-------+    |   |     |
+           |      |                          hi, mid, lo |  band |   | trk |
+           |      |                                      v       |   |     |
+           |      |                        +----------------------------+  |
+           +------|----------------------->| logic: sequencer, regs,    |  |
+                  |                        | lock_detect, drift_track,  |  |
+                  |                        | spread_profile, mash3      |  |
+                  |                        +----------------------------+  |
+                  |                           | modulus   ^ fb_clk         |
+                  |   fb_clk    +-----+       |           |                |
+                  +-------------| mmd |<------+           |                |
+                                |     |-------------------+                |
+                                |     |<-----------------------------------+
+                                +-----+
 ```
 
-## Calibration
+## Getting started
 
-After CONTROL.enable is set, the logic powers the bias and the ring with the ring's bias filter bypassed for 80 reference cycles, finds the band by a counting binary search with a sixth step to the nearer neighbour, measures the gain between two filter taps, sets the 3-bit pump code from it, closes the loop and waits for lock. Lock is read from the running difference of divided and reference edge counts, so it works at fractional N and with spread on. A calibration that cannot succeed ends with cal_fail set, the pump off and lock low, and a register bit lets a loss of lock start a new calibration. The registers, the sequence and its cycle counts are in doc/register_map.rst.
+Run the behavioural loop at the typical corner, then the tests:
 
-## Drift tracking
+```
+make model CORNER=tt
+make test
+```
 
-After calibration the band is held, and the ring's frequency at a held band follows supply and temperature by -25% to +37% over their ranges, far more than the control window absorbs. A background tracker in the logic therefore moves an 8-bit tracking code, which sets the ring-bias reference current ahead of its 1 MOhm and 6 pF filter, so that vctrl stays near mid-window while the loop is locked. The track block (circuits/track.sp) compares vctrl with 0.40, 0.50 and 0.60 of vdd once a reference cycle. A tap held for an interval (TRACK_INTERVAL, 512 reference cycles by default) trips the tracker, which then steps the code each interval while vctrl stays outside the dead band, and stops on the majority of the middle comparator, taken over one spread period while spread runs. Calibration always runs at code 128, tracking is frozen when lock falls, and STATUS.track_end flags a code end, where TRACK[1] can start a new calibration. The registers are in doc/register_map.rst, and the DAC and the comparators in doc/tracking_dac.rst.
+The first command measures the blocks on transistors at the corner, fits the Verilog-A oscillator, pump and filter to them, and runs the model with the logic through d_cosim: cold starts at 2.4, 3.0 and 3.6 GHz, phase steps and one modulation period at ±0.5%. It takes about 3 minutes. The second runs the Python tests and the logic testbenches. Each command builds what it needs first (the Python environment, the OpenVAF models and the logic image). `make help` lists every target.
 
-The tracker holds lock only as far as the code reaches, and the present DAC reaches x0.68 to x0.74 of the middle code's frequency at code 0 but only x1.10 to x1.12 at code 255 (drift bench, tt, ss and ff, schematic), against the x1.32 to x1.37 that a part needs when it is calibrated cold at high supply and warms to 125 C at low supply. The fixed head of the ring runs in triode at code 128, so more reference current gives it little more current (doc/failures/tracking-dac-head-range.rst). The rows drift_range and drift_hold are therefore open, with their figures below and in signoff/pending. The control path's current does not follow the code either, so Kvco changes by x0.73 to x1.92 once the code is tracked, and the loop analysis at the high end misses the bandwidth and peaking rows (doc/drift_range.rst).
+You need ngspice 45 with OSDI and d_cosim (Icarus and Verilator) support and its shared library libngspice with sharedspice.h, OpenVAF, Icarus Verilog, Verilator, gcc and g++, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The power bench and the flow read the kit's low-threshold Liberty files of the OpenROAD flow under `$FLOW_HOME/platforms/asap7/lib/NLDM`. The Python packages (numpy, scipy, control, matplotlib, pytest) are installed into `.venv` from requirements.txt.
 
-The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) passed 1 of 8 cases against 5 of 8 for the product, and lost lock on the ff and tt cooling ramps, which the product holds, but its drift_losses was 11 against the product's 18, because a loop that has lost lock early loses it fewer times. The sign-off cannot count the fault as caught while the row fails without it, so it is listed as ravspread:faults:track_wrong_way in signoff/pending until drift_hold is met.
+The sign-off needs the `signoff` command, which judges every row of the specification against the benches. It is not part of this repository or of any package registry. It is installed with the design machines' tools under /opt/signoff (signoff 1.6c, with its manual in /opt/signoff/doc and `signoff help`), and linked as /usr/local/bin/signoff. `signoff run signoff/ravspread.toml` runs every bench at the corners of the specification, and .ci/run runs it on every landing. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Results
 
@@ -93,28 +102,17 @@ The pump bench runs the divided clock at zero offset and removes the drift, so i
 
 The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt in the sign-off run, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model). The model's cold start, spread and phase steps at tt are in doc/plots/model_lock.png, model_spread.png and model_steps.png (`model/bench.py --corner tt --plots`, model).
 
-## Tools
+## Calibration
 
-You need the `signoff` command, which judges every row of the specification against the benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+After CONTROL.enable is set, the logic powers the bias and the ring with the ring's bias filter bypassed for 80 reference cycles, finds the band by a counting binary search with a sixth step to the nearer neighbour, measures the gain between two filter taps, sets the 3-bit pump code from it, closes the loop and waits for lock. Lock is read from the running difference of divided and reference edge counts, so it works at fractional N and with spread on. A calibration that cannot succeed ends with cal_fail set, the pump off and lock low, and a register bit lets a loss of lock start a new calibration. The registers, the sequence and its cycle counts are in doc/register_map.rst.
 
-The flow also needs ngspice 45 with the OSDI and d_cosim (Icarus and Verilator) support and its shared library libngspice with sharedspice.h, OpenVAF, Icarus Verilog, Verilator, gcc and g++, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The power bench and the flow read the kit's low-threshold Liberty files of the OpenROAD flow under `$FLOW_HOME/platforms/asap7/lib/NLDM`. The Python packages (numpy, scipy, control, matplotlib, pytest) are installed into `.venv` from requirements.txt.
+## Drift tracking
 
-## Getting started
+After calibration the band is held, and the ring's frequency at a held band follows supply and temperature by -25% to +37% over their ranges, far more than the control window absorbs. A background tracker in the logic therefore moves an 8-bit tracking code, which sets the ring-bias reference current ahead of its 1 MOhm and 6 pF filter, so that vctrl stays near mid-window while the loop is locked. The track block (circuits/track.sp) compares vctrl with 0.40, 0.50 and 0.60 of vdd once a reference cycle. A tap held for an interval (TRACK_INTERVAL, 512 reference cycles by default) trips the tracker, which then steps the code each interval while vctrl stays outside the dead band, and stops on the majority of the middle comparator, taken over one spread period while spread runs. Calibration always runs at code 128, tracking is frozen when lock falls, and STATUS.track_end flags a code end, where TRACK[1] can start a new calibration. The registers are in doc/register_map.rst, and the DAC and the comparators in doc/tracking_dac.rst.
 
-Run the model bench and then the closed loop at the typical corner:
+The tracker holds lock only as far as the code reaches, and the present DAC reaches x0.68 to x0.74 of the middle code's frequency at code 0 but only x1.10 to x1.12 at code 255 (drift bench, tt, ss and ff, schematic), against the x1.32 to x1.37 that a part needs when it is calibrated cold at high supply and warms to 125 C at low supply. The fixed head of the ring runs in triode at code 128, so more reference current gives it little more current (doc/failures/tracking-dac-head-range.rst). The rows drift_range and drift_hold are therefore open, with their figures below and in signoff/pending. The control path's current does not follow the code either, so Kvco changes by x0.73 to x1.92 once the code is tracked, and the loop analysis at the high end misses the bandwidth and peaking rows (doc/drift_range.rst).
 
-```
-make model CORNER=tt
-make loop CORNER=tt
-```
-
-Run the tests:
-
-```
-make test
-```
-
-Each command builds what it needs (the Python environment, the OpenVAF models and the logic image) first.
+The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) passed 1 of 8 cases against 5 of 8 for the product, and lost lock on the ff and tt cooling ramps, which the product holds, but its drift_losses was 11 against the product's 18, because a loop that has lost lock early loses it fewer times. The sign-off cannot count the fault as caught while the row fails without it, so it is listed as ravspread:faults:track_wrong_way in signoff/pending until drift_hold is met.
 
 ## Make targets
 
