@@ -35,7 +35,9 @@ Address    Name             Access Reset   Fields
 0x0A       BAND_COUNT       ro     0       [11:0] count of the last band-search window
 0x0B       GAIN_DELTA       ro     0       [15:0] count at 0.64 vdd minus count at 0.36 vdd, signed
 0x0C       TRACK_CODE       ro     128     [7:0] tracking code of the ring-bias reference
-0x40-0x7F  TABLE            wo     0       64 signed 16-bit profile offsets of the fraction
+0x40-0x5F  TABLE            wo     0       32 signed 16-bit profile offsets of the fraction for
+                                           the first half of the period
+0x60-0x7F  reserved         --     --      writes are ignored, reads return 0
 ========== ================ ====== ======= ==============================================================
 
 CONTROL.enable starts the sequence below when it rises and powers the loop
@@ -215,6 +217,18 @@ closed (or at once in manual mode), and the profile always starts from entry
 idle, so after a recalibration spread resumes at the next zero crossing once
 the previous period has run out. Clearing spread_en stops the profile at the
 end of its period.
+
+The table holds the first half of the 8064-cycle period, and the second half
+plays the same entries negated, because a centred profile is antisymmetric
+over half a period. The period is 64 segments of 126 divided-clock cycles.
+Segment k is interpolated on every divided-clock cycle from node k to node
+k + 1, where node k is entry k for k below 32 and minus entry k - 32 from 32
+to 63, and node 64 is node 0. Segment 31 therefore runs from entry 31 to
+minus entry 0, and segment 63 from minus entry 31 back to entry 0.
+
+Never write 0x8000 to the table. Its negation wraps in 16 bits, so it would
+play as -32768 in both halves. The profile solver, the bring-up driver and
+the co-simulation top refuse it.
 
 The modulus is 8 during the band search and 4 during the gain counts, with no
 modulator dither. Otherwise it is N plus the profile offset plus the MASH

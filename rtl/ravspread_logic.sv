@@ -47,7 +47,7 @@ module ravspread_logic #(
   logic        manual_ring_fast, manual_pump_en, manual_force_en;
   logic [1:0]  manual_force_sel;
   logic        table_write;
-  logic [5:0]  table_addr;
+  logic [4:0]  table_addr;
   logic [15:0] table_data;
 
   logic        loss_seen;

@@ -34,7 +34,7 @@ module regs #(
   output logic        status_read,
 
   output logic        table_write,
-  output logic [5:0]  table_addr,
+  output logic [4:0]  table_addr,
   output logic [15:0] table_data,
 
   input  logic        lock,
@@ -118,8 +118,9 @@ module regs #(
   end
 
   // Pass table writes to the profile
-  assign table_write = write && bus_addr[6];
-  assign table_addr = bus_addr[5:0];
+  // Only 0x40 to 0x5F reach the table. Writes to 0x60 to 0x7F are dropped.
+  assign table_write = write && bus_addr[6:5] == 2'b10;
+  assign table_addr = bus_addr[4:0];
   assign table_data = bus_wdata;
 
   // Read back

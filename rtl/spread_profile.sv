@@ -4,7 +4,7 @@ module spread_profile (
   input  logic               write_clk,
   input  logic               write_rst_n,
   input  logic               write_enable,
-  input  logic [5:0]         write_addr,
+  input  logic [4:0]         write_addr,
   input  logic [15:0]        write_data,
 
   input  logic               clk,
@@ -17,16 +17,17 @@ module spread_profile (
   localparam int SEGMENT = 126;
   localparam int FRACTION = 16;
 
-  logic signed [15:0] entry [64];
-  logic [63:0]        written;
+  logic signed [15:0] entry [32];
+  logic [31:0]        written;
 
   logic               running;
   logic [5:0]         segment;
   logic [6:0]         position;
   logic [5:0]         ahead;
-  logic [5:0]         read_addr;
+  logic [5:0]         read_node;
   logic               read_end, at_zero;
-  logic signed [15:0] read_data, first_data, second_data;
+  logic signed [15:0] read_entry, fetched, read_data, first_data, second_data;
+  logic               fetched_negative, fetched_end;
   logic signed [15:0] node_start, node_end;
   logic signed [16:0] difference;
   logic signed [36:0] scaled;
@@ -39,7 +40,7 @@ module spread_profile (
   // synchroniser. Write it only while enable and busy are low, so that the
   // entries are static long before the enable reaches this domain.
   // Only the written flags are reset. An entry reads as zero until it is
-  // written after a reset, as if the whole table were cleared, so the 1,024
+  // written after a reset, as if the whole table were cleared, so the 512
   // data flops need no reset.
   always_ff @(posedge write_clk or negedge write_rst_n) begin
     if (!write_rst_n) written <= '0;
@@ -51,27 +52,40 @@ module spread_profile (
   end
 
   // Look one segment ahead
-  // One read port fetches the next segment's start entry on even positions
-  // and its end entry on odd ones, so both are held from the fourth cycle of
-  // the segment. The address is registered because each bit fans out to
-  // hundreds of mux inputs. While the look-ahead is at entry 0 (idle and in
-  // the last segment), entries 0 and 1 come from their own taps every cycle,
-  // so the start value and slope follow a table write within three cycles.
+  // One read port fetches the next segment's start node on even positions
+  // and its end node on odd ones, so both are held from the fifth cycle of
+  // the segment. Node k is entry k for k below 32 and minus entry k - 32
+  // above, and node 64 wraps to node 0. The node number is registered because
+  // each address bit fans out to hundreds of mux inputs, and the fetched entry
+  // is registered ahead of its negation. While the look-ahead
+  // is at node 0 (idle and in the last segment), entries 0 and 1 come from
+  // their own taps every cycle, so the start value and slope follow a table
+  // write within three cycles.
   assign ahead = running ? segment + 6'd1 : 6'd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       at_zero <= 1'b1;
-      read_addr <= '0;
+      read_node <= '0;
       read_end <= 1'b0;
+      fetched <= '0;
+      fetched_negative <= 1'b0;
+      fetched_end <= 1'b0;
     end else begin
       at_zero <= (ahead == 6'd0);
-      read_addr <= ahead + 6'(position[0]);
+      read_node <= ahead + 6'(position[0]);
       read_end <= position[0];
+      fetched <= read_entry;
+      fetched_negative <= read_node[5];
+      fetched_end <= read_end;
     end
   end
 
-  assign read_data = written[read_addr] ? entry[read_addr] : '0;
+  // Negate the second half
+  // An entry of -32768 plays as -32768 in both halves, because its negation
+  // wraps in 16 bits. The solver never writes it.
+  assign read_entry = written[read_node[4:0]] ? entry[read_node[4:0]] : '0;
+  assign read_data = fetched_negative ? -fetched : fetched;
   assign first_data = written[0] ? entry[0] : '0;
   assign second_data = written[1] ? entry[1] : '0;
 
@@ -94,7 +108,7 @@ module spread_profile (
       if (at_zero) begin
         node_start <= first_data;
         node_end <= second_data;
-      end else if (read_end) begin
+      end else if (fetched_end) begin
         node_end <= read_data;
       end else begin
         node_start <= read_data;

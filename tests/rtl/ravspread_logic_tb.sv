@@ -55,7 +55,7 @@ module ravspread_logic_tb;
   bit  dither = 1'b1;
   bit  phase_locked = 1'b0;
 
-  int entry [64];
+  int entry [32];
   int passed = 0;
   int failed = 0;
   int cycle = 0;
@@ -282,14 +282,14 @@ module ravspread_logic_tb;
     longint table_sum;
     int cycles, start, rise, best;
 
-    // Make an uneven triangle so that its mean is not zero
+    // Make an uneven half triangle
+    // Its entries do not sum to zero, so the mean modulus is N only when the
+    // second half plays them negated.
     table_sum = 0;
-    for (int i = 0; i < 64; i++) begin
+    for (int i = 0; i < 32; i++) begin
       if (i < 16) entry[i] = 246 * i;
-      else if (i < 48) entry[i] = 246 * (32 - i);
-      else entry[i] = 246 * (i - 64);
-      if (i > 0 && i < 32) entry[i] += 900;
-      table_sum += entry[i];
+      else entry[i] = 246 * (32 - i);
+      if (i > 0) entry[i] += 900;
     end
 
     $display("ravspread_logic_tb: reset values");
@@ -314,8 +314,11 @@ module ravspread_logic_tb;
     check(trk == 4'd0 && trk_seg == 15'h00FF && !track_en, "code 128 and the comparators off after reset");
 
     $display("ravspread_logic_tb: table through the bus");
-    for (int i = 0; i < 64; i++) write(7'h40 + 7'(i), entry[i]);
-    check(dut.profile.entry[37] == 16'(entry[37]) && dut.profile.entry[63] == 16'(entry[63]), "table written at 0x40 to 0x7F");
+    for (int i = 0; i < 32; i++) write(7'h40 + 7'(i), entry[i]);
+    check(dut.profile.entry[17] == 16'(entry[17]) && dut.profile.entry[31] == 16'(entry[31]), "table written at 0x40 to 0x5F");
+    write(7'h60, 16'h1234);
+    write(7'h7f, 16'h4321);
+    check(dut.profile.entry[0] == 16'(entry[0]) && dut.profile.entry[31] == 16'(entry[31]), "writes to 0x60 to 0x7F ignored");
 
     $display("ravspread_logic_tb: cold start at 3.0 GHz with spread requested");
     set_ratio(12.0);

@@ -5,19 +5,20 @@
 module spread_profile_tb;
 
   localparam int SEGMENT = 126;
-  localparam int PERIOD = 64 * SEGMENT;
+  localparam int ENTRIES = 32;
+  localparam int PERIOD = 2 * ENTRIES * SEGMENT;
 
   logic               write_clk = 1'b0;
   logic               clk = 1'b0;
   logic               rst_n = 1'b0;
   logic               write_enable = 1'b0;
-  logic [5:0]         write_addr = '0;
+  logic [4:0]         write_addr = '0;
   logic [15:0]        write_data = '0;
   logic               enable = 1'b0;
   logic               busy;
   logic signed [15:0] offset;
 
-  int entry [64];
+  int entry [ENTRIES];
   int passed = 0;
   int failed = 0;
 
@@ -42,15 +43,24 @@ module spread_profile_tb;
   task automatic write_entry(input int index);
     @(negedge write_clk);
     write_enable = 1'b1;
-    write_addr = 6'(index);
+    write_addr = 5'(index);
     write_data = 16'(entry[index]);
   endtask
 
   task automatic load_table(input int step);
-    for (int i = 0; i < 64; i += step) write_entry(i);
+    for (int i = 0; i < ENTRIES; i += step) write_entry(i);
     @(negedge write_clk);
     write_enable = 1'b0;
   endtask
+
+  // Play the second half negated, wrapping in 16 bits as the logic does
+  function automatic int node(input int index);
+    logic signed [15:0] negated;
+    index = index % (2 * ENTRIES);
+    if (index < ENTRIES) return entry[index];
+    negated = -16'(entry[index - ENTRIES]);
+    return negated;
+  endfunction
 
   // Sample just after each divided-clock edge
   task automatic tick();
@@ -70,15 +80,15 @@ module spread_profile_tb;
       int k, j;
       k = n / SEGMENT;
       j = n % SEGMENT;
-      ideal = entry[k] + (entry[(k + 1) % 64] - entry[k]) * j / real'(SEGMENT);
+      ideal = node(k) + (node(k + 1) - node(k)) * j / real'(SEGMENT);
       error = offset - ideal;
       if (error < 0) error = -error;
       if (error > worst) begin
         worst = error;
         worst_index = n;
       end
-      if (j == 0 && offset != entry[k]) begin
-        if (node_errors < 5) $display("node %0d reads %0d, entry is %0d", k, offset, entry[k]);
+      if (j == 0 && offset != node(k)) begin
+        if (node_errors < 5) $display("node %0d reads %0d, expected %0d", k, offset, node(k));
         node_errors++;
       end
       if (error > 1.0) line_errors++;
@@ -94,18 +104,20 @@ module spread_profile_tb;
   initial begin
     int zero_cycles, cycles;
 
-    // Fill a triangle with steep and full-scale steps
-    for (int i = 0; i < 64; i++) begin
+    // Fill a half triangle with steep and full-scale steps
+    // Entry 0 is not zero, so the steps into nodes 32 and 0 show the sign of
+    // the second half, and -32768 shows its wrap.
+    for (int i = 0; i < ENTRIES; i++) begin
       if (i < 16) entry[i] = 2000 * i + 7;
-      else if (i < 48) entry[i] = 2000 * (32 - i) - 3;
-      else entry[i] = 2000 * (i - 64) + 11;
+      else entry[i] = 2000 * (32 - i) - 3;
     end
     entry[0] = 5;
     entry[20] = 32767;
     entry[21] = -32768;
     entry[22] = 32767;
-    entry[40] = -1;
-    entry[41] = 0;
+    entry[25] = -1;
+    entry[26] = 0;
+    entry[31] = 30001;
 
     $display("spread_profile_tb: reset and load");
     repeat (3) @(negedge write_clk);
@@ -197,7 +209,7 @@ module spread_profile_tb;
     rst_n = 1'b0;
     repeat (2) @(negedge write_clk);
     rst_n = 1'b1;
-    for (int i = 0; i < 64; i++) entry[i] = (i % 2 == 0) ? 1000 * (i - 32) + 9 : 0;
+    for (int i = 0; i < ENTRIES; i++) entry[i] = (i % 2 == 0) ? 1000 * (i - 16) + 9 : 0;
     load_table(2);
     @(negedge clk);
     enable = 1'b1;
