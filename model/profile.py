@@ -11,11 +11,13 @@ from scipy.linalg import expm
 
 from model.loop import FILTER_C1, FILTER_C2, FILTER_R, REFERENCE_HZ, Loop, nominal_loop
 
-NODES = 64
+ENTRIES = 32
+NODES = 2 * ENTRIES
 CYCLES_PER_NODE = 126
 PERIOD = NODES * CYCLES_PER_NODE
 FRACTION_BITS = 16
-ENTRY_MIN = -(1 << 15)
+# -32768 has no 16-bit negation for the second half
+ENTRY_MIN = -(1 << 15) + 1
 ENTRY_MAX = (1 << 15) - 1
 AVERAGE_CYCLES = 125
 SPREAD_MAX_PCT = 1.0
@@ -34,8 +36,8 @@ def triangle(cycles=PERIOD):
     return 1.0 - 4.0 * np.abs(phase - 0.5)
 
 
-def interpolation_matrix():
-    """Divided-clock ratio offsets from the 64 table entries, wrapping at the period."""
+def node_matrix():
+    """Divided-clock ratio offsets from the 64 nodes of the period, wrapping at its end."""
     matrix = np.zeros((PERIOD, NODES))
     cycle = np.arange(PERIOD)
     node = cycle // CYCLES_PER_NODE
@@ -43,6 +45,16 @@ def interpolation_matrix():
     matrix[cycle, node] = 1.0 - weight
     matrix[cycle, (node + 1) % NODES] += weight
     return matrix
+
+
+def half_table_nodes():
+    """The 64 nodes from the 32 entries: the first half as written, the second negated."""
+    return np.vstack([np.eye(ENTRIES), -np.eye(ENTRIES)])
+
+
+def interpolation_matrix():
+    """Divided-clock ratio offsets from the 32 table entries, as the logic plays them."""
+    return node_matrix() @ half_table_nodes()
 
 
 class StateModel:
@@ -216,8 +228,8 @@ def measure(frequency, spread_pct):
 def evaluate(entries, loop: Loop, spread_pct, nonlinear=True):
     """Run table entries through the model and measure the output against the triangle."""
     entries = np.asarray(entries)
-    if entries.shape != (NODES,):
-        raise ProfileError(f"profile must have {NODES} entries, got shape {entries.shape}")
+    if entries.shape != (ENTRIES,):
+        raise ProfileError(f"profile must have {ENTRIES} entries, got shape {entries.shape}")
     check_ratio(loop.ratio)
     model = StateModel(loop)
     inputs = interpolation_matrix() @ decode(entries) / loop.ratio
@@ -279,7 +291,7 @@ def check(entries, loop: Loop, spread_pct, nonlinear=True):
 def plain_entries(ratio, spread_pct):
     """Uncompensated triangle at the table nodes."""
     check_spread(spread_pct)
-    nodes = triangle()[::CYCLES_PER_NODE]
+    nodes = triangle()[:PERIOD // 2:CYCLES_PER_NODE]
     return encode(ratio * spread_pct / 100 * nodes)
 
 
@@ -292,8 +304,8 @@ def compute(spread_pct=0.5, ratio=12.0, icp=27.5e-6, kvco=1.35e9, r=FILTER_R, c1
 
 def write_hex(path, entries):
     entries = np.asarray(entries)
-    if entries.shape != (NODES,):
-        raise ProfileError(f"profile must have {NODES} entries")
+    if entries.shape != (ENTRIES,):
+        raise ProfileError(f"profile must have {ENTRIES} entries")
     lines = []
     for value in entries.tolist():
         if not ENTRY_MIN <= value <= ENTRY_MAX:
@@ -307,14 +319,16 @@ def read_hex(path):
     if not path.is_file():
         raise ProfileError(f"{path}: no such profile file")
     lines = path.read_text().splitlines()
-    if len(lines) != NODES:
-        raise ProfileError(f"{path}: {len(lines)} lines, expected {NODES}")
+    if len(lines) != ENTRIES:
+        raise ProfileError(f"{path}: {len(lines)} lines, expected {ENTRIES}")
     entries = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
         if len(text) != 4 or any(ch not in "0123456789abcdefABCDEF" for ch in text):
             raise ProfileError(f"{path}:{number}: {line!r} is not four hex digits")
         value = int(text, 16)
+        if value == 0x8000:
+            raise ProfileError(f"{path}:{number}: 8000 has no negation for the second half")
         entries.append(value - (1 << 16) if value & 0x8000 else value)
     return np.array(entries, dtype=np.int64)
 

@@ -34,11 +34,44 @@ def run(*arguments):
 
 def test_triangle_and_interpolation_are_exact():
     shape = profile.triangle()
-    nodes = shape[::profile.CYCLES_PER_NODE]
+    entries = shape[:profile.PERIOD // 2:profile.CYCLES_PER_NODE]
     print(f"triangle at cycles 0, 2016, 4032, 6048: {shape[[0, 2016, 4032, 6048]]}")
     assert shape[[0, 2016, 4032, 6048]] == pytest.approx([0.0, 1.0, 0.0, -1.0], abs=1e-12)
     assert shape[1] > 0
-    assert np.allclose(profile.interpolation_matrix() @ nodes, shape, atol=1e-12)
+    assert entries.shape == (profile.ENTRIES,) == (32,)
+    assert np.allclose(profile.interpolation_matrix() @ entries, shape, atol=1e-12)
+
+
+def test_second_half_plays_the_entries_negated():
+    matrix = profile.interpolation_matrix()
+    first = np.zeros(profile.ENTRIES)
+    first[0] = 1.0
+    last = np.zeros(profile.ENTRIES)
+    last[31] = 1.0
+    played, ending = matrix @ first, matrix @ last
+    cycles = [0, 63, 3969, 4032, 4095, 8001]
+    print(f"entry 0 alone at cycles {cycles}: {played[cycles]}")
+    print(f"entry 31 alone at cycles 3906, 3969, 7938, 8001: {ending[[3906, 3969, 7938, 8001]]}")
+    assert matrix.shape == (8064, 32)
+    assert played[cycles] == pytest.approx([1.0, 0.5, -0.5, -1.0, -0.5, 0.5], abs=1e-12)
+    assert ending[[3906, 3969, 7938, 8001]] == pytest.approx([1.0, 0.5, -1.0, -0.5], abs=1e-12)
+    assert np.allclose(played[4032:], -played[:4032], atol=1e-12)
+
+
+def test_half_table_fits_as_well_as_a_whole_period(loop):
+    model = profile.StateModel(loop)
+    target = SPREAD / 100 * profile.triangle()
+    whole, *_ = np.linalg.lstsq(model.periodic_frequency(profile.node_matrix()), target, rcond=None)
+    whole_entries = np.rint(whole * loop.ratio * 65536)
+    half = profile.solve(loop, SPREAD, nonlinear=False)
+    whole_residual = profile.measure(model.periodic_frequency(profile.node_matrix() @ profile.decode(whole_entries)
+                                                              / loop.ratio), SPREAD)["residual_pct"]
+    gap = np.max(np.abs(whole_entries[32:] + whole_entries[:32]))
+    print(f"64-node fit: second half against the negated first within {gap:.0f} LSB, residual "
+          f"{whole_residual:.4f}%; half table: residual {half.residual_pct:.4f}%")
+    assert gap <= 1
+    assert half.residual_pct == pytest.approx(whole_residual, rel=0.02)
+    assert np.max(np.abs(half.entries - whole_entries[:32])) <= 1
 
 
 def test_state_model_holds_constant_ratio_as_frequency(loop):
@@ -65,8 +98,9 @@ def test_profile_follows_the_triangle_better_than_plain(loop, solved):
     print(f"precompensated (model, nonlinear): {solved.report()}".replace("\n", ", "))
     print(f"plain triangle (model, nonlinear): "
           + ", ".join(f"{key} {value:+.4f}" for key, value in plain.items()))
+    assert solved.entries.shape == (32,)
     assert solved.entries[0] == pytest.approx(0, abs=8)
-    assert solved.entries[16] > 0 > solved.entries[48]
+    assert solved.entries[16] > 0.9 * loop.ratio * SPREAD / 100 * 65536
     assert abs(solved.deviation_error_pct) < 1.0
     assert solved.residual_pct < 0.7 * plain["residual_pct"]
     assert solved.peak_error_pct < 0.7 * plain["peak_error_pct"]
@@ -98,24 +132,29 @@ def test_swapped_sign_is_caught(loop, solved):
 
 
 def test_hex_round_trip(tmp_path):
-    entries = np.zeros(profile.NODES, dtype=np.int64)
-    entries[:4] = [-32768, 32767, -1, 3915]
+    entries = np.zeros(profile.ENTRIES, dtype=np.int64)
+    entries[:4] = [-32767, 32767, -1, 3915]
     path = tmp_path / "table.hex"
     profile.write_hex(path, entries)
     lines = path.read_text().splitlines()
     print(f"first lines {lines[:4]}")
-    assert lines[:4] == ["8000", "7fff", "ffff", "0f4b"]
-    assert len(lines) == profile.NODES
+    assert lines[:4] == ["8001", "7fff", "ffff", "0f4b"]
+    assert len(lines) == 32
     assert np.array_equal(profile.read_hex(path), entries)
+    entries[0] = -32768
+    with pytest.raises(profile.ProfileError, match="overflows"):
+        profile.write_hex(path, entries)
+    with pytest.raises(profile.ProfileError, match="32 entries"):
+        profile.write_hex(path, np.zeros(64, dtype=np.int64))
 
 
 def test_overflow_is_refused():
-    print("an offset of half the ratio must overflow 16 bits, just below it must not")
+    print("an offset of half the ratio must overflow, because its negation does not fit 16 bits")
     with pytest.raises(profile.ProfileError, match="overflows"):
-        profile.encode(np.full(profile.NODES, 0.5))
+        profile.encode(np.full(profile.ENTRIES, 0.5))
     with pytest.raises(profile.ProfileError, match="overflows"):
-        profile.encode(np.full(profile.NODES, -0.50001))
-    assert profile.encode(np.full(profile.NODES, -0.5))[0] == -32768
+        profile.encode(np.full(profile.ENTRIES, -0.5))
+    assert profile.encode(np.full(profile.ENTRIES, -32767 / 65536))[0] == -32767
 
 
 def test_command_line_writes_a_table(tmp_path):
@@ -123,7 +162,7 @@ def test_command_line_writes_a_table(tmp_path):
     code, text = run("--out", str(path), "--linear")
     print(text)
     assert code == 0
-    assert len(profile.read_hex(path)) == profile.NODES
+    assert len(path.read_text().splitlines()) == len(profile.read_hex(path)) == 32
     code, text = run("--check", str(path), "--linear")
     print(text)
     assert code == 0 and "follows the triangle" in text
@@ -150,7 +189,9 @@ def test_garbled_arguments_fail(tmp_path, arguments, message):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("profile_short.hex", "63 lines"),
+    ("profile_short.hex", "31 lines, expected 32"),
+    ("profile_whole_period.hex", "64 lines, expected 32"),
+    ("profile_no_negation.hex", "8000 has no negation"),
     ("profile_bad_digit.hex", "not four hex digits"),
     ("profile_five_digits.hex", "not four hex digits"),
     ("absent.hex", "no such profile file"),
