@@ -37,8 +37,8 @@ OPEN_STOP = 3e-9
 OPEN_FROM = 1.5e-9
 FAST_START = 0.3e-9
 FAST_PERIOD = 20e-12  # the deck's 50 GHz clock
-# fast cycles for the writes after reset (4 waits, 2 ratio, 64 table, manual, control), the spread write, its
-# start in the fb domain and about 60 divided cycles of the profile, by which the modulator's third stage is busy
+# fast cycles for the writes after reset (4 waits, 2 ratio, 32 table, manual, control), the spread write, its
+# start in the fb domain and at least 60 divided cycles of the profile, by which the modulator's third stage is busy
 FAST_LOGIC_CYCLES = 150
 HANDOVER_AFTER_EDGE = 3e-9
 CYCLES = 3

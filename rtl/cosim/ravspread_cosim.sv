@@ -36,6 +36,7 @@ module ravspread_cosim (
   localparam [6:0] MANUAL = 7'h04;
   localparam [6:0] GAIN_TARGET = 7'h05;
   localparam [6:0] TABLE = 7'h40;
+  localparam integer ENTRIES = 32;
 
   localparam [15:0] ENABLE = 16'h0001;
   localparam [15:0] SPREAD_EN = 16'h0002;
@@ -63,7 +64,7 @@ module ravspread_cosim (
   integer have_ring_hold = 0;
   integer have_table = 0;
 
-  reg [15:0] image [0:63];
+  reg [15:0] image [0:ENTRIES-1];
   reg        broken = 1'b0;
   reg [8*1024-1:0] table_name;
 
@@ -114,12 +115,18 @@ module ravspread_cosim (
             word = 0;
             ok = $sscanf(line, "%s", word);
             if (ok == 1) begin
-              if (count >= 64 || !is_word(word)) begin
-                $display("Error: ravspread_cosim table line %0d is not one of 64 four-digit hex words",
-                         line_number);
+              if (count >= ENTRIES || !is_word(word)) begin
+                $display("Error: ravspread_cosim table line %0d is not one of %0d four-digit hex words",
+                         line_number, ENTRIES);
                 broken = 1'b1;
               end else begin
                 ok = $sscanf(word, "%h", value);
+                // Refuse 8000, which plays as -32768 in both halves
+                if (value[15:0] == 16'h8000) begin
+                  $display("Error: ravspread_cosim table line %0d holds 8000, which has no negation",
+                           line_number);
+                  broken = 1'b1;
+                end
                 image[count] = value[15:0];
                 count = count + 1;
               end
@@ -127,8 +134,8 @@ module ravspread_cosim (
           end
         end
         $fclose(file);
-        if (!broken && count != 64) begin
-          $display("Error: ravspread_cosim table holds %0d entries, not 64", count);
+        if (!broken && count != ENTRIES) begin
+          $display("Error: ravspread_cosim table holds %0d entries, not %0d", count, ENTRIES);
           broken = 1'b1;
         end
       end
@@ -160,7 +167,7 @@ module ravspread_cosim (
   // Read the settings at time zero and list the register writes
   initial begin : settings
     integer i;
-    for (i = 0; i < 64; i = i + 1) image[i] = 16'd0;
+    for (i = 0; i < ENTRIES; i = i + 1) image[i] = 16'd0;
     if ($value$plusargs("n_int=%d", n_int)) ;
     if ($value$plusargs("n_frac=%d", n_frac)) ;
     if ($value$plusargs("spread=%d", spread)) ;
@@ -195,7 +202,7 @@ module ravspread_cosim (
       if (have_ring_hold) queue(RING_HOLD, ring_hold);
     end
     if (have_table)
-      for (i = 0; i < 64; i = i + 1) queue(TABLE + i[6:0], image[i]);
+      for (i = 0; i < ENTRIES; i = i + 1) queue(TABLE + i[6:0], image[i]);
     if (cal != 0) begin
       control_word = ENABLE | (recal != 0 ? RECAL : 16'd0);
     end else begin

@@ -290,15 +290,14 @@ module logic_bench_tb;
     cold_start(corner_file, target_hz, 16'h0);
   endtask
 
-  // Write a triangle of +-percent into the table, zero at entry 0
+  // Write the first half of a triangle of +-percent, zero at entry 0
   task automatic write_triangle(input real ratio, input real percent);
     real peak;
     int  value;
     peak = ratio * percent / 100.0 * 65536.0;
-    for (int k = 0; k < 64; k++) begin
-      if (k <= 16)      value = $rtoi(peak * k / 16.0);
-      else if (k <= 48) value = $rtoi(peak * (32 - k) / 16.0);
-      else              value = $rtoi(peak * (k - 64) / 16.0);
+    for (int k = 0; k < 32; k++) begin
+      if (k <= 16) value = $rtoi(peak * k / 16.0);
+      else         value = $rtoi(peak * (32 - k) / 16.0);
       write(TABLE + 7'(k), 16'(value));
     end
   endtask
@@ -328,7 +327,7 @@ module logic_bench_tb;
       end
       begin
         cycles(windows * 125 / 2);
-        for (int k = 0; k < 64; k++) write(TABLE + 7'(k), 16'h7FFF);
+        for (int k = 0; k < 32; k++) write(TABLE + 7'(k), 16'h7FFF);
       end
     join
     swing = (high - low) / (ratio * FREF) * 100.0;

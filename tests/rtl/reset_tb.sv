@@ -124,7 +124,7 @@ module reset_tb;
     bus_wdata = 16'd0;
     {vc_hi, vc_mid, vc_lo} = 3'b110;
     rst_n = 1'b1;
-    for (int i = 0; i < 64; i++) write(7'h40 + 7'(i), (i % 32) * 500 - 8000);
+    for (int i = 0; i < 32; i++) write(7'h40 + 7'(i), i * 500 - 8000);
     write(7'h02, 777);
     write(7'h00, 16'h0003);
     repeat (5000) @(posedge ref_clk);

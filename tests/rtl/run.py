@@ -41,6 +41,8 @@ COSIM_CASES = [
     ("spread with no table", ["+spread=1"], [], None),
     ("garbled table", ["+table=tests/cases/cosim_table_garbled.hex", "+expect=broken"], [], None),
     ("missing table", ["+table=tests/cases/cosim_table_missing.hex", "+expect=broken"], [], None),
+    ("whole-period table", ["+table=tests/cases/profile_whole_period.hex", "+expect=broken"], [], None),
+    ("table holding 8000", ["+table=tests/cases/profile_no_negation.hex", "+expect=broken"], [], None),
     ("cold start with spread", ["+cal=1", "+spread=1", "+table=tests/cases/cosim_table.hex"], [],
      r"^ravspread_cosim: lock=1 at \d+ ps$"),
     ("cold start at 2.4 GHz with recal", ["+cal=1", "+n_int=9", "+n_frac=39322", "+recal=1"], [],
