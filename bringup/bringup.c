@@ -226,6 +226,8 @@ static int read_table(const char *path, int16_t *entries)
         if (width != 4)
             return refuse("%s line %d: '%.*s' is not four hex digits", path, line, (int) (end - cursor), cursor);
         entries[line - 1] = (int16_t) (uint16_t) strtoul(first, NULL, 16);
+        if (entries[line - 1] == INT16_MIN)
+            return refuse("%s line %d: 8000 has no negation for the second half", path, line);
         cursor = *end ? end + 1 : end;
     }
     if (line != (int) RAVSPREAD_TABLE_ENTRIES)

@@ -19,7 +19,8 @@
 #define RAVSPREAD_TRACK_CODE  0x0Cu
 #define RAVSPREAD_TABLE       0x40u
 
-#define RAVSPREAD_TABLE_ENTRIES 64u
+/* The table holds the first half of the period, and 0x60 to 0x7F are reserved */
+#define RAVSPREAD_TABLE_ENTRIES 32u
 
 /* CONTROL */
 #define RAVSPREAD_CONTROL_ENABLE    (1u << 0)

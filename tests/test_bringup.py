@@ -53,7 +53,7 @@ def quiet_run(driver, folder, fout, spread, table=None):
 
 def good_table(folder):
     path = folder / "good.hex"
-    path.write_text("".join(f"{value & 0xFFFF:04x}\n" for value in range(-32, 32)))
+    path.write_text("".join(f"{value & 0xFFFF:04x}\n" for value in range(-16, 16)))
     return path
 
 
@@ -122,7 +122,9 @@ def test_bad_input_writes_nothing(driver, tmp_path, fout, spread, message):
 
 @pytest.mark.parametrize("case, message", [
     (None, f"no profile table tables/{TABLE_NAME}"),
-    ("profile_short.hex", f"tables/{TABLE_NAME} has 63 lines, expected 64"),
+    ("profile_short.hex", f"tables/{TABLE_NAME} has 31 lines, expected 32"),
+    ("profile_whole_period.hex", f"tables/{TABLE_NAME} has more than 32 lines"),
+    ("profile_no_negation.hex", f"tables/{TABLE_NAME} line 9: 8000 has no negation for the second half"),
     ("profile_bad_digit.hex", f"tables/{TABLE_NAME} line 21: '0g1a' is not four hex digits"),
     ("profile_five_digits.hex", f"tables/{TABLE_NAME} line 6: '01f4a' is not four hex digits"),
 ])
@@ -137,7 +139,7 @@ def test_bad_table_writes_nothing(driver, tmp_path, case, message):
 def test_good_input_goes_on_to_load_ngspice(driver, tmp_path):
     done, written = quiet_run(driver, tmp_path, "3.0e9", "0.5", good_table(tmp_path))
     assert done.returncode == 1
-    assert "64 entries from -32 to 31" in done.stdout
+    assert "32 entries from -16 to 15" in done.stdout
     assert "bringup: loading" in done.stdout
     assert "libngspice.so" in done.stderr
     assert written == []
@@ -167,6 +169,9 @@ def test_register_header_matches_the_register_map(tmp_path):
             rows[-1][3] += " " + line.strip()
         open_row = bool(row) or (open_row and line.startswith(" "))
     assert len(rows) == 14, rows
+    span = re.search(r"(?m)^0x40-0x([0-9A-F]{2})\s+TABLE\s", text)
+    assert span, "no TABLE row"
+    table_entries = int(span[1], 16) - 0x40 + 1
     section = text.split("Sequencer states")[1].split("Cause")[0]
     states = re.findall(r"(?m)^(\d+)\s+([a-z][a-z ]*?)\s{2,}", section)
     assert len(states) == 12, states
@@ -199,7 +204,7 @@ def test_register_header_matches_the_register_map(tmp_path):
     # Addresses and states
     for address, name, _, _ in rows:
         assert values[name] == int(address, 16), name
-    assert values["TABLE_ENTRIES"] == 64
+    assert values["TABLE_ENTRIES"] == table_entries == 32
     for state, _ in states:
         assert values[f"STATE {state}"] == int(state)
 
