@@ -75,7 +75,7 @@ xref vdd_refdrv 0 refin ref_clk refdrv
 
 * logic clocks and the handover
 * Until the handover both of the logic's clocks come from a 50 GHz clock of
-* the testbench, so that its register writes (the ratio, the 64 table entries,
+* the testbench, so that its register writes (the ratio, the 32 table entries,
 * the manual codes and the spread enable) and the first divided cycles of the
 * profile pass in a few nanoseconds instead of 300. The modulus is held at 12
 * until then. The handover falls where the reference and the divided clock are
