@@ -20,9 +20,11 @@ Design
 
 The spread is made in the feedback path. A third-order MASH modulator, clocked
 by the divided clock, drives a multi-modulus divider with a ratio that follows
-a profile stored in a 64-entry table. The profile is the least-squares solution
-of a finite-difference state-variable model of the loop, so that the filtered
-output frequency, not the divider ratio, follows the target triangle.
+a profile stored in a 32-entry table. The table holds the first half of the
+period, and the logic plays the same entries negated for the second half. The
+profile is the least-squares solution of a finite-difference state-variable
+model of the loop for that half table, so that the filtered output frequency,
+not the divider ratio, follows the target triangle.
 
 Block diagram
 -------------
@@ -111,7 +113,8 @@ register map below.
 Spread spectrum
 ---------------
 
-The table holds 64 signed 16-bit offsets of the fraction. Each entry governs
+The table holds 32 signed 16-bit offsets of the fraction for the first half of
+the period, and the second half plays them negated. Each entry governs
 126 divided cycles and the logic interpolates linearly between entries, so a
 period lasts 8064 reference cycles (31.0 kHz) in lock. You compute the table
 for your ratio and spread with the profile solver, for example::
@@ -162,7 +165,7 @@ SPREAD=0.5` runs it against the register block inside the model run.
 #. Wait for the core's reset synchroniser. A write in the first two reference
    cycles after rst_n rises is lost.
 #. Write RATIO_INT and RATIO_FRAC.
-#. Write the 64 table entries at 0x40 to 0x7F while spread is off.
+#. Write the 32 table entries at 0x40 to 0x5F while spread is off.
 #. Write CONTROL with enable.
 #. Poll STATUS until lock or cal_fail is set. The logic gives up after 4000
    reference cycles (16 us) of calibration.
