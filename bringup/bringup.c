@@ -21,6 +21,8 @@
 #define PERIOD (1.0 / REFERENCE_HZ)
 #define FOUT_MIN 2.4e9
 #define FOUT_MAX 3.6e9
+/* A FOUT below this was typed in GHz or MHz */
+#define FOUT_UNIT_FLOOR 1e6
 #define SPREAD_MAX 1.0
 #define FRACTION_ONE 65536.0
 #define TABLE_BYTES 65536
@@ -31,7 +33,9 @@
 #define POLL_CYCLES 64
 /* Longer than the logic's own 4000-cycle time-out, so that its cause 3 is seen first */
 #define LOCK_TIMEOUT_CYCLES 4500
-#define TAIL_CYCLES 2048
+/* One and a half modulation periods of 8064 cycles and the 0.5 us averaging window, so that the period can be read
+   between two like crossings of the averaged frequency */
+#define TAIL_CYCLES 12288
 #define TAIL_POLL_CYCLES 256
 
 /* Read data is taken from the last time point inside this window of the bus cycle, after the lines have
@@ -52,6 +56,9 @@
 
 #define MAX_SEGMENTS 4096
 #define READ_BITS 16
+
+/* Phase record: accepted points at least this far apart */
+#define RECORD_STEP 1e-9
 
 typedef int (*init_fn)(SendChar *, SendStat *, ControlledExit *, SendData *, SendInitData *, BGThreadRunning *,
                        void *);
@@ -92,6 +99,10 @@ static struct {
     bool lock_high;
     double lock_rose, lock_fell;
     FILE *log;
+    bool recording;
+    double *record_time, *record_phase;
+    size_t record_count, record_size;
+    double spread_start;
 } sim = {
     .mutex = PTHREAD_MUTEX_INITIALIZER,
     .wake = PTHREAD_COND_INITIALIZER,
@@ -99,6 +110,7 @@ static struct {
     .time_index = -1,
     .lock_rose = -1.0,
     .lock_fell = -1.0,
+    .spread_start = -1.0,
 };
 
 static const char *state_names[] = {
@@ -391,6 +403,31 @@ static unsigned word_of(pvecvaluesall all, const int *index, int bits)
     return word;
 }
 
+static void keep_point(double at, double phase)
+{
+    if (sim.record_count == sim.record_size) {
+        size_t size = sim.record_size ? 2 * sim.record_size : 65536;
+        double *times = realloc(sim.record_time, size * sizeof *times);
+        double *phases;
+
+        if (times == NULL) {
+            fail_locked("no memory for the phase record");
+            return;
+        }
+        sim.record_time = times;
+        phases = realloc(sim.record_phase, size * sizeof *phases);
+        if (phases == NULL) {
+            fail_locked("no memory for the phase record");
+            return;
+        }
+        sim.record_phase = phases;
+        sim.record_size = size;
+    }
+    sim.record_time[sim.record_count] = at;
+    sim.record_phase[sim.record_count] = phase;
+    sim.record_count++;
+}
+
 /* The simulation thread stops here, at an accepted time point, whenever the driver owes its next access */
 static int on_data(pvecvaluesall all, int count, int id, void *user)
 {
@@ -409,6 +446,10 @@ static int on_data(pvecvaluesall all, int count, int id, void *user)
     sim.accepted = now;
     if (now > sim.evaluated)
         sim.evaluated = now;
+
+    /* Keep the output phase */
+    if (sim.recording && (sim.record_count == 0 || now >= sim.record_time[sim.record_count - 1] + RECORD_STEP))
+        keep_point(now, all->vecsa[sim.phase_index]->creal);
 
     lock = all->vecsa[sim.lock_index]->creal > sim.vdd / 2;
     if (lock && !sim.lock_high && sim.lock_rose < 0)
@@ -629,7 +670,7 @@ static bool write_checked(const char *name, unsigned addr, unsigned value, unsig
 struct request {
     double fout, spread, vdd, step;
     long ratio, tail_cycles;
-    const char *deck, *tables, *library, *log, *raw;
+    const char *deck, *tables, *library, *log, *raw, *record;
     int16_t table[RAVSPREAD_TABLE_ENTRIES];
 };
 
@@ -728,6 +769,7 @@ static enum outcome sequence(const struct request *request)
         control |= RAVSPREAD_CONTROL_SPREAD_EN;
         if (!bus_write(RAVSPREAD_CONTROL, control))
             return BROKEN;
+        sim.spread_start = (cycle_now + 1) * PERIOD;
         step(start_of(cycle_now), "write CONTROL     0x%02x = 0x%04x (enable, spread_en)", RAVSPREAD_CONTROL,
              control);
     }
@@ -759,12 +801,35 @@ static enum outcome sequence(const struct request *request)
     return LOCKED;
 }
 
+/* Phase record */
+
+static int write_record(const struct request *request)
+{
+    FILE *file = fopen(request->record, "w");
+
+    if (file == NULL)
+        return refuse("cannot write the phase record %s (%s)", request->record, strerror(errno));
+    fprintf(file, "# ravspread bring-up phase record\n");
+    fprintf(file, "# fout_hz %.9g\n", request->fout);
+    fprintf(file, "# programmed_hz %.9g\n", request->ratio / FRACTION_ONE * REFERENCE_HZ);
+    fprintf(file, "# spread_pct %.6g\n", request->spread);
+    fprintf(file, "# spread_start_s %.10e\n", sim.spread_start);
+    fprintf(file, "# time_s phase_cycles\n");
+    for (size_t i = 0; i < sim.record_count; i++)
+        fprintf(file, "%.10e %.10e\n", sim.record_time[i], sim.record_phase[i]);
+    if (fclose(file) != 0)
+        return refuse("cannot write the phase record %s", request->record);
+    report("phase record of %zu points written to %s", sim.record_count, request->record);
+    return 0;
+}
+
 /* Driver */
 
 static void usage(void)
 {
     fputs("usage: bringup [--check] --fout HZ --spread PERCENT [--deck FILE] [--tables DIR] [--vdd V]\n"
-          "               [--step S] [--log FILE] [--raw FILE] [--ngspice LIBRARY] [--tail-cycles N]\n", stderr);
+          "               [--step S] [--log FILE] [--raw FILE] [--record FILE] [--ngspice LIBRARY]\n"
+          "               [--tail-cycles N]\n", stderr);
 }
 
 static void *symbol(void *library, const char *name)
@@ -819,6 +884,8 @@ int main(int argc, char **argv)
             value = &tail_text;
         else if (strcmp(argv[i], "--raw") == 0)
             value = &request.raw;
+        else if (strcmp(argv[i], "--record") == 0)
+            value = &request.record;
         if (value == NULL || i + 1 >= argc) {
             usage();
             return refuse("unknown option or missing value: %s", argv[i]);
@@ -833,6 +900,9 @@ int main(int argc, char **argv)
     }
     if (!parse_number(fout_text, &request.fout))
         return refuse("FOUT '%s' is not a number", fout_text);
+    if (request.fout < FOUT_UNIT_FLOOR)
+        return refuse("FOUT %s reads as %g Hz; FOUT is in Hz, for example 3.0e9 for 3.0 GHz", fout_text,
+                      request.fout);
     if (!(request.fout >= FOUT_MIN && request.fout <= FOUT_MAX))
         return refuse("FOUT %g GHz is outside %g to %g GHz", request.fout / 1e9, FOUT_MIN / 1e9, FOUT_MAX / 1e9);
     if (!parse_number(spread_text, &request.spread))
@@ -882,6 +952,7 @@ int main(int argc, char **argv)
         return refuse("cannot read the deck %s (%s)", request.deck, strerror(errno));
     fclose(deck);
     sim.vdd = request.vdd;
+    sim.recording = request.record != NULL;
 
     /* Load ngspice */
     report("loading %s", request.library);
@@ -951,6 +1022,8 @@ int main(int argc, char **argv)
         snprintf(command, sizeof command, "write %s", request.raw);
         run_command(command);
     }
+    if (request.record && write_record(&request) != 0)
+        return 1;
 
     getrusage(RUSAGE_SELF, &usage_now);
     report("simulated %.4f us, %.1f CPU seconds", simulated * 1e6,

@@ -11,17 +11,24 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import ngrun  # noqa: E402
-from model import bench  # noqa: E402
+from model import bench, spectrum  # noqa: E402
 
 # Bus lines that the driver sets, as named in the deck, din[6] upwards
 BUS_NODES = ["bsel", "bwrite", *(f"ba{bit}" for bit in range(7)), *(f"bd{bit}" for bit in range(16))]
 READ_NODES = [f"rd{bit}" for bit in range(16)]
 SAVED = " ".join(f"v({node})" for node in ["ophase", "freq", "held", "vctrl", "lockflag", "calfail", "b0", "b1", "b2",
                                             "b3", "b4", "c0", "c1", "c2", *READ_NODES])
+RECORD = "phase.txt"
+RECORD_KEYS = ("fout_hz", "programmed_hz", "spread_pct", "spread_start_s")
+# The period is read between the crossings at a half and three halves of it, and the averaging window trims half a
+# window off the record's end
+MEASURE_CYCLES = math.ceil(1.5 * bench.PERIOD_CYCLES + bench.AVERAGE_WINDOW * bench.FREF)
 FIT_KEYS = {"corner": ("name", "vdd", "temp", "rscale", "cscale"), "fit": ("vcenter", "p", "g1", "g2"),
             "pump": ("vmid", "up", "dn", "up_shape", "dn_shape"), "detector": ("pulse_up", "pulse_dn")}
 
@@ -78,6 +85,81 @@ def load_fit(path):
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
         raise BringupError(f"{path} holds a value that is not a number")
     return values
+
+
+# Spread measurement
+
+def read_record(path):
+    """The header values, times and output phase in cycles of the driver's phase record."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise BringupError(f"cannot read the phase record {path}: {problem}") from None
+    header, rows = {}, []
+    for number, line in enumerate(lines, 1):
+        if line.startswith("#"):
+            words = line[1:].split()
+            if len(words) == 2 and words[0] in RECORD_KEYS:
+                try:
+                    header[words[0]] = float(words[1])
+                except ValueError:
+                    raise BringupError(f"{path} line {number}: {line!r} has no number") from None
+            continue
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            rows.append((float(words[0]), float(words[1])))
+        except ValueError:
+            raise BringupError(f"{path} line {number}: {line!r} is not a time and a phase") from None
+    missing = [key for key in RECORD_KEYS if key not in header]
+    if missing:
+        raise BringupError(f"{path} has no {', '.join(missing)} in its header")
+    if len(rows) < 2:
+        raise BringupError(f"{path} holds {len(rows)} points")
+    time_axis, phase = np.array(rows).T
+    try:
+        spectrum.check_record(time_axis, phase, str(path))
+    except spectrum.MeasurementError as problem:
+        raise BringupError(str(problem)) from None
+    return header, time_axis, phase
+
+
+def measure_spread(header, time_axis, phase):
+    """Peak-to-peak deviation and modulation period of the output, averaged over 0.5 us as the model bench does."""
+    start = header["spread_start_s"]
+    if start < time_axis[0] + bench.AVERAGE_WINDOW:
+        raise BringupError(f"the phase record starts at {time_axis[0] * 1e6:.3f} us, too late for the spread "
+                           f"that starts at {start * 1e6:.3f} us")
+    try:
+        grid, frequency = spectrum.averaged_frequency(time_axis, phase, bench.AVERAGE_WINDOW)
+        period = spectrum.modulation_period(grid, frequency, start)
+        deviation = spectrum.deviation(grid, frequency, start, period, bench.AVERAGE_WINDOW)
+    except spectrum.MeasurementError as problem:
+        raise BringupError(f"spread not measured: {problem}") from None
+    programmed_deviation = 2 * header["spread_pct"] / 100
+    programmed_period = bench.PERIOD_CYCLES / bench.FREF
+    measured = deviation / header["programmed_hz"]
+    return {"deviation_pct": measured * 100, "programmed_deviation_pct": programmed_deviation * 100,
+            "deviation_error_pct": (measured / programmed_deviation - 1) * 100,
+            "period_us": period * 1e6, "programmed_period_us": programmed_period * 1e6,
+            "period_error_pct": (period / programmed_period - 1) * 100}
+
+
+def report_spread(path):
+    """Measure the spread in a phase record and print it against the programmed values."""
+    header, time_axis, phase = read_record(path)
+    figures = measure_spread(header, time_axis, phase)
+    say(f"spread over {(time_axis[-1] - header['spread_start_s']) * bench.FREF:.0f} reference cycles from "
+        f"{header['spread_start_s'] * 1e6:.3f} us, output averaged over {bench.AVERAGE_WINDOW * 1e6:.1f} us")
+    say(f"peak-to-peak deviation {figures['deviation_pct']:.4f}%, programmed {figures['programmed_deviation_pct']:.4f}% "
+        f"(error {figures['deviation_error_pct']:+.2f}%)")
+    say(f"modulation period {figures['period_us']:.3f} us ({1e3 / figures['period_us']:.3f} kHz), programmed "
+        f"{figures['programmed_period_us']:.3f} us ({1e3 / figures['programmed_period_us']:.3f} kHz) "
+        f"(error {figures['period_error_pct']:+.3f}%)")
+    if figures["deviation_pct"] <= 0:
+        raise BringupError("the output frequency falls where the profile rises")
+    return figures
 
 
 # Driver
@@ -150,6 +232,9 @@ def run(args):
         if not path.is_file():
             raise BringupError(f"{path} is not built (make {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path})")
     integer, fraction, spread, table_name = check(driver, args.fout, args.spread)
+    if spread > 0 and args.tail_cycles is not None and args.tail_cycles < MEASURE_CYCLES:
+        raise BringupError(f"--tail-cycles {args.tail_cycles} is shorter than the {MEASURE_CYCLES} reference cycles "
+                           f"that the spread measurement needs")
     say(f"FOUT {args.fout} and SPREAD {args.spread} accepted: ratio {integer} + 0x{fraction:04x}/65536")
     programmed = bench.FREF * (integer + fraction / 65536)
     values = load_fit(args.fit)
@@ -177,14 +262,21 @@ def run(args):
 
     # Run the driver
     command = [str(driver), "--fout", args.fout, "--spread", args.spread, "--deck", deck.name, "--tables",
-               str(tables), "--vdd", f"{vdd}", "--step", f"{bench.COSIM_MAX:.4g}", "--log", "ngspice.log"]
+               str(tables), "--vdd", f"{vdd}", "--step", f"{bench.COSIM_MAX:.4g}", "--log", "ngspice.log",
+               "--record", RECORD]
     if args.tail_cycles is not None:
         command += ["--tail-cycles", str(args.tail_cycles)]
     say("driver: " + " ".join(command[1:]))
     before, started = child_cpu(), time.time()
     done = subprocess.run(command, cwd=folder)
     say(f"driver exit {done.returncode}, {child_cpu() - before:.1f} CPU seconds, {time.time() - started:.0f} s wall")
-    return done.returncode
+    if done.returncode != 0:
+        return done.returncode
+
+    # Measure the spread
+    if spread > 0:
+        report_spread(folder / RECORD)
+    return 0
 
 
 def main(argv=None):
@@ -207,7 +299,7 @@ def main(argv=None):
             fit(args.corner, Path(args.out))
             return 0
         return run(args)
-    except (BringupError, bench.BenchError, ngrun.SimulationFailed) as problem:
+    except (BringupError, bench.BenchError, ngrun.SimulationFailed, spectrum.MeasurementError) as problem:
         say(f"FAILED: {problem}")
         return 1
 

@@ -1,11 +1,13 @@
 """Bring-up driver and make bringup"""
 
+import importlib.util
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +18,12 @@ FIT = CASES / "bringup_fit_tt.json"
 TABLE_NAME = "profile_n12.0000_s0.500.hex"
 # The triangle rises by the peak deviation in a quarter of its 8064 cycles; the driver polls every 257 cycles
 RAMP_PER_POLL_PCT = 0.5 / 2016 * 257
+PERIOD = 8064 / 250e6
+
+# Load the Python step as a module of its own name
+_spec = importlib.util.spec_from_file_location("bringup_run", ROOT / "bringup" / "run.py")
+bringup_run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bringup_run)
 
 
 @pytest.fixture(scope="module")
@@ -100,6 +108,10 @@ BAD_INPUTS = [
     ("3.0e9", "", "SPREAD '' is not a number"),
     ("3.0e9", "0.5x", "SPREAD '0.5x' is not a number"),
     ("3.0e9", "nan", "SPREAD 'nan' is not a number"),
+    ("3.0", "0.5", "FOUT 3.0 reads as 3 Hz; FOUT is in Hz, for example 3.0e9 for 3.0 GHz"),
+    ("3.6", "0.5", "FOUT 3.6 reads as 3.6 Hz; FOUT is in Hz, for example 3.0e9 for 3.0 GHz"),
+    ("2400", "0.5", "FOUT 2400 reads as 2400 Hz; FOUT is in Hz, for example 3.0e9 for 3.0 GHz"),
+    ("999999", "0.5", "FOUT 999999 reads as 999999 Hz; FOUT is in Hz, for example 3.0e9 for 3.0 GHz"),
 ]
 
 
@@ -143,6 +155,17 @@ def test_good_input_goes_on_to_load_ngspice(driver, tmp_path):
     assert written == []
 
 
+def test_make_refuses_a_fout_in_ghz_before_building(driver):
+    corner = "unitcheck"
+    done = subprocess.run(["make", "--no-print-directory", "bringup", "FOUT=3.0", "SPREAD=0.5", f"CORNER={corner}"],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode != 0
+    assert "FOUT 3.0 reads as 3 Hz; FOUT is in Hz, for example 3.0e9 for 3.0 GHz" in done.stderr
+    assert "fit" not in done.stdout
+    assert not (ROOT / "build" / "bringup" / corner).exists()
+
+
 def test_python_step_refuses_before_the_run_folder(driver, tmp_path):
     folder = tmp_path / "run"
     done = subprocess.run([sys.executable, str(ROOT / "bringup" / "run.py"), "run", "--fout", "3.7e9", "--spread",
@@ -151,6 +174,85 @@ def test_python_step_refuses_before_the_run_folder(driver, tmp_path):
     print(done.stdout + done.stderr)
     assert done.returncode != 0
     assert "FOUT 3.7 GHz is outside 2.4 to 3.6 GHz" in done.stderr
+    assert not folder.exists()
+
+
+# Spread measurement
+
+def phase_record(path, periods=1.55, spread=0.5, period=PERIOD, sense=1, start=6e-6, noise=5e6, header=None):
+    """A phase record of a triangle spread at 3.0 GHz, with shaped frequency noise as the modulator leaves."""
+    step = 1e-9
+    time_axis = np.arange(0, start + periods * period, step)
+    triangle = np.mod((time_axis - start) / period, 1.0)
+    triangle = np.where(triangle < 0.25, 4 * triangle, np.where(triangle < 0.75, 2 - 4 * triangle, 4 * triangle - 4))
+    offset = np.where(time_axis >= start, sense * spread / 100 * 3e9 * triangle, 0.0)
+    white = np.random.default_rng(7).standard_normal(time_axis.size + 1)
+    offset = offset + noise * np.diff(white) / np.sqrt(2)
+    phase = np.concatenate([[0.0], np.cumsum(offset[:-1] * step)])
+    values = {"fout_hz": 3e9, "programmed_hz": 3e9, "spread_pct": spread, "spread_start_s": start}
+    values.update(header or {})
+    lines = ["# ravspread bring-up phase record", *(f"# {key} {value}" for key, value in values.items() if value),
+             "# time_s phase_cycles", *(f"{moment:.10e} {cycles:.10e}" for moment, cycles in zip(time_axis, phase))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("spread, period", [(0.5, PERIOD), (0.25, PERIOD), (1.0, PERIOD), (0.5, PERIOD / 2)])
+def test_measurement_reads_a_known_triangle(tmp_path, spread, period):
+    path = phase_record(tmp_path / "phase.txt", periods=1.55 * PERIOD / period, spread=spread, period=period)
+    figures = bringup_run.report_spread(path)
+    assert figures["deviation_pct"] == pytest.approx(2 * spread, rel=0.01)
+    assert figures["programmed_deviation_pct"] == pytest.approx(2 * spread)
+    assert figures["period_us"] == pytest.approx(period * 1e6, rel=0.001)
+    assert figures["programmed_period_us"] == pytest.approx(32.256)
+
+
+def test_measurement_refuses_a_falling_triangle(tmp_path):
+    with pytest.raises(bringup_run.BringupError, match="falls where the profile rises"):
+        bringup_run.report_spread(phase_record(tmp_path / "phase.txt", sense=-1))
+
+
+@pytest.mark.parametrize("periods", [0.8, 1.2])
+def test_measurement_refuses_a_short_record(tmp_path, periods):
+    with pytest.raises(bringup_run.BringupError, match="too short for one modulation period"):
+        bringup_run.report_spread(phase_record(tmp_path / "phase.txt", periods=periods))
+
+
+def test_measurement_refuses_a_flat_record(tmp_path):
+    with pytest.raises(bringup_run.BringupError, match="spread not measured"):
+        bringup_run.report_spread(phase_record(tmp_path / "phase.txt", spread=0.0, noise=0.0,
+                                               header={"spread_pct": 0.5}))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:8] + ["1.0e-05 0.25 7"] + lines[8:], "is not a time and a phase"),
+    (lambda lines: lines[:8] + ["1.0e-05 x"] + lines[8:], "is not a time and a phase"),
+    (lambda lines: lines[:8] + ["1.0e-05 nan"] + lines[8:], "NaN or infinite"),
+    (lambda lines: lines[:10] + ["0.0 0.0"] + lines[10:], "goes back in time"),
+    (lambda lines: [line for line in lines if "spread_start_s" not in line], "no spread_start_s"),
+    (lambda lines: [line.replace("3000000000.0", "3.0e9GHz") for line in lines], "has no number"),
+    (lambda lines: lines[:6], "holds 0 points"),
+])
+def test_measurement_refuses_a_garbled_record(tmp_path, change, message):
+    path = phase_record(tmp_path / "phase.txt")
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(bringup_run.BringupError, match=message):
+        bringup_run.report_spread(path)
+
+
+def test_measurement_refuses_a_missing_record(tmp_path):
+    with pytest.raises(bringup_run.BringupError, match="cannot read the phase record"):
+        bringup_run.report_spread(tmp_path / "phase.txt")
+
+
+def test_python_step_refuses_a_tail_shorter_than_the_measurement(driver, tmp_path):
+    folder = tmp_path / "run"
+    done = subprocess.run([sys.executable, str(ROOT / "bringup" / "run.py"), "run", "--fout", "3.0e9", "--spread",
+                           "0.5", "--fit", str(FIT), "--out", str(folder), "--driver", str(driver), "--tail-cycles",
+                           "8064"], capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1
+    assert "--tail-cycles 8064 is shorter than the 12221 reference cycles" in done.stdout
     assert not folder.exists()
 
 
@@ -231,13 +333,15 @@ def test_register_header_matches_the_register_map(tmp_path):
 
 # Model run
 
-def model_run(tmp_path, spread, tail_cycles=512):
+def model_run(tmp_path, spread, tail_cycles=None):
     for path in (DRIVER, LOGIC):
         if not path.is_file():
             pytest.fail(f"{path.relative_to(ROOT)} is not built; make test builds it")
-    done = subprocess.run([sys.executable, str(ROOT / "bringup" / "run.py"), "run", "--fout", "3.0e9", "--spread",
-                           spread, "--fit", str(FIT), "--out", str(tmp_path / "run"), "--tail-cycles",
-                           str(tail_cycles)], capture_output=True, text=True)
+    command = [sys.executable, str(ROOT / "bringup" / "run.py"), "run", "--fout", "3.0e9", "--spread", spread, "--fit",
+               str(FIT), "--out", str(tmp_path / "run")]
+    if tail_cycles is not None:
+        command += ["--tail-cycles", str(tail_cycles)]
+    done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     return done
 
@@ -246,7 +350,7 @@ def offsets(text):
     return [float(value) for value in re.findall(r"output\s+[-+][\d.]+ MHz \(([-+][\d.]+)%\)", text)]
 
 
-def test_model_run_locks_with_spread(tmp_path):
+def test_model_run_follows_one_modulation_period(tmp_path):
     done = model_run(tmp_path, "0.5")
     assert done.returncode == 0
     assert "bringup: PASS: locked at 3.000000 GHz with spread running" in done.stdout
@@ -261,10 +365,19 @@ def test_model_run_locks_with_spread(tmp_path):
 
     # Spread follows the triangle's first quarter
     seen = offsets(done.stdout)
-    assert len(seen) == 2
+    assert len(seen) == 48
     assert 0 < seen[0] < RAMP_PER_POLL_PCT
     assert seen[1] - seen[0] == pytest.approx(RAMP_PER_POLL_PCT, rel=0.15)
     assert "loss_seen 1" not in done.stdout
+
+    # Whole period, measured
+    deviation = re.search(r"peak-to-peak deviation ([\d.]+)%, programmed ([\d.]+)%", done.stdout)
+    period = re.search(r"modulation period ([\d.]+) us \(([\d.]+) kHz\), programmed ([\d.]+) us", done.stdout)
+    assert deviation and period
+    assert float(deviation[2]) == pytest.approx(1.0)
+    assert float(deviation[1]) == pytest.approx(1.0, rel=0.03)
+    assert float(period[3]) == pytest.approx(32.256)
+    assert float(period[1]) == pytest.approx(32.256, rel=0.002)
 
 
 def test_model_run_locks_without_spread(tmp_path):
