@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import edges, ngrun  # noqa: E402
+from benches import edges, ngrun, runs  # noqa: E402
 from model import spectrum  # noqa: E402
 
 FREF = 250e6
@@ -58,11 +58,20 @@ def model_errors(run, cycles, out):
 def main():
     parser = argparse.ArgumentParser(description="Plot the settling run's lock transient beside the model's.")
     parser.add_argument("run", help="run folder of the loop bench at one corner (holds model_cycles.sp and loop/)")
-    parser.add_argument("--name", required=True, help="name of the run, for the plot's title")
+    parser.add_argument("--commit", required=True, help="commit that the loop bench's run was made at")
+    parser.add_argument("--corner", default="tt", help="corner of the loop bench's run")
+    parser.add_argument("--name", help="name of the run, as 'sign-off run', added to the title")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--out", default=str(PLOT))
     args = parser.parse_args()
     run = Path(args.run)
+    try:
+        commit = runs.known_commit(args.commit)
+    except runs.RunNameError as problem:
+        raise SystemExit(f"plot_lock: {problem}") from None
+    title = runs.title_line("loop", args.corner, commit, "schematic and model")
+    if args.name:
+        title = f"{args.name}, {title}"
 
     # measure both runs
     settling = settling_errors(run / SETTLING, args.vdd)
@@ -82,13 +91,13 @@ def main():
     axis.axhline(0, color="grey", lw=0.5)
     axis.set_xlabel("time from the first reference edge (ns)")
     axis.set_ylabel("divided edge minus\nreference edge (ps)")
-    axis.set_title(f"Lock from a 100 ps phase step at 3.0 GHz, {args.name}", fontsize=9)
+    axis.set_title(f"Lock from a 100 ps phase step at 3.0 GHz\n{title}", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)
     plt.close(figure)
     worst = float(np.max(np.abs(model - settling)))
-    print(f"plot_lock: largest difference {worst * 1e12:.2f} ps; plot written to {args.out}", flush=True)
+    print(f"plot_lock: largest difference {worst * 1e12:.2f} ps; plot of {title} written to {args.out}", flush=True)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import runs  # noqa: E402
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -17,10 +20,15 @@ def main():
     parser = argparse.ArgumentParser(description="Plot frequency against vctrl for every band.")
     parser.add_argument("csv", help="osc_tuning.csv from an osc run")
     parser.add_argument("png", help="picture to write")
-    parser.add_argument("--title", default="Oscillator tuning, tt")
+    parser.add_argument("--corner", default="tt", help="corner of the osc run")
+    parser.add_argument("--commit", required=True, help="commit that the osc run was made at")
     parser.add_argument("--low", type=float, default=2.35, help="lower edge of the required range, GHz")
     parser.add_argument("--high", type=float, default=3.65, help="upper edge of the required range, GHz")
     args = parser.parse_args()
+    try:
+        commit = runs.known_commit(args.commit)
+    except runs.RunNameError as problem:
+        sys.exit(f"plot_tuning: {problem}")
 
     # read the bands
     bands = defaultdict(list)
@@ -41,13 +49,17 @@ def main():
         smooth = np.linspace(x.min(), x.max(), 40)
         axis.plot(smooth, np.polyval(coef, smooth), color=colour, linewidth=1.0)
         axis.plot(x, y, ".", color=colour, markersize=3)
-        if band % 5 == 0 or band == max(bands):
-            axis.annotate(str(band), (x.max(), y.max()), xytext=(3, 0), textcoords="offset points", fontsize=7,
-                          va="center")
+        # Number even bands at the right end and odd bands at the left, so that the labels do not crowd
+        at, shift, side = ((x.max(), y[-1]), 3, "left") if band % 2 == 0 else ((x.min(), y[0]), -3, "right")
+        axis.annotate(str(band), at, xytext=(shift, 0), textcoords="offset points", fontsize=6, va="center",
+                      ha=side, color="0.2")
     axis.axhspan(args.low, args.high, color="0.85", zorder=0, label=f"required {args.low} to {args.high} GHz")
+    levels = [level for points in bands.values() for level, _ in points]
+    axis.set_xlim(min(levels) - 0.03, max(levels) + 0.03)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("output frequency (GHz)")
-    axis.set_title(args.title, fontsize=10)
+    axis.set_title(f"Oscillator tuning of every band, numbered\n{runs.title_line('osc', args.corner, commit, 'schematic')}",
+                   fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper left", fontsize=8)
     figure.tight_layout()

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from benches import ngrun  # noqa: E402
+from benches import ngrun, runs  # noqa: E402
 from model import spectrum  # noqa: E402
 from model.loop import FILTER_C1, FILTER_C2, FILTER_R  # noqa: E402
 
@@ -925,10 +925,10 @@ def plot_cold(record, output, enabled, path, run_name):
     upper.set_ylabel("ring (GHz)")
     lower.plot((time_axis - enabled) * 1e6, record["v(vctrl)"] * 1e3, lw=0.8, label="vctrl")
     lower.plot((time_axis - enabled) * 1e6, record["v(lockflag)"] * 1e3, lw=0.8, label="lock flag")
-    lower.set_ylabel("mV")
+    lower.set_ylabel("vctrl and lock flag (mV)")
     lower.set_xlabel("time from enable (us)")
     lower.legend(fontsize=8)
-    upper.set_title(f"Cold start to {output / 1e9:.2f} GHz, behavioural model, run {run_name}", fontsize=9)
+    upper.set_title(f"Cold start to {output / 1e9:.2f} GHz\n{run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -948,7 +948,7 @@ def plot_spread(measured, output, lock_at, path, run_name):
     axis.plot(moment * 1e6, target / 1e6, lw=0.8, ls="--", color="black", label="target triangle")
     axis.set_xlabel("time from spread start (us)")
     axis.set_ylabel(f"offset from {output / 1e9:.2f} GHz (MHz)")
-    axis.set_title(f"Spread at +-{SPREAD_PCT}%, behavioural model, run {run_name}", fontsize=9)
+    axis.set_title(f"Spread at +-{SPREAD_PCT}% at {output / 1e9:.2f} GHz\n{run_name}", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
@@ -960,15 +960,18 @@ def plot_steps(responses, path, run_name):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for label, (time_axis, response) in responses.items():
-        axis.plot(time_axis * 1e6, response, lw=0.8, label=label)
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    outputs = sorted({output for output, _, _, _ in responses})
+    colours = dict(zip(outputs, ["tab:blue", "tab:orange", "tab:green", "tab:red"]))
+    for (output, end, share, seed), (time_axis, response) in responses.items():
+        axis.plot(time_axis * 1e6, response, lw=0.9, color=colours[output], ls="-" if end == "low" else "--",
+                  label=f"{output / 1e9:.1f} GHz, {end}est Icp x R, x{share:.3f} (seed {seed})")
     axis.axhline(1, color="grey", lw=0.5)
     axis.set_xlim(0, 2)
     axis.set_xlabel("time from the phase step (us)")
-    axis.set_ylabel("output phase / step")
-    axis.set_title(f"Phase steps after trim, behavioural model, run {run_name}", fontsize=9)
-    axis.legend(fontsize=7)
+    axis.set_ylabel("output phase over the step")
+    axis.set_title(f"Phase steps after trim\n{run_name}", fontsize=9)
+    axis.legend(fontsize=7, title="step at, Icp x R sample", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -1083,7 +1086,7 @@ def run(args, ledger):
             bandwidth, peaking, response = step_figures(record, start)
             bandwidths.append(bandwidth / 1e6)
             peakings.append(peaking)
-            responses[f"{output / 1e9:.1f} GHz, Icp x R x{share:.3f}"] = (record["time"], response)
+            responses[(output, end, share, seed)] = (record["time"], response)
             say(f"{tag}: Icp x R x{share:.4f} (seed {seed}), bandwidth {bandwidth / 1e6:.3f} MHz, "
                 f"peaking {peaking:.3f} dB")
     ledger.charge("phase steps")
@@ -1105,14 +1108,15 @@ def run(args, ledger):
         figures[name] = spread[name]
 
     if args.plots:
-        plots = ROOT / "doc" / "plots"
+        plots = Path(args.plots).resolve()
         plots.mkdir(parents=True, exist_ok=True)
+        plot_name = runs.title_line("model", found["name"], runs.head_commit(), "model")
         record, result = cold.get(SPREAD_OUTPUT, (None, None))
         if record is not None:
-            plot_cold(record, SPREAD_OUTPUT, result["enabled_s"], plots / "model_lock.png", run_name)
-        plot_spread(measured, SPREAD_OUTPUT, lock_at, plots / "model_spread.png", run_name)
-        plot_steps(responses, plots / "model_steps.png", run_name)
-        say(f"plots written to {plots.relative_to(ROOT)}")
+            plot_cold(record, SPREAD_OUTPUT, result["enabled_s"], plots / "model_lock.png", plot_name)
+        plot_spread(measured, SPREAD_OUTPUT, lock_at, plots / "model_spread.png", plot_name)
+        plot_steps(responses, plots / "model_steps.png", plot_name)
+        say(f"plots of {plot_name} written to {plots}")
 
     return run_name, figures, failures
 
@@ -1123,7 +1127,8 @@ def main(argv=None):
     parser.add_argument("--loop", action="store_true",
                         help="after the block fits, run the transistor runs and the comparison in place of the model's rows")
     parser.add_argument("--out", help="run folder (default build/model/CORNER)")
-    parser.add_argument("--plots", action="store_true", help="write doc/plots/model_lock, model_spread and model_steps")
+    parser.add_argument("--plots", nargs="?", const=str(ROOT / "doc" / "plots"), metavar="DIR",
+                        help="write model_lock, model_spread and model_steps PNGs into DIR (default doc/plots)")
     args = parser.parse_args(argv)
     started = time.time()
     ledger = Ledger()
