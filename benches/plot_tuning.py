@@ -40,7 +40,7 @@ def main():
     print(f"plot_tuning: {len(bands)} bands from {args.csv}", flush=True)
 
     # draw each band as its quadratic through the measured points
-    figure, axis = plt.subplots(figsize=(6.0, 4.2), dpi=90)
+    figure, axis = plt.subplots(figsize=(6.0, 5.6), dpi=90)
     colours = plt.cm.viridis(np.linspace(0, 1, len(bands)))
     for colour, (band, points) in zip(colours, sorted(bands.items())):
         points.sort()
@@ -58,8 +58,8 @@ def main():
     axis.set_xlim(min(levels) - 0.03, max(levels) + 0.03)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("output frequency (GHz)")
-    axis.set_title(f"Oscillator tuning of every band, numbered\n{runs.title_line('osc', args.corner, commit, 'schematic')}",
-                   fontsize=9)
+    run = runs.title_line("osc", args.corner, commit, "schematic")
+    axis.set_title(f"Oscillator tuning of every band, numbered\n{run}", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
@@ -69,7 +69,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=90)
     plt.close(figure)
-    print(f"plot_tuning: wrote {out} ({out.stat().st_size // 1024} kB)", flush=True)
+    print(f"plot_tuning: wrote {out} ({out.stat().st_size // 1024} kB) from the {run}", flush=True)
 
 
 if __name__ == "__main__":
