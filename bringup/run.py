@@ -29,6 +29,7 @@ RECORD_KEYS = ("fout_hz", "programmed_hz", "spread_pct", "spread_start_s")
 # The period is read between the crossings at a half and three halves of it, and the averaging window trims half a
 # window off the record's end
 MEASURE_CYCLES = math.ceil(1.5 * bench.PERIOD_CYCLES + bench.AVERAGE_WINDOW * bench.FREF)
+OFF_TAIL_CYCLES = 2048
 FIT_KEYS = {"corner": ("name", "vdd", "temp", "rscale", "cscale"), "fit": ("vcenter", "p", "g1", "g2"),
             "pump": ("vmid", "up", "dn", "up_shape", "dn_shape"), "detector": ("pulse_up", "pulse_dn")}
 
@@ -264,8 +265,10 @@ def run(args):
     command = [str(driver), "--fout", args.fout, "--spread", args.spread, "--deck", deck.name, "--tables",
                str(tables), "--vdd", f"{vdd}", "--step", f"{bench.COSIM_MAX:.4g}", "--log", "ngspice.log",
                "--record", RECORD]
-    if args.tail_cycles is not None:
-        command += ["--tail-cycles", str(args.tail_cycles)]
+    # With spread off there is nothing to measure, so poll only as long as before the measurement
+    tail = args.tail_cycles if args.tail_cycles is not None or spread > 0 else OFF_TAIL_CYCLES
+    if tail is not None:
+        command += ["--tail-cycles", str(tail)]
     say("driver: " + " ".join(command[1:]))
     before, started = child_cpu(), time.time()
     done = subprocess.run(command, cwd=folder)

@@ -381,7 +381,7 @@ def test_model_run_follows_one_modulation_period(tmp_path):
 
 
 def test_model_run_locks_without_spread(tmp_path):
-    done = model_run(tmp_path, "0")
+    done = model_run(tmp_path, "0", tail_cycles=512)
     assert done.returncode == 0
     assert "bringup: PASS: locked at 3.000000 GHz with spread off" in done.stdout
     assert "write TABLE" not in done.stdout and "spread_en" not in done.stdout
