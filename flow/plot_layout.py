@@ -28,8 +28,6 @@ LEFT_MARGIN = 0.12
 OUTLINE = (235, 0)
 COLOURS = {OUTLINE: 0xb0b0b0, (20, 0): 0x4a78c8, (30, 0): 0x3aa055, (40, 0): 0xd04040, (50, 0): 0xe09020,
            (60, 0): 0x9050c0, (70, 0): 0x20a0b0}
-# layer of the title and the scale, outside the kit's numbers
-MARKS = (1000, 0)
 
 
 def say(message):
