@@ -24,7 +24,7 @@ module drift_track (
 );
 
   localparam logic [15:0] SPREAD_LENGTH = 16'd8064;
-  localparam logic [15:0] SHORTEST = 16'd16;
+  localparam logic [15:0] SHORTEST = 16'd512;
   localparam logic [14:0] SEG_MIDDLE = 15'h00FF;
 
   logic        hi, mid, lo;
@@ -50,8 +50,9 @@ module drift_track (
 
   // Count the hold, then each interval, this cycle included
   // The comparison is not an equality, so that a shorter interval written
-  // mid-count ends the count.
-  assign interval_length = interval[15:4] == '0 ? SHORTEST : interval;
+  // mid-count ends the count. An interval under 512 cycles acts as 512,
+  // because shorter ones stack steps inside the ring's bias filter.
+  assign interval_length = interval[15:9] == '0 ? SHORTEST : interval;
   assign counted = cycles + 16'd1;
   assign done = counted >= interval_length;
 
@@ -88,7 +89,11 @@ module drift_track (
   assign chase = active && tripped && done && (outside || (spread_on && !crossed_next));
   assign judged = active && tripped && window_done && !chase;
   assign stepping = !at_end && (trip || chase || (judged && still_outside));
-  assign reached_end = at_end && (trip || chase);
+
+  // Flag an end only while the outer tap holds its majority
+  // The spread's shortcut alone leaves vctrl inside the dead band, where a
+  // new calibration would stop the clock for nothing.
+  assign reached_end = at_end && (trip || (chase && outside));
 
   // Step the code
   // The upper bits are kept as the thermometer that drives the ring, so the

@@ -4,6 +4,9 @@
 
 module drift_track_tb;
 
+  localparam int INTERVAL = 512;
+  localparam int SPREAD_LENGTH = 8064;
+
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        vc_hi = 1'b0;
@@ -11,7 +14,7 @@ module drift_track_tb;
   logic        vc_lo = 1'b0;
   logic        enable = 1'b1;
   logic        recal_enable = 1'b0;
-  logic [15:0] interval = 16'd32;
+  logic [15:0] interval = 16'(INTERVAL);
   logic        running = 1'b0;
   logic        lock = 1'b0;
   logic        spread_on = 1'b0;
@@ -40,8 +43,8 @@ module drift_track_tb;
   bit  seen [256];
 
   // Interval settings and the hold each gives
-  int interval_cases [4] = '{100, 5, 0, 16};
-  int interval_lengths [4] = '{100, 16, 16, 16};
+  int interval_cases [5] = '{600, 511, 100, 16, 0};
+  int interval_lengths [5] = '{600, 512, 512, 512, 512};
 
   drift_track dut (.*);
 
@@ -143,7 +146,7 @@ module drift_track_tb;
 
     $display("drift_track_tb: dead band with vc_mid toggling");
     drive(0, 0, 0, 10);
-    for (int i = 0; i < 40 * 32; i++) drive(0, $urandom(seed) % 2, 0, 1);
+    for (int i = 0; i < 3 * INTERVAL; i++) drive(0, $urandom(seed) % 2, 0, 1);
     for (int i = 0; i < 20; i++) begin
       drive(0, 1, 0, 16);
       drive(0, 0, 0, 16);
@@ -151,114 +154,114 @@ module drift_track_tb;
     check(steps_up + steps_down == 0, "no step inside the dead band");
 
     $display("drift_track_tb: a tap held for one cycle less than the interval");
-    for (int i = 0; i < 10; i++) begin
-      drive(1, 1, 0, 31);
+    for (int i = 0; i < 4; i++) begin
+      drive(1, 1, 0, INTERVAL - 1);
       drive(0, 1, 0, 1);
     end
-    for (int i = 0; i < 10; i++) begin
-      drive(0, 0, 1, 31);
+    for (int i = 0; i < 4; i++) begin
+      drive(0, 0, 1, INTERVAL - 1);
       drive(0, 0, 0, 1);
     end
-    for (int i = 0; i < 10; i++) begin
-      drive(1, 1, 0, 20);
-      drive(0, 0, 1, 20);
+    for (int i = 0; i < 4; i++) begin
+      drive(1, 1, 0, INTERVAL * 5 / 8);
+      drive(0, 0, 1, INTERVAL * 5 / 8);
     end
     drive(0, 0, 0, 4);
     check(steps_up + steps_down == 0, "no step with a tap held for less than the interval");
 
     $display("drift_track_tb: vc_hi held trips the tracker upwards");
-    steps_of(1, 1, 1, 0, 100);
+    steps_of(1, 1, 1, 0, 2 * INTERVAL);
     check(steps_up == 1 && steps_down == 0, "vc_hi steps the code up");
-    check(held_at_step == 32, $sformatf("the trip comes with the 32nd held cycle (%0d)", held_at_step));
-    steps_of(3, 1, 1, 0, 200);
-    check(steps_up == 4 && gap == 32, $sformatf("one step every interval (%0d cycles)", gap));
+    check(held_at_step == INTERVAL, $sformatf("the trip comes with the 512th held cycle (%0d)", held_at_step));
+    steps_of(3, 1, 1, 0, 4 * INTERVAL);
+    check(steps_up == 4 && gap == INTERVAL, $sformatf("one step every interval (%0d cycles)", gap));
 
     $display("drift_track_tb: vc_mid low over the window ends the steps");
     previous = steps_up;
-    drive(0, 0, 0, 40);
-    drive(0, 0, 0, 400);
+    drive(0, 0, 0, INTERVAL + 8);
+    drive(0, 0, 0, 12 * INTERVAL);
     check(steps_up - previous <= 1 && steps_down == 0, "steps stop once vctrl has crossed mid-window");
 
     $display("drift_track_tb: the middle comparator judged by majority");
-    steps_of(1, 1, 1, 0, 100);
+    steps_of(1, 1, 1, 0, 2 * INTERVAL);
     start_up = steps_up;
-    drive_duty(0, 0, 5, 8, 32 * 6);
-    check(steps_up - start_up >= 5, $sformatf("20 of 32 cycles high keep stepping (%0d)", steps_up - start_up));
-    drive_duty(0, 0, 3, 8, 32 * 2);
+    drive_duty(0, 0, 5, 8, INTERVAL * 6);
+    check(steps_up - start_up >= 5, $sformatf("5 of 8 cycles high keep stepping (%0d)", steps_up - start_up));
+    drive_duty(0, 0, 3, 8, INTERVAL * 2);
     previous = steps_up;
-    drive_duty(0, 0, 3, 8, 32 * 6);
-    check(steps_up == previous, "12 of 32 cycles high stop the steps");
-    steps_of(1, 1, 1, 0, 100);
-    drive_duty(0, 0, 1, 2, 32 * 2);
+    drive_duty(0, 0, 3, 8, INTERVAL * 6);
+    check(steps_up == previous, "3 of 8 cycles high stop the steps");
+    steps_of(1, 1, 1, 0, 2 * INTERVAL);
+    drive_duty(0, 0, 1, 2, INTERVAL * 2);
     previous = steps_up;
-    drive_duty(0, 0, 1, 2, 32 * 6);
+    drive_duty(0, 0, 1, 2, INTERVAL * 6);
     check(steps_up == previous, "an even split counts as crossed");
 
     $display("drift_track_tb: vc_lo held steps the code down");
     start_down = steps_down;
     previous = steps_up;
-    steps_of(4, 0, 0, 1, 400);
+    steps_of(4, 0, 0, 1, 8 * INTERVAL);
     check(steps_down - start_down == 4 && steps_up == previous, "vc_lo steps the code down");
-    check(gap == 32, $sformatf("one step every interval going down (%0d cycles)", gap));
+    check(gap == INTERVAL, $sformatf("one step every interval going down (%0d cycles)", gap));
 
     $display("drift_track_tb: lock falls while stepping");
     lock = 1'b0;
     previous = steps_up + steps_down;
-    drive(0, 0, 1, 32 * 10);
+    drive(0, 0, 1, INTERVAL * 10);
     check(steps_up + steps_down == previous, "code frozen while lock is low");
     lock = 1'b1;
-    drive(0, 0, 1, 31);
+    drive(0, 0, 1, INTERVAL - 1);
     check(steps_up + steps_down == previous, "a new trip needs a whole interval after lock returns");
-    steps_of(1, 0, 0, 1, 100);
+    steps_of(1, 0, 0, 1, 2 * INTERVAL);
     check(steps_up + steps_down == previous + 1, "tracking resumes with lock");
     enable = 1'b0;
     previous = steps_up + steps_down;
-    drive(0, 0, 1, 32 * 10);
+    drive(0, 0, 1, INTERVAL * 10);
     check(steps_up + steps_down == previous && code != 8'd128, "code held while tracking is disabled");
     enable = 1'b1;
-    drive(0, 0, 0, 40);
+    drive(0, 0, 0, INTERVAL + 8);
 
     $display("drift_track_tb: the interval and its floor");
     foreach (interval_cases[i]) begin
       interval = 16'(interval_cases[i]);
       drive(0, 0, 0, 4);
-      steps_of(1, 1, 1, 0, 400);
-      steps_of(1, 1, 1, 0, 400);
+      steps_of(1, 1, 1, 0, 4 * interval_lengths[i]);
+      steps_of(1, 1, 1, 0, 4 * interval_lengths[i]);
       check(gap == interval_lengths[i], $sformatf("interval %0d gives %0d cycles a step (%0d)", interval_cases[i],
                                                  interval_lengths[i], gap));
       drive(0, 0, 0, 4 * interval_lengths[i]);
     end
-    interval = 16'd32;
+    interval = 16'(INTERVAL);
 
     $display("drift_track_tb: with spread, a step an interval outside the dead band and a spread period inside");
     spread_on = 1'b1;
-    drive(0, 0, 0, 40);
+    drive(0, 0, 0, INTERVAL + 8);
     initial_steps = steps_up;
-    steps_of(1, 1, 1, 0, 100);
-    check(steps_up == initial_steps + 1 && held_at_step == 32, "the trip still takes one interval with spread");
-    steps_of(1, 1, 1, 0, 100);
-    check(gap == 32, $sformatf("32 cycles between steps with the tap held and spread (%0d)", gap));
-    steps_of(1, 0, 1, 0, 100);
-    check(gap == 32, $sformatf("32 cycles between steps inside the dead band with vc_mid never crossing (%0d)", gap));
+    steps_of(1, 1, 1, 0, 2 * INTERVAL);
+    check(steps_up == initial_steps + 1 && held_at_step == INTERVAL, "the trip still takes one interval with spread");
+    steps_of(1, 1, 1, 0, 2 * INTERVAL);
+    check(gap == INTERVAL, $sformatf("512 cycles between steps with the tap held and spread (%0d)", gap));
+    steps_of(1, 0, 1, 0, 2 * INTERVAL);
+    check(gap == INTERVAL, $sformatf("512 cycles between steps inside the dead band with vc_mid never crossing (%0d)",
+                                     gap));
     previous = steps_up;
     for (int i = 0; i < 9000 && steps_up == previous; i++) drive(0, i % 4 != 0, 0, 1);
-    check(steps_up == previous + 1 && gap == 8064,
+    check(steps_up == previous + 1 && gap == SPREAD_LENGTH,
           $sformatf("8064 cycles between steps with vc_mid high three quarters of the time (%0d)", gap));
     previous = steps_up;
     for (int i = 0; i < 9000 && steps_up == previous; i++) drive(i % 4 == 0, i % 4 != 1, 0, 1);
-    check(steps_up == previous + 1 && gap == 8064,
+    check(steps_up == previous + 1 && gap == SPREAD_LENGTH,
           $sformatf("a tap held a quarter of each interval is not outside (%0d cycles)", gap));
     spread_on = 1'b0;
     drive(0, 0, 0, 9000);
 
     $display("drift_track_tb: every code to the top and to the bottom");
-    interval = 16'd16;
-    run_to(255, 1, 1, 0, 300 * 20);
+    run_to(255, 1, 1, 0, 140 * INTERVAL);
     check(code == 8'd255, $sformatf("code reaches 255 (%0d)", code));
     drive(1, 1, 0, 10);
     check(!track_end, "track_end not set on the step that reaches 255");
     previous = steps_up;
-    drive(1, 1, 0, 100);
+    drive(1, 1, 0, 2 * INTERVAL);
     check(steps_up == previous && code == 8'd255, "no step past 255");
     check(track_end, "track_end at code 255 with vc_hi still held");
     check(requests == 0, "no recalibration request with the recal bit clear");
@@ -267,12 +270,36 @@ module drift_track_tb;
     drive(0, 0, 0, 1);
     end_clear = 1'b0;
     check(!track_end, "track_end cleared by a read");
-    run_to(0, 0, 0, 1, 300 * 20);
+
+    $display("drift_track_tb: at 255 with spread, no end while vctrl is inside the dead band");
+    recal_enable = 1'b1;
+    spread_on = 1'b1;
+    drive(1, 1, 0, 2 * INTERVAL);
+    end_clear = 1'b1;
+    drive(1, 1, 0, 1);
+    end_clear = 1'b0;
+    previous = requests;
+    drive(0, 1, 0, 3 * SPREAD_LENGTH);
+    check(!track_end && requests == previous,
+          $sformatf("vc_mid high and vc_hi low set no track_end and request nothing (%0d request cycles)",
+                    requests - previous));
+    check(!dut.tripped, "the tracker rests once the spread period is judged");
+    drive(1, 1, 0, 2 * INTERVAL);
+    check(track_end && requests > previous, "vc_hi held for an interval sets track_end and requests with spread");
+    spread_on = 1'b0;
+    recal_enable = 1'b0;
+    drive(0, 0, 0, 4);
+    end_clear = 1'b1;
+    drive(0, 0, 0, 1);
+    end_clear = 1'b0;
+    requests = 0;
+
+    run_to(0, 0, 0, 1, 300 * INTERVAL);
     check(code == 8'd0, $sformatf("code reaches 0 (%0d)", code));
     drive(0, 0, 1, 10);
     check(!track_end, "track_end not set on the step that reaches 0");
     recal_enable = 1'b1;
-    drive(0, 0, 1, 100);
+    drive(0, 0, 1, 2 * INTERVAL);
     check(track_end && code == 8'd0, "track_end at code 0 with vc_lo still held");
     check(requests > 0, "recalibration requested with the recal bit set");
     check(bad_steps == 0, $sformatf("every change is one step (%0d were not)", bad_steps));
