@@ -22,7 +22,7 @@ MOST_JOBS = 2
 # case name and whether lock must hold in it
 CASES = [
     ("ramp_ss", True), ("ramp_ff", True), ("ramp_tt_warm", True), ("ramp_tt_cool", True),
-    ("near_tap", True),
+    ("near_tap", True), ("short_interval", True),
     ("end_no_recal", False), ("end_recal", False),
     ("disabled", False),
 ]

@@ -21,6 +21,8 @@ module tracking_bench_tb;
   localparam int  MIDDLE_CODE = 128;
   localparam int  TRACK_END_BIT = 7;
   localparam real END_SHORTFALL = 0.975;
+  localparam real WARMING_DEGREES = 22.6;
+  localparam int  SLOWING_CYCLES = 3500;
 
   localparam logic [6:0] CONTROL = 7'h00;
   localparam logic [6:0] RATIO_INT = 7'h01;
@@ -388,11 +390,38 @@ module tracking_bench_tb;
     watching = 1'b0;
   endtask
 
-  // Drift to the code's end, with spread off and a short interval so that the code walks to its end
-  // The ring is slowed in 0.5% steps every 4 us until the top code, at its measured reach, restores
-  // it only with vctrl about 2.5% of frequency above mid-window, past the upper tap and inside the
-  // window. The interval returns to its default of 512 once the code is at its end, so that a new
-  // lock is tracked as usual.
+  // A fast warming with spread on and TRACK_INTERVAL written under its floor
+  // The die warms 22.6 C in 20 us at tt, which moves vctrl past the upper tap.
+  // An interval of 16 cycles must act as 512, so that the code follows the
+  // ring's bias filter instead of running ahead of it and losing lock.
+  task automatic case_short_interval;
+    bit  locked;
+    logic [15:0] interval;
+    begin_case("tt", 0.0, 0.0);
+    lock_up(1'b1, TRACK_ON, locked);
+    if (!locked) finish_case();
+    write(TRACK_INTERVAL, 16'd16);
+    read(TRACK_INTERVAL, interval);
+    check(interval == 16'd16, $sformatf("TRACK_INTERVAL reads back the 16 written (%0d)", interval));
+    cycles(SPREAD_CYCLES / 4);
+    start_watch();
+
+    $display("  warming %.1f C over 20 us at %.2f us, vctrl %.3f V, code %0d", WARMING_DEGREES, $realtime * 1e-6,
+             model.v_ctrl, code_now());
+    model.ramp_to(model.supply, model.temp + WARMING_DEGREES, 20e-6);
+    cycles(5000 + 5 * SPREAD_CYCLES);
+    report_watch("20 us warming and five spread periods");
+    check(losses == 0, $sformatf("lock held through the warming (%0d losses)", losses));
+    check(margin_low >= 0.0 && margin_high >= 0.0, "vctrl stayed inside the window while locked");
+    check(code_now() > MIDDLE_CODE, $sformatf("code moved up, to %0d", code_now()));
+    check(model.code_errors == 0 && model.modulus_errors == 0, "no tracking code or modulus outside its range");
+    watching = 1'b0;
+  endtask
+
+  // Drift to the code's end, with spread off
+  // The ring is slowed in 0.5% steps every 14 us, under the 0.62% that the code can follow
+  // at its shortest interval, until the top code, at its measured reach, restores it only with vctrl
+  // about 2.5% of frequency above mid-window, past the upper tap and inside the window.
   task automatic case_code_end(input bit recal);
     bit  locked;
     int  waited;
@@ -401,20 +430,18 @@ module tracking_bench_tb;
     begin_case("tt", 0.0, 0.0);
     lock_up(1'b0, TRACK_ON | (recal ? TRACK_RECAL : 16'h0), locked);
     if (!locked) finish_case();
-    write(TRACK_INTERVAL, 16'd64);
     cycles(250);
     start_watch();
     slowest = END_SHORTFALL / model.code_ratio[2];
     for (int k = 1; 1.0 - 0.005 * (k - 1) > slowest; k++) begin
       model.detune = 1.0 - 0.005 * k < slowest ? slowest : 1.0 - 0.005 * k;
-      cycles(1000);
+      cycles(SLOWING_CYCLES);
     end
     waited = 0;
     while (waited < 40000 && code_now() != 255 && calibrations == 0) begin
       @(posedge ref_clk);
       waited++;
     end
-    write(TRACK_INTERVAL, 16'd512);
     $display("  code %0d at %.2f us, vctrl %.3f V", code_now(), $realtime * 1e-6, model.v_ctrl);
 
     // Wait for the end flag, and with recal for the new calibration and lock
@@ -466,6 +493,7 @@ module tracking_bench_tb;
         else if (case_name == "ramp_tt_warm") case_ramp("tt", SUPPLY_HIGH, TEMP_COLD, SUPPLY_LOW, TEMP_HOT);
         else if (case_name == "ramp_tt_cool") case_ramp("tt", SUPPLY_LOW, TEMP_HOT, SUPPLY_HIGH, TEMP_COLD);
         else if (case_name == "near_tap") case_near_tap();
+        else if (case_name == "short_interval") case_short_interval();
         else if (case_name == "end_no_recal") case_code_end(1'b0);
         else if (case_name == "end_recal") case_code_end(1'b1);
         else if (case_name == "disabled") case_disabled();
