@@ -22,7 +22,7 @@ CASES = [
     "cold_ss_2g4", "cold_ss_3g0", "cold_ss_3g6",
     "cold_ff_2g4", "cold_ff_3g0", "cold_ff_3g6",
     "cold_tt_3g0_frac",
-    "spread_ss_3g6", "spread_tt_2g4", "spread_recal",
+    "spread_ss_3g6", "spread_tt_2g4", "spread_recal", "spread_end",
     "band_0", "band_31",
     "sixth_step",
     "loss_no_recal", "loss_recal", "ratio_step",

@@ -9,6 +9,8 @@ module logic_bench_tb;
   localparam real COUNT_HZ = FREF * 8.0 / 64.0;
   localparam int  TIMEOUT_CYCLES = 4000;
   localparam int  LOCK_ROW_CYCLES = 2500;
+  localparam real OUTSIDE_LEVEL = 0.65;
+  localparam real INSIDE_LEVEL = 0.55;
 
   localparam logic [6:0] CONTROL = 7'h00;
   localparam logic [6:0] RATIO_INT = 7'h01;
@@ -52,6 +54,7 @@ module logic_bench_tb;
   int    checks_passed = 0;
   int    checks_failed = 0;
   longint ref_cycles = 0;
+  int    limit_us = 200;
 
   ravspread_logic dut (
     .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n),
@@ -107,6 +110,11 @@ module logic_bench_tb;
   task automatic cycles(input int count);
     repeat (count) @(posedge ref_clk);
   endtask
+
+  function automatic int code_now;
+    code_now = trk;
+    for (int k = 0; k < 15; k++) code_now += trk_seg[k] ? 16 : 0;
+  endfunction
 
   // Reset and load the corner's oscillator and drift data
   task automatic begin_case(input string corner_file);
@@ -399,6 +407,85 @@ module logic_bench_tb;
     check(swing > 2.0 * percent * 0.85 && swing < 2.0 * percent * 1.15,
           $sformatf("spread resumes, frequency swings %.3f%% peak to peak", swing));
     check(model.modulus_errors == 0, "divider never given a modulus outside 4..31");
+  endtask
+
+  // Code end with spread on and vctrl inside the dead band
+  // The ring is slowed as fast as the code rises, first holding the mean vctrl
+  // past the upper tap so that the code steps every interval, and from two
+  // steps short of 255 holding it halfway between the middle and the upper tap.
+  // With room left in the window, neither STATUS.track_end nor a recalibration
+  // may follow, however long the spread keeps the middle comparator high.
+  task automatic case_spread_end(input string corner_file, input real target_hz, input real percent);
+    int n_int, n_frac, taken, waited, held, requests, calibrations, losses, samples;
+    real ratio, level, mean;
+    logic [15:0] status;
+    bit lock_last, force_last;
+
+    begin_case(corner_file);
+    split(target_hz / FREF, n_int, n_frac);
+    ratio = ratio_of(n_int, n_frac);
+    program_ratio(n_int, n_frac);
+    write_triangle(ratio, percent);
+    write(TRACK, 16'h3);
+    enable_and_wait(SPREAD, TIMEOUT_CYCLES + 200, taken);
+    check(lock === 1'b1 && cal_fail === 1'b0, $sformatf("lock with spread and TRACK[1] set (%.2f us)", taken * 4e-3));
+    if (lock !== 1'b1) finish_case();
+
+    requests = 0;
+    calibrations = 0;
+    losses = 0;
+    lock_last = lock;
+    force_last = force_en;
+
+    // Slow the ring with the code until 255, then hold three spread periods
+    level = OUTSIDE_LEVEL * model.supply;
+    mean = 0.0;
+    samples = 0;
+    waited = 0;
+    held = 0;
+    while (held < 3 * 8064 && calibrations == 0 && waited < 120000) begin
+      if (waited % 8 == 0) model.detune = ratio * FREF / model.ring_now(band, level);
+      @(posedge ref_clk);
+      #1;
+      waited++;
+      requests += dut.tracker.recal_request === 1'b1;
+      calibrations += force_last !== 1'b1 && force_en === 1'b1;
+      losses += lock_last === 1'b1 && lock !== 1'b1;
+      lock_last = lock;
+      force_last = force_en;
+      if (code_now() >= 253 && level != INSIDE_LEVEL * model.supply) begin
+        level = INSIDE_LEVEL * model.supply;
+        $display("  code %0d at %.2f us, mean vctrl now held at %.3f V", code_now(), $realtime * 1e-6, level);
+      end
+      if (code_now() == 255) held++;
+      if (held > 2 * 8064) begin
+        mean += model.v_ctrl;
+        samples++;
+      end
+    end
+    mean = samples > 0 ? mean / samples : 0.0;
+
+    check(code_now() == 255 && dut.tracker.spread_on === 1'b1,
+          $sformatf("code %0d with spread running at %.2f us", code_now(), $realtime * 1e-6));
+    check(mean > 0.50 * model.supply && mean < 0.60 * model.supply,
+          $sformatf("mean vctrl %.3f V over the last spread period, between the middle and the upper tap", mean));
+
+    // Sample STATUS on the rising edge whose read clears track_end
+    @(negedge ref_clk);
+    bus_sel = 1'b1;
+    bus_write = 1'b0;
+    bus_addr = STATUS;
+    @(posedge ref_clk);
+    status = bus_rdata;
+    @(negedge ref_clk);
+    bus_sel = 1'b0;
+    check(status[7] == 1'b0, $sformatf("STATUS.track_end clear (0x%04h)", status));
+    check(requests == 0 && calibrations == 0,
+          $sformatf("no recalibration request (%0d cycles) and no new calibration (%0d)", requests, calibrations));
+    check(losses == 0 && lock === 1'b1, $sformatf("lock held (%0d losses)", losses));
+    check(model.v_ctrl > 0.20 && model.v_ctrl < model.supply - 0.20, $sformatf("vctrl %.3f V inside the window",
+                                                                                model.v_ctrl));
+    check(model.code_errors == 0 && model.modulus_errors == 0, "no tracking code or modulus outside its range");
   endtask
 
   // Target at a band's mid-window frequency
@@ -803,6 +890,9 @@ module logic_bench_tb;
     void'($value$plusargs("case=%s", case_name));
     void'($value$plusargs("osc=%s", osc_path));
     $display("case %s: start", case_name);
+
+    // Allow the walk of the code to 255 at one step every 512 cycles
+    if (case_name == "spread_end") limit_us = 600;
     fork
       begin
         if (case_name == "cold_ss_2g4") case_cold({osc_path, "/oscillator_ss.txt"}, 2.4e9);
@@ -815,6 +905,7 @@ module logic_bench_tb;
         else if (case_name == "spread_ss_3g6") case_spread({osc_path, "/oscillator_ss.txt"}, 3.6e9, 1.0);
         else if (case_name == "spread_tt_2g4") case_spread({osc_path, "/oscillator_tt.txt"}, 2.4e9, 1.0);
         else if (case_name == "spread_recal") case_spread_recal({osc_path, "/oscillator_tt.txt"}, 3.0e9, 1.0);
+        else if (case_name == "spread_end") case_spread_end({osc_path, "/oscillator_tt.txt"}, 3.0e9, 1.0);
         else if (case_name == "band_0") case_band_end({osc_path, "/oscillator_ss.txt"}, 0);
         else if (case_name == "band_31") case_band_end({osc_path, "/oscillator_ff.txt"}, 31);
         else if (case_name == "sixth_step") case_sixth_step({osc_path, "/oscillator_ss.txt"});
@@ -836,8 +927,8 @@ module logic_bench_tb;
         end
       end
       begin
-        #200us;
-        $display("  FAIL simulation limit of 200 us reached");
+        #(limit_us * 1e6);
+        $display("  FAIL simulation limit of %0d us reached", limit_us);
         checks_failed++;
       end
     join_any
