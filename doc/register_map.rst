@@ -28,7 +28,7 @@ Address    Name             Access Reset   Fields
                                            [13] force_en, [15:14] force_sel
 0x05       GAIN_TARGET      rw     361     [11:0] G in units of 1/16 (22.56 x 16 = 361)
 0x06       TRACK            rw     1       [0] enable, [1] recal at a code end
-0x07       TRACK_INTERVAL   rw     512     [15:0] tracker interval in reference cycles (under 16 acts as 16)
+0x07       TRACK_INTERVAL   rw     512     [15:0] tracker interval in reference cycles (under 512 acts as 512)
 0x08       STATUS           ro     0       [0] lock, [1] cal_fail, [2] loss_seen, [6:3] state,
                                            [7] track_end, [9:8] failure cause
 0x09       RESULT           ro     0       [4:0] chosen band, [10:8] pump code
@@ -77,14 +77,24 @@ of vctrl is never taken for drift. It steps once more if vctrl stayed on its
 first side and stops when the majority changes. Inside the dead band,
 between the outer taps, it does nothing.
 
+TRACK_INTERVAL keeps any value written, but an interval under 512 cycles
+acts as 512. A shorter interval stacks steps inside the ring's bias filter
+(4 to 9 us), so the code runs ahead of the ring and can take vctrl out of the
+window.
+
 Clearing TRACK.enable or a loss of lock freezes the code where it is. A new
 calibration returns it to 128, with ring_fast bypassing the ring-bias filter
 during the start step as at enable.
 
-When the code is at 0 or 255 and the tap is still held for another
-interval, STATUS.track_end is set. It stays set until STATUS is read. With
-TRACK[1] set the same event starts a new calibration from code 128, and
-track_end stays set through it, so you see it after the relock.
+When the code is at 0 or 255 and vctrl is still outside the dead band for a
+whole interval (the outer tap held throughout it, or by majority once the
+tracker has tripped), STATUS.track_end is set. It stays set until STATUS is
+read. With TRACK[1] set the same event starts a new calibration from code
+128, and track_end stays set through it, so you see it after the relock. An
+interval in which spread runs and the middle comparator never crosses does
+not set the flag when the outer tap has lost its majority. In that case
+vctrl is inside the dead band with 80 to 150 mV of the window left at
+0.70 V, and a needless calibration would stop the clock for about 5 us.
 
 The code leaves the logic as trk[3:0], its low four bits in binary, and
 trk_seg[14:0], a thermometer of its high four bits (trk_seg[k] is high when
