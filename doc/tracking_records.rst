@@ -122,3 +122,35 @@ above. You can repeat them as follows (137 and 227 CPU seconds)::
 
     .venv/bin/python benches/pushing.py --band 11 --ripple 10e6 --amplitude 0.005
     .venv/bin/python benches/pushing.py --band 11 --ripple 10e6 --step 2.5e-12
+
+Interval floor and code-end flag
+--------------------------------
+
+Two cases check the tracker's timing against the ring's bias filter and its
+code-end flag with spread on, short_interval in the tracking bench and
+spread_end in the logic bench. Both run the logic in Icarus around the loop
+model with the drift data of tt, and each fails on the tracker of commit
+860f413. The figures below come from the benches of commit 8b225b4, run once
+on that commit and once with rtl/drift_track.sv of 860f413 put back in a
+scratch copy (model).
+
+==============  ==========================================  =================================  =================================
+case            what it does                                tracker of 860f413                 tracker of 8b225b4
+==============  ==========================================  =================================  =================================
+short_interval  warms the die 22.6 C in 20 us with spread   code 128 to 240 and back to 101,   code 128 to 176 in 48 steps, no
+                on and TRACK_INTERVAL written as 16         251 steps, lock lost at 98.40 us   reversal, no loss of lock
+                                                            with vctrl at 0.695 V
+spread_end      walks the code to 255 with spread on, then  request and new calibration at     code 255 for three spread periods,
+                holds the mean vctrl at 0.385 V, between    267.82 us, STATUS 0x0089           mean vctrl 0.385 V, STATUS 0x0049,
+                the middle and the upper tap, TRACK[1] set                                     no request, lock held
+==============  ==========================================  =================================  =================================
+
+You can run them on their own as follows::
+
+    .venv/bin/python benches/tracking.py --case short_interval --jobs 1
+    .venv/bin/python benches/logic.py --case spread_end
+
+short_interval took 24 CPU seconds and spread_end 66 (commit 8b225b4). The
+spread_end case needs 363 us of simulated time, because the code can move
+only one step every 512 cycles, so the logic bench allows it 600 us where
+every other case has 200 us.

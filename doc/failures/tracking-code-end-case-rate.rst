@@ -23,3 +23,7 @@ new calibration from code 128 relocked within 1 ppm of 3.0 GHz. Shares of
 0.95 and 0.965 left vctrl above the window's top at the end, because the
 ring's tuning flattens there and the top code's Kvco is 0.77 of the middle
 code's.
+
+Since the tracking interval has a floor of 512 cycles, the cases slow the ring
+in 0.5% steps every 14 us instead (Tracking interval of 16 cycles ran the code
+ahead of the bias filter).

@@ -20,3 +20,12 @@ measured over the whole ranges, and the reach of the code ends will come from
 the drift bench on the ring with its tracking DAC. The case stays in the bench
 as it is, and the check that track_end is clear after the ramp will show
 whether the measured figures leave room at ff.
+
+The flag itself came from the spread's shortcut and not from vctrl outside the
+dead band. At the end of the ramp vctrl was 0.330 V, between the lower tap and
+mid-window. Once a code end was flagged only while the outer tap holds its
+majority (Code end flagged inside the dead band with spread on), ramp_ff ended
+at code 0 with track_end clear and passed all nine checks at commit 8b225b4
+(``.venv/bin/python benches/tracking.py --jobs 1``, model). The code still
+reaches 0 on this ramp, so the bench's straight-line drift at ff remains as
+described above.
