@@ -138,14 +138,17 @@ ref_clk.
 
 A tap held for a whole interval (TRACK_INTERVAL, 512 reference cycles by
 default) trips the tracker, and the code moves one step at the end of every
-interval while vctrl stays beyond that tap. Once vctrl is back inside, the
+interval while vctrl stays beyond that tap. An interval written under 512
+cycles acts as 512, because shorter intervals stack steps inside the ring-bias
+filter. Once vctrl is back inside, the
 tracker stops when the middle comparator's majority changes, taken over one
 spread period while spread runs, so the triangle's own swing of vctrl is never
 taken for drift. Inside the dead band the code does not move.
 
 Calibration always runs at code 128, and tracking stops when lock falls.
 STATUS.track_end is set when the code is at 0 or 255 and vctrl is still beyond
-a tap. It stays set until STATUS is read. With TRACK[1] set the same event
+a tap for a whole interval. The spread's swing inside the dead band never sets
+it. It stays set until STATUS is read. With TRACK[1] set the same event
 starts a new calibration from code 128. You can clear TRACK[0] to freeze the
 code, and TRACK_CODE reads it back.
 

@@ -108,11 +108,11 @@ After CONTROL.enable is set, the logic powers the bias and the ring with the rin
 
 ## Drift tracking
 
-After calibration the band is held, and the ring's frequency at a held band follows supply and temperature by -25% to +37% over their ranges, far more than the control window absorbs. A background tracker in the logic therefore moves an 8-bit tracking code, which sets the ring-bias reference current ahead of its 1 MOhm and 6 pF filter, so that vctrl stays near mid-window while the loop is locked. The track block (circuits/track.sp) compares vctrl with 0.40, 0.50 and 0.60 of vdd once a reference cycle. A tap held for an interval (TRACK_INTERVAL, 512 reference cycles by default) trips the tracker, which then steps the code each interval while vctrl stays outside the dead band, and stops on the majority of the middle comparator, taken over one spread period while spread runs. Calibration always runs at code 128, tracking is frozen when lock falls, and STATUS.track_end flags a code end, where TRACK[1] can start a new calibration. The registers are in doc/register_map.rst, and the DAC and the comparators in doc/tracking_dac.rst.
+After calibration the band is held, and the ring's frequency at a held band follows supply and temperature by -25% to +37% over their ranges, far more than the control window absorbs. A background tracker in the logic therefore moves an 8-bit tracking code, which sets the ring-bias reference current ahead of its 1 MOhm and 6 pF filter, so that vctrl stays near mid-window while the loop is locked. The track block (circuits/track.sp) compares vctrl with 0.40, 0.50 and 0.60 of vdd once a reference cycle. A tap held for an interval (TRACK_INTERVAL, 512 reference cycles by default and never fewer) trips the tracker, which then steps the code each interval while vctrl stays outside the dead band, and stops on the majority of the middle comparator, taken over one spread period while spread runs. Calibration always runs at code 128, tracking is frozen when lock falls, and STATUS.track_end flags a code end reached with vctrl still outside the dead band for a whole interval, where TRACK[1] can start a new calibration. The registers are in doc/register_map.rst, and the DAC and the comparators in doc/tracking_dac.rst.
 
 The tracker holds lock only as far as the code reaches, and the present DAC reaches x0.68 to x0.74 of the middle code's frequency at code 0 but only x1.10 to x1.12 at code 255 (drift bench, tt, ss and ff, schematic), against the x1.32 to x1.37 that a part needs when it is calibrated cold at high supply and warms to 125 C at low supply. The fixed head of the ring runs in triode at code 128, so more reference current gives it little more current (doc/failures/tracking-dac-head-range.rst). The rows drift_range and drift_hold are therefore open, with their figures below and in signoff/pending. The control path's current does not follow the code either, so Kvco changes by x0.73 to x1.92 once the code is tracked, and the loop analysis at the high end misses the bandwidth and peaking rows (doc/drift_range.rst).
 
-The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) passed 1 of 8 cases against 5 of 8 for the product, and lost lock on the ff and tt cooling ramps, which the product holds, but its drift_losses was 11 against the product's 18, because a loop that has lost lock early loses it fewer times. The sign-off cannot count the fault as caught while the row fails without it, so it is listed as ravspread:faults:track_wrong_way in signoff/pending until drift_hold is met.
+The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) on a copy of 4dbba71 passed 1 of 9 cases against 7 of 9 for the product, and lost lock on every ramp, in near_tap and in short_interval, with drift_losses 23 against the product's 18. The sign-off cannot count the fault as caught while the row fails without it, so it is listed as ravspread:faults:track_wrong_way in signoff/pending until drift_hold is met.
 
 ## Make targets
 
