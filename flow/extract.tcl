@@ -1,6 +1,6 @@
 # ravspread routed netlist and parasitics
-# Run by run.py in openroad, with ROUTED_DB, PARASITICS (extract or estimate), RCX_RULES or SET_RC, LIBERTY,
-# NETLIST_OUT and SPEF_OUT set.
+# Run by run.py in openroad, with ROUTED_DB, PARASITICS (extract, global_routing or placement), RCX_RULES or
+# SET_RC, LIBERTY, NETLIST_OUT and SPEF_OUT set.
 
 foreach library $::env(LIBERTY) {
   read_liberty $library
@@ -30,14 +30,16 @@ puts [format "extract: cell_area_um2 %.2f" [expr {$cell_area / $unit / $unit}]]
 puts [format "extract: core_area_um2 %.2f" [expr {[$core dx] * [$core dy] / $unit / $unit}]]
 puts [format "extract: die_um %.3f %.3f" [expr {[$die dx] / $unit}] [expr {[$die dy] / $unit}]]
 
-# extract, or estimate from the global routes, and write
-if {$::env(PARASITICS) eq "estimate"} {
-  source $::env(SET_RC)
-  estimate_parasitics -global_routing -spef_file $::env(SPEF_OUT)
-} else {
+# extract, or estimate from the global routes or the placement, and write
+if {$::env(PARASITICS) eq "extract"} {
   define_process_corner -ext_model_index 0 X
   extract_parasitics -ext_model_file $::env(RCX_RULES)
   write_spef $::env(SPEF_OUT)
+} elseif {$::env(PARASITICS) in {global_routing placement}} {
+  source $::env(SET_RC)
+  estimate_parasitics -$::env(PARASITICS) -spef_file $::env(SPEF_OUT)
+} else {
+  error "extract: no parasitics of kind $::env(PARASITICS)"
 }
 write_verilog -remove_cells $physical $::env(NETLIST_OUT)
 puts "extract: done"

@@ -9,6 +9,7 @@ import resource
 import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,13 +32,19 @@ FLOW_MINUTES = 80
 EXTRACT_MINUTES = 15
 TIMING_MINUTES = 10
 THREADS = 2
-STEPS = {"route": "detailed routing", "grt": "global routing"}
+STEPS = {"route": "detailed routing", "grt": "global routing", "cts": "clock tree synthesis"}
+
+# how far the placed design may miss before the flow stops
+PLACED_MARGIN_NS = 0.1
 
 VIOLATION = re.compile(r"(?m)^\s*violation type:")
 ITERATION = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.MULTILINE)
 EXTRACT = re.compile(r"(?m)^extract: (cells|cell_area_um2|core_area_um2) (\S+)$")
 TIMING = re.compile(r"(?m)^timing: (setup_slack_ns|hold_slack_ns|endpoints) (\S+)$")
 PERIODS = re.compile(r"(?m)^timing: periods_ns (\S+) (\S+)$")
+CONGESTION_TABLE = "Final congestion report:"
+CONGESTION_ROW = re.compile(r"^(\S+)\s+(\d+)\s+(\d+)\s+(\d+\.\d+)%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)$")
+CONGESTION_ERROR = "[ERROR GRT-0116]"
 
 
 class FlowFailed(SystemExit):
@@ -98,6 +105,35 @@ def route_violations(report, log):
     if listed != last:
         fail(f"the detailed router's report lists {listed} violations and its log counts {last}")
     return listed
+
+
+def global_overflow(log):
+    """Overflow left by the global router, from the last congestion table of its log."""
+    if log is None:
+        fail("global routing wrote no log")
+    if CONGESTION_TABLE not in log:
+        fail("global routing's log holds no congestion table")
+    lines = log.rsplit(CONGESTION_TABLE, 1)[1].splitlines()[1:]
+    if len(lines) < 3 or not lines[0].startswith("Layer") or set(lines[1].strip()) != {"-"}:
+        fail("global routing's congestion table has no header")
+    layers = 0
+    for line in lines[2:]:
+        if line.strip() and set(line.strip()) == {"-"}:
+            continue
+        row = CONGESTION_ROW.match(line.strip())
+        if row is None:
+            fail(f"global routing's congestion table holds a line that cannot be read: {line.strip()!r}")
+        if row.group(1) == "Total":
+            total = int(row.group(7))
+            break
+        layers += int(row.group(7))
+    else:
+        fail("global routing's congestion table has no total")
+    if total != layers:
+        fail(f"global routing's congestion table totals {total} overflows and its layers {layers}")
+    if CONGESTION_ERROR in log and total == 0:
+        fail("global routing's log reports congestion and its congestion table no overflow")
+    return total
 
 
 def named_figures(pattern, text, log):
@@ -166,18 +202,36 @@ def liberty(corner):
     return files
 
 
-def orfs(folder, target="route"):
-    """Synthesis through detailed routing (or the target's step) in the stock flow; its results, reports and logs."""
+def orfs(folder, target="route", congestion_stops=False):
+    """The stock flow up to the target's step; its results, reports and logs.
+
+    With congestion_stops, a global route that fails on congestion alone returns as well, and its log tells."""
     work = folder / "orfs"
     work.mkdir(parents=True, exist_ok=True)
+    tail = Path("asap7") / NICKNAME / "base"
+    paths = {kind: work / kind / tail for kind in ("results", "reports", "logs")}
     command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
                f"WORK_HOME={work}", f"FLOW_HOME={flow_home()}", target]
     say(f"stock flow to {STEPS[target]} in {work}")
-    before = cpu_seconds()
-    run_tool(command, folder, "orfs.log", FLOW_MINUTES)
+    before, started = cpu_seconds(), time.time()
+    try:
+        run_tool(command, folder, f"orfs_{target}.log", FLOW_MINUTES)
+    except FlowFailed:
+        log = paths["logs"] / "5_1_grt.log"
+        if not (congestion_stops and log.exists() and log.stat().st_mtime >= started
+                and CONGESTION_ERROR in log.read_text(errors="replace")):
+            raise
+        say(f"global routing failed on congestion, {cpu_seconds() - before:.0f} CPU seconds")
+        return paths
     say(f"stock flow done, {cpu_seconds() - before:.0f} CPU seconds")
-    tail = Path("asap7") / NICKNAME / "base"
-    return {kind: work / kind / tail for kind in ("results", "reports", "logs")}
+    return paths
+
+
+def read_overflow(paths):
+    log = paths["logs"] / "5_1_grt.log"
+    count = global_overflow(log.read_text(errors="replace") if log.exists() else None)
+    say(f"global routing left {count} overflows ({log.name})")
+    return count
 
 
 def read_violations(paths):
@@ -190,7 +244,8 @@ def read_violations(paths):
 
 
 def extract(folder, paths, database="5_route.odb", parasitics="extract"):
-    """Netlist and SPEF of the layout, extracted or estimated from the global routes; the cell count and areas."""
+    """Netlist and SPEF of the layout, extracted or estimated from the global routes or the placement; the cell
+    count and areas."""
     routed = paths["results"] / database
     if not routed.exists():
         fail(f"the flow left no database {routed}")
@@ -207,22 +262,52 @@ def extract(folder, paths, database="5_route.odb", parasitics="extract"):
     return {**figures, "netlist": netlist, "spef": spef}
 
 
-def time_corner(folder, corner, layout):
+def time_corner(folder, corner, layout, view="routed layout"):
     env = dict(os.environ, LIBERTY=" ".join(map(str, liberty(corner))), NETLIST=str(layout["netlist"]),
                SPEF=str(layout["spef"]), SDC=str(FLOW / "ravspread.sdc"),
                REF_PERIOD_PS=f"{REF_PERIOD_NS * 1e3:g}", FB_PERIOD_PS=f"{FB_PERIOD_NS * 1e3:g}")
     text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")], folder,
                     f"timing_{corner}.log", TIMING_MINUTES, env)
     setup, hold = corner_slacks(text)
-    say(f"{corner} corner: setup slack {setup:+.4f} ns, hold slack {hold:+.4f} ns (timing_{corner}.log)")
+    say(f"{view}, {corner} corner: setup slack {setup:+.4f} ns, hold slack {hold:+.4f} ns "
+        f"({(folder / f'timing_{corner}.log').relative_to(folder.parent)})")
     return setup, hold
 
 
+def placed_misses(slacks, margin=PLACED_MARGIN_NS):
+    """The slacks of the placed design that miss by more than the margin, {name: slack}."""
+    return {name: slacks[name] for name in ("setup_slack_ns", "hold_slack_ns") if slacks[name] < -margin}
+
+
 def run_flow(folder):
-    """The logic through the stock flow and its own timing check; the figures and the routed views."""
+    """The logic through the stock flow and its own timing check; the figures and the routed views.
+
+    A flow stopped early gives only its failing figures, with stopped naming the step."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    paths = orfs(folder)
+
+    # Time the placed design with the sign-off's clocks
+    # A miss beyond the margin is taken as final, because the later repairs and the routed wires move the
+    # slack far less. Only the failing figure is printed then.
+    paths = orfs(folder, "cts")
+    placed_folder = folder / "placed"
+    placed_folder.mkdir(exist_ok=True)
+    placed = extract(placed_folder, paths, "4_cts.odb", "placement")
+    estimate = worst_slacks({corner: time_corner(placed_folder, corner, placed, "placed design")
+                             for corner in CORNERS})
+    if misses := placed_misses(estimate):
+        return {**misses, "stopped": "clock tree synthesis",
+                "why": f"the placed design misses by more than {PLACED_MARGIN_NS:g} ns with parasitics estimated "
+                       f"from the placement"}
+
+    # Stop at overflow after global routing. The stock flow does not route a congested design in detail,
+    # and the overflow stands in for the violations that detailed routing would have left.
+    paths = orfs(folder, "grt", congestion_stops=True)
+    if overflow := read_overflow(paths):
+        return {"route_violations": overflow, "stopped": "global routing",
+                "why": "global routing left overflows, and route_violations gives their count"}
+
+    orfs(folder, "route")
     violations = read_violations(paths)
     layout = extract(folder, paths)
     say(f"{layout['cells']} cells, standard-cell area {layout['cell_area_um2']:.1f} um2 in a core of "
@@ -239,7 +324,9 @@ def global_routed(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     paths = orfs(folder, "grt")
-    layout = extract(folder, paths, "5_1_grt.odb", "estimate")
+    if read_overflow(paths):
+        fail("global routing left overflows, so its routes give no parasitics")
+    layout = extract(folder, paths, "5_1_grt.odb", "global_routing")
     say(f"{layout['cells']} cells after global routing, standard-cell area {layout['cell_area_um2']:.1f} um2")
     return layout
 
@@ -251,11 +338,15 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "flow").resolve()
     say(f"run folder {folder}; clocks ref_clk {REF_PERIOD_NS} ns and fb_clk {FB_PERIOD_NS} ns, 5% derate")
     found = run_flow(folder)
-    say(f"worst setup at {found['setup_corner']}, worst hold at {found['hold_corner']}")
+    if "stopped" in found:
+        say(f"the flow stopped after {found['stopped']}, because {found['why']}. Detailed routing did not run, "
+            f"and only the failing figures are printed for the unfinished layout")
+    else:
+        say(f"worst setup at {found['setup_corner']}, worst hold at {found['hold_corner']}")
     say(f"CPU seconds {cpu_seconds():.0f}")
-    print(f"route_violations = {found['route_violations']}")
-    print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
+    for name, form in (("route_violations", "{}"), ("setup_slack_ns", "{:.4f}"), ("hold_slack_ns", "{:.4f}")):
+        if name in found:
+            print(f"{name} = {form.format(found[name])}")
 
 
 if __name__ == "__main__":

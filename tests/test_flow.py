@@ -24,6 +24,35 @@ LOG_TWO = """[INFO DRT-0195] Start 0th optimization iteration.
 
 LOG_CLEAN = LOG_TWO.replace("= 2.", "= 0.")
 
+# The global router's last congestion table, with and without overflow
+GRT_CLEAN = """[INFO GRT-0096] Final congestion report:
+Layer         Resource        Demand        Usage (%)    Max H / Max V / Total Overflow
+---------------------------------------------------------------------------------------
+M1                   0             0            0.00%             0 /  0 /  0
+M2               25210          9826           38.98%             0 /  0 /  0
+M3               33614         11237           33.43%             0 /  0 /  0
+M4               16807          3290           19.58%             0 /  0 /  0
+M5               12605          1188            9.42%             0 /  0 /  0
+M6                8403           412            4.90%             0 /  0 /  0
+M7                8403            73            0.87%             0 /  0 /  0
+M8                   0             0            0.00%             0 /  0 /  0
+M9                   0             0            0.00%             0 /  0 /  0
+Pad                  0             0            0.00%             0 /  0 /  0
+---------------------------------------------------------------------------------------
+Total           105042         26026           24.78%             0 /  0 /  0
+
+[INFO GRT-0018] Total wirelength: 31250 um
+"""
+
+GRT_CONGESTED = GRT_CLEAN.replace(
+    "M2               25210          9826           38.98%             0 /  0 /  0",
+    "M2               25210         24318           96.46%             3 /  0 / 57").replace(
+    "M3               33614         11237           33.43%             0 /  0 /  0",
+    "M3               33614         30051           89.40%             0 /  2 / 14").replace(
+    "Total           105042         26026           24.78%             0 /  0 /  0",
+    "Total           105042         59332           56.48%             3 /  2 / 71") + \
+    "[ERROR GRT-0116] Global routing finished with congestion. Check the congestion regions in the DRC Viewer.\n"
+
 TIMING = """Clock                   Period          Waveform
 ref_clk                   4.00        0.00      2.00
 fb_clk                    1.00        0.00      0.50
@@ -121,3 +150,55 @@ def test_extract_figures_known_log():
 def test_extract_figures_fail_on_missing_or_garbled_logs(text):
     with pytest.raises(SystemExit):
         run.extract_figures(text)
+
+
+def test_overflow_read_from_the_last_table():
+    assert run.global_overflow(GRT_CONGESTED) == 71
+    assert run.global_overflow(GRT_CLEAN) == 0
+    assert run.global_overflow(GRT_CONGESTED.split("[ERROR")[0] + GRT_CLEAN) == 0
+    assert run.global_overflow(GRT_CLEAN + GRT_CONGESTED) == 71
+
+
+@pytest.mark.parametrize("log", [
+    None,
+    "",
+    "[INFO GRT-0018] Total wirelength: 31250 um\n",
+    GRT_CLEAN.split("Total ")[0],
+    GRT_CLEAN.replace("Layer ", "Level "),
+    GRT_CLEAN.replace("M4               16807", "M4               16.8k"),
+    GRT_CONGESTED.replace("3 /  2 / 71", "3 /  2 / 17"),
+    GRT_CONGESTED.replace("3 /  0 / 57", "3 /  0 / 0"),
+    GRT_CLEAN + "[ERROR GRT-0116] Global routing finished with congestion.\n",
+])
+def test_overflow_fails_on_missing_garbled_or_disagreeing_logs(log):
+    with pytest.raises(SystemExit):
+        run.global_overflow(log)
+
+
+def test_placed_misses_beyond_the_margin():
+    found = {"setup_slack_ns": -0.25, "hold_slack_ns": 0.012}
+    assert run.placed_misses(found, 0.1) == {"setup_slack_ns": -0.25}
+    assert run.placed_misses(found, 0.5) == {}
+    assert run.placed_misses({"setup_slack_ns": 0.04, "hold_slack_ns": -0.12}, 0.1) == {"hold_slack_ns": -0.12}
+    assert run.placed_misses({"setup_slack_ns": -0.08, "hold_slack_ns": -0.02}, 0.1) == {}
+
+
+@pytest.mark.parametrize("found, printed, left_out", [
+    ({"route_violations": 71, "stopped": "global routing", "why": "overflow"},
+     ["route_violations = 71\n"], ["setup_slack_ns", "hold_slack_ns"]),
+    ({"setup_slack_ns": -1.2345, "stopped": "clock tree synthesis", "why": "a miss"},
+     ["setup_slack_ns = -1.2345\n"], ["route_violations", "hold_slack_ns"]),
+    ({"route_violations": 0, "setup_slack_ns": 0.104, "hold_slack_ns": 0.015, "setup_corner": "slow",
+      "hold_corner": "fast"},
+     ["route_violations = 0\n", "setup_slack_ns = 0.1040\n", "hold_slack_ns = 0.0150\n"], []),
+])
+def test_a_stopped_flow_prints_only_its_failing_figures(monkeypatch, capsys, tmp_path, found, printed, left_out):
+    monkeypatch.setattr(run, "run_flow", lambda folder: found)
+    monkeypatch.setattr("sys.argv", ["run.py", "--out", str(tmp_path)])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    run.main()
+    out = capsys.readouterr().out
+    for line in printed:
+        assert line in out
+    for name in left_out:
+        assert f"{name} =" not in out
