@@ -44,7 +44,7 @@ TIMING = re.compile(r"(?m)^timing: (setup_slack_ns|hold_slack_ns|endpoints) (\S+
 PERIODS = re.compile(r"(?m)^timing: periods_ns (\S+) (\S+)$")
 CONGESTION_TABLE = "Final congestion report:"
 CONGESTION_ROW = re.compile(r"^(\S+)\s+(\d+)\s+(\d+)\s+(\d+\.\d+)%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)$")
-CONGESTION_ERROR = "[ERROR GRT-0116]"
+CONGESTION_ERROR = re.compile(r"(?m)^\[ERROR GRT-\d+\] Global routing finished with congestion\.")
 
 
 class FlowFailed(SystemExit):
@@ -131,7 +131,7 @@ def global_overflow(log):
         fail("global routing's congestion table has no total")
     if total != layers:
         fail(f"global routing's congestion table totals {total} overflows and its layers {layers}")
-    if CONGESTION_ERROR in log and total == 0:
+    if CONGESTION_ERROR.search(log) and total == 0:
         fail("global routing's log reports congestion and its congestion table no overflow")
     return total
 
@@ -219,7 +219,7 @@ def orfs(folder, target="route", congestion_stops=False):
     except FlowFailed:
         log = paths["logs"] / "5_1_grt.log"
         if not (congestion_stops and log.exists() and log.stat().st_mtime >= started
-                and CONGESTION_ERROR in log.read_text(errors="replace")):
+                and CONGESTION_ERROR.search(log.read_text(errors="replace"))):
             raise
         say(f"global routing failed on congestion, {cpu_seconds() - before:.0f} CPU seconds")
         return paths

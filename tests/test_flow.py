@@ -1,5 +1,7 @@
 """Flow script parsers"""
 
+import os
+
 import pytest
 
 from flow import run
@@ -24,33 +26,32 @@ LOG_TWO = """[INFO DRT-0195] Start 0th optimization iteration.
 
 LOG_CLEAN = LOG_TWO.replace("= 2.", "= 0.")
 
-# The global router's last congestion table, with and without overflow
+# The global router's last congestion table, typed from the flow bench's run of 6413641, and the same
+# table with overflow on M2 and M3
 GRT_CLEAN = """[INFO GRT-0096] Final congestion report:
 Layer         Resource        Demand        Usage (%)    Max H / Max V / Total Overflow
 ---------------------------------------------------------------------------------------
 M1                   0             0            0.00%             0 /  0 /  0
-M2               25210          9826           38.98%             0 /  0 /  0
-M3               33614         11237           33.43%             0 /  0 /  0
-M4               16807          3290           19.58%             0 /  0 /  0
-M5               12605          1188            9.42%             0 /  0 /  0
-M6                8403           412            4.90%             0 /  0 /  0
-M7                8403            73            0.87%             0 /  0 /  0
-M8                   0             0            0.00%             0 /  0 /  0
-M9                   0             0            0.00%             0 /  0 /  0
-Pad                  0             0            0.00%             0 /  0 /  0
+M2               98674         31753           32.18%             0 /  0 /  0
+M3              133581         32763           24.53%             0 /  0 /  0
+M4              102358          6054            5.91%             0 /  0 /  0
+M5               98587          1237            1.25%             0 /  0 /  0
+M6               63041            29            0.05%             0 /  0 /  0
+M7               71280             0            0.00%             0 /  0 /  0
 ---------------------------------------------------------------------------------------
-Total           105042         26026           24.78%             0 /  0 /  0
+Total           567521         71836           12.66%             0 /  0 /  0
 
-[INFO GRT-0018] Total wirelength: 31250 um
+[INFO GRT-0018] Total wirelength: 60792 um
+[INFO GRT-0014] Routed nets: 12656
 """
 
 GRT_CONGESTED = GRT_CLEAN.replace(
-    "M2               25210          9826           38.98%             0 /  0 /  0",
-    "M2               25210         24318           96.46%             3 /  0 / 57").replace(
-    "M3               33614         11237           33.43%             0 /  0 /  0",
-    "M3               33614         30051           89.40%             0 /  2 / 14").replace(
-    "Total           105042         26026           24.78%             0 /  0 /  0",
-    "Total           105042         59332           56.48%             3 /  2 / 71") + \
+    "M2               98674         31753           32.18%             0 /  0 /  0",
+    "M2               98674         99012          100.34%             3 /  0 / 57").replace(
+    "M3              133581         32763           24.53%             0 /  0 /  0",
+    "M3              133581        128470           96.17%             0 /  2 / 14").replace(
+    "Total           567521         71836           12.66%             0 /  0 /  0",
+    "Total           567521        234802           41.37%             3 /  2 / 71") + \
     "[ERROR GRT-0116] Global routing finished with congestion. Check the congestion regions in the DRC Viewer.\n"
 
 TIMING = """Clock                   Period          Waveform
@@ -165,10 +166,10 @@ def test_overflow_read_from_the_last_table():
     "[INFO GRT-0018] Total wirelength: 31250 um\n",
     GRT_CLEAN.split("Total ")[0],
     GRT_CLEAN.replace("Layer ", "Level "),
-    GRT_CLEAN.replace("M4               16807", "M4               16.8k"),
+    GRT_CLEAN.replace("M4              102358", "M4              102.4k"),
     GRT_CONGESTED.replace("3 /  2 / 71", "3 /  2 / 17"),
     GRT_CONGESTED.replace("3 /  0 / 57", "3 /  0 / 0"),
-    GRT_CLEAN + "[ERROR GRT-0116] Global routing finished with congestion.\n",
+    GRT_CLEAN + "[ERROR GRT-0116] Global routing finished with congestion. Check the congestion regions.\n",
 ])
 def test_overflow_fails_on_missing_garbled_or_disagreeing_logs(log):
     with pytest.raises(SystemExit):
@@ -202,3 +203,33 @@ def test_a_stopped_flow_prints_only_its_failing_figures(monkeypatch, capsys, tmp
         assert line in out
     for name in left_out:
         assert f"{name} =" not in out
+
+
+def congested_make(log_text, age=0.0):
+    """A stand-in for the stock flow's make that fails after writing the global router's log."""
+    def make(command, folder, log_name, minutes, env=None):
+        logs = folder / "orfs" / "logs" / "asap7" / run.NICKNAME / "base"
+        logs.mkdir(parents=True, exist_ok=True)
+        (logs / "5_1_grt.log").write_text(log_text)
+        if age:
+            stamp = (logs / "5_1_grt.log").stat().st_mtime - age
+            os.utime(logs / "5_1_grt.log", (stamp, stamp))
+        run.fail("make failed (exit 2)")
+    return make
+
+
+def test_congested_global_route_returns_its_logs(monkeypatch, tmp_path):
+    monkeypatch.setattr(run, "run_tool", congested_make(GRT_CONGESTED))
+    paths = run.orfs(tmp_path, "grt", congestion_stops=True)
+    assert run.read_overflow(paths) == 71
+
+
+@pytest.mark.parametrize("log_text, stops, age", [
+    (GRT_CONGESTED, False, 0.0),
+    (GRT_CLEAN, True, 0.0),
+    (GRT_CONGESTED, True, 3600.0),
+])
+def test_other_flow_failures_stay_failures(monkeypatch, tmp_path, log_text, stops, age):
+    monkeypatch.setattr(run, "run_tool", congested_make(log_text, age))
+    with pytest.raises(SystemExit):
+        run.orfs(tmp_path, "grt", congestion_stops=stops)
