@@ -118,6 +118,7 @@ The planted fault tests/faults/track_wrong_way.patch makes the tracker step the 
 
 | target | what it does |
 |---|---|
+| `make help` | lists the targets, one line each; plain `make` builds the OpenVAF models and the logic image |
 | `make model CORNER=tt` | the block benches at the corner, the fit of the Verilog-A blocks, and the behavioural loop with the logic through d_cosim: cold starts at 2.4, 3.0 and 3.6 GHz, phase steps at the seeded Icp x R extremes, and one modulation period at ±0.5% |
 | `make loop CORNER=tt` | the model bench's block benches and fit, then the transistor runs from the fitted band, code and vctrl at 3.0 GHz with the reference 100 ps early: the settling run, the ten-cycle run on transistors alone and the cycle-by-cycle comparison with the model; the model's cold starts, phase steps and spread are left to `make model` |
 | `make loop-whole CORNER=tt` | the whole loop on transistors for 1.0 us |
@@ -132,15 +133,15 @@ The planted fault tests/faults/track_wrong_way.patch makes the tracker step the 
 | `make wireload` | every bench at its worst corner with the wire load doubled to 0.30 fF, against the figures of a sign-off run in build/signoff (doc/wire_load.rst) |
 | `make pump-mismatch` | Icp x R of bias and pump over 30 seeded threshold samples a corner, and the loop analysis at the extremes |
 | `make startup` | bias and oscillator from power-down through the release of ring_fast, at tt, ss and ff |
-| `make bringup FOUT=3.0e9 SPREAD=0.5` | the C bring-up driver: it checks FOUT (2.4 to 3.6 GHz) and SPREAD (0 to 1%), the blocks are fitted at CORNER (kept in build/bringup/CORNER/fit.json), the profile is solved for that ratio and spread, and the driver programs the Verilator-built logic inside the model run through libngspice and polls STATUS until lock, then keeps polling with spread running |
+| `make bringup FOUT=3.0e9 SPREAD=0.5` | the C bring-up driver: it checks FOUT (in Hz, 2.4e9 to 3.6e9) and SPREAD (0 to 1%), the blocks are fitted at CORNER (kept in build/bringup/CORNER/fit.json), the profile is solved for that ratio and spread, and the driver programs the Verilator-built logic inside the model run through libngspice and polls STATUS until lock, then follows the spread for one and a half modulation periods and prints the measured deviation and period against the programmed ones |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow, with the routed layout's violations and its worst setup and hold slack at the slow and fast corners |
-| `make layout-plot` | doc/plots/logic_layout.png from the routed layout in build/flow |
+| `make layout-plot RUN='flow run of 1a2b3c4'` | doc/plots/logic_layout.png from the routed layout in build/flow (or `FLOW_RUN=` another flow run folder), titled with RUN, with rulers and a scale bar in um. It runs `$(PYTHON_EXE)`, a Python with the klayout module (default /opt/eda/bin/python), and stops with an error that names PYTHON_EXE when that Python cannot import klayout |
 | `make area` | the analog area estimate from the schematics' fins, capacitors and resistors, which writes doc/datasheet_area.rst |
 | `make datasheet RUN='sign-off run of 1a2b3c4'` | the datasheet's row tables from build/signoff/ravspread/report.json and its open items from signoff/pending |
 | `make test` | the Python tests and the logic testbenches |
 | `make osdi`, `make cosim` | the OpenVAF models and the logic image |
 
-`.venv/bin/python benches/logic.py` and `benches/reset.py` run the logic bench and the reset test on their own, and `benches/plot_lock.py RUN --name NAME` draws the lock transient from a loop bench's run folder.
+`.venv/bin/python benches/logic.py` and `benches/reset.py` run the logic bench and the reset test on their own, and `benches/plot_lock.py RUN --commit COMMIT` draws the lock transient from a loop bench's run folder, titled with the bench, corner and commit.
 
 ## Sign-off run time
 
@@ -177,9 +178,13 @@ No release run was made for 41d3644. Its CI run ended SIGNOFF OPEN with 23 of th
 
 ## Logic through the OpenROAD flow
 
-`make flow` (flow/run.py) runs the kit's stock OpenROAD flow on the logic for asap7 on the low-threshold cells, synthesised at the slow corner and repaired at the slow and fast corners (CORNERS = slow fast), with ref_clk at 4 ns and fb_clk at 1.0 ns, the rate that the divided clock reaches during the gain counts. The flow's settings are in flow/config.mk and its constraints in flow/ravspread.sdc. The script stops after detailed routing and fill, extracts the routed layout with OpenROAD's RCX, and times it with OpenSTA one corner at a time, with that corner's Liberty, the clock periods that the script holds itself and a 5% derate. It prints the violations left by the detailed router and the worst setup and hold slack over both corners, which the flow bench's rows judge. Note that the logic's timing is signed off at the flow's Liberty corners, SS at 0.63 V and 100 C and FF at 0.77 V and 0 C, and not at the specification's corners.
+`make flow` (flow/run.py) runs the kit's stock OpenROAD flow on the logic for asap7 on the low-threshold cells, synthesised at the slow corner and repaired at the slow and fast corners (CORNERS = slow fast), with ref_clk at 4 ns and fb_clk at 1.0 ns, the rate that the divided clock reaches during the gain counts. The flow's settings are in flow/config.mk and its constraints in flow/ravspread.sdc. The script first takes the flow through clock tree synthesis and times the placed design with OpenSTA at the slow and fast corners, with the clock periods that the script holds itself, a 5% derate and wire parasitics estimated from the placement. If setup or hold slack misses there by more than 0.1 ns, the flow stops after clock tree synthesis, says so in its log, and prints only that failing slack. If global routing leaves overflow, which the stock flow does not take on to detailed routing, the script stops there and prints route_violations as the overflow count. Otherwise it goes on through detailed routing and fill, extracts the routed layout with OpenROAD's RCX, and times it one corner at a time, with that corner's Liberty, the script's own clock periods and a 5% derate. It prints the violations left by the detailed router and the worst setup and hold slack over both corners, which the flow bench's rows judge. Note that the logic's timing is signed off at the flow's Liberty corners, SS at 0.63 V and 100 C and FF at 0.77 V and 0 C, and not at the specification's corners.
 
-`make layout-plot` draws doc/plots/logic_layout.png from the routed layout of a flow run.
+In the flow bench's run of 6413641 (the 64-entry table) the placed design read +0.1064 ns of setup slack and +0.0156 ns of hold slack, against +0.1040 and +0.0151 ns on the routed layout, so routing moved the worst slack by under 3 ps, far inside the 0.1 ns margin.
+
+The planted layout fault tests/faults/modulus_ref_period.patch writes the modulus output delay with the reference period in place of the divided one, as if the line had been copied from the controls below it, which leaves 2 ns of the 1 ns divided period outside the logic. On a patched copy of 822e922 the flow bench stopped after clock tree synthesis and printed setup_slack_ns = -1.2526 in 186 CPU seconds, and flow_setup fails on it. It replaces a fault that capped the detailed router's passes and cost a whole flow (2,170 CPU seconds). The routing-layer and density slips tried first left no overflow in global routing, because global routing uses 11 to 33% of the capacity on this logic (doc/failures/flow-layout-fault.rst).
+
+`make layout-plot RUN='flow run of 1a2b3c4'` draws doc/plots/logic_layout.png from the routed layout of a flow run.
 
 ## Bring-up driver
 
