@@ -313,8 +313,8 @@ Review of the calibrated loop
 -----------------------------
 
 These cases came from a reading of the background tracker that the plan added
-after calibration had landed. The tracker is not built yet, so no case below
-has been run.
+after calibration had landed. The tracker has since been built, and each row
+names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +387,128 @@ has been run.
      - ``make trk-mismatch`` (schematic, 20 seeds at ss and ff): steps of
        0.184 to 0.513% over codes 116 to 139, no reversal
        (doc/tracking_records.rst).
+
+Review of the first tracker
+---------------------------
+
+These cases came from a reading of the first tracker, its benches and the
+sign-off's cost. Rows 27 and 30 to 35 belong to the ring with a saturated head
+and a flat reference, which is not built yet, so their runs have not been
+made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The DAC's largest step is at the first carry: code 15 to 16 gives
+       0.680%, 0.656% and 0.684% of the frequency at tt, ss and ff, while
+       the drift bench samples only 0/1, 127 to 129 and 254/255 and prints
+       0.50%.
+     - serious
+     - One unit cell for the low bits and the segments. The drift bench
+       sweeps the reference current over all 256 codes by operating point
+       and runs the ring at the largest steps, and the mismatch run covers
+       every code.
+     - Not yet run: the new ring and DAC are not built.
+   * - 28
+     - With spread on, vctrl between the middle and the upper tap and the
+       code at 255, STATUS.track_end set and the recalibration request
+       pulsed twice in three intervals, because the code end took the
+       spread's shortcut. A needless calibration stops the clock for about
+       5 us with 80 to 150 mV of window left.
+     - moderate
+     - A code end sets STATUS.track_end and requests a recalibration only
+       while vctrl is outside the dead band (the outer tap held by
+       majority) for a whole interval.
+     - Logic bench, case spread_end (logic in Icarus with the loop model):
+       at 8b225b4 the code sat at 255 for three spread periods with the
+       mean vctrl at 0.385 V, STATUS 0x0049, no request and lock held. The
+       tracker of 860f413 started a calibration at 267.82 us with
+       track_end set. drift_track_tb checks the same on the tracker alone
+       (doc/failures/tracking-end-spread-shortcut.rst).
+   * - 29
+     - TRACK_INTERVAL of 16 (the floor) steps the code every 64 ns against
+       a 4 to 9 us bias filter. Warming 22.6 C in 20 us at tt with spread
+       on, the code ran 128 to 240 and back to 102 in 250 steps, vctrl
+       reached 0.692 V and lock was lost at 131 us. 512 held with 47 steps.
+     - serious
+     - An interval floor of 512 reference cycles, stated in the register
+       map.
+     - Tracking bench, case short_interval (model): at 8b225b4 the code went
+       from 128 to 176 in 48 steps with no loss of lock. The tracker of
+       860f413 ran 128 to 240 and back to 101 in 251 steps and lost lock at
+       98.40 us (doc/failures/tracking-interval-floor.rst). drift_track_tb
+       and ravspread_logic_tb check the floor.
+   * - 30
+     - The tracking bench's loop model extrapolates the corner's own-point
+       tangents linearly. At ss the ramp then asks the code for x1.201
+       where the drift bench needs x1.369, so a reach of x1.22 would pass
+       drift_hold while drift_range fails.
+     - serious
+     - The model interpolates the held band's frequency measured at the
+       four extremes and the corner's own point. Typed inputs name
+       committed runs.
+     - Not yet run: it waits for the drift bench of the new ring.
+   * - 31
+     - The first ring's head runs in triode from a reference of gate-at-rail
+       devices, so code 255 reaches x1.10 to x1.12 against x1.37 in four
+       attempts, and the held band moves -25% to +37%.
+     - serious
+     - A saturated head, a supply-independent, temperature-flat reference
+       and a load not referred to vdd.
+     - Not yet run: the new ring is not built (drift_range).
+   * - 32
+     - At ss, 0.665 V and 125 C, x1.20 of frequency puts vtop at 0.58 to
+       0.62 V, past the head's saturation edge near 0.565 V, and a
+       resistor-set reference at the passives' 0.8 repeats the first ring's
+       fault.
+     - serious
+     - Head headroom held at the top code at ss, 0.665 V and 125 C and with
+       the passives at 0.8 there, with wider stages.
+     - Not yet run: the drift bench will print the head's Vds margin.
+   * - 33
+     - A ring current set by R moves with rscale while the bank moves with
+       cscale, so band 0 at ss and band 31 at ff miss the range rows, and
+       the top band nears 5.9 GHz at the ss crossing with the passives at
+       0.8.
+     - serious
+     - A reference that follows the capacitors, the fixed load on kit
+       capacitors, and the bank planned on every crossing of process with
+       the passives.
+     - Not yet run: osc and div benches and make crossings on the new ring.
+   * - 34
+     - The residual drift was judged on one diagonal only. The band
+       switches' gates at vdd alone add -73 %/V at tt and -148 %/V at ss,
+       and a 20 mV droop at -144 %/V takes vctrl to about 0.18 V at the
+       spread's trough.
+     - serious
+     - Residual drift judged between every pair of the five points, switch
+       gates driven from a level that does not follow vdd, and supply
+       pushing within +-30 %/V.
+     - Not yet run: drift bench, make pushing and the tracking bench's
+       droop on the new ring.
+   * - 35
+     - With C2 = 2.4 pF and the seeded Icp x R extremes, -10% of Kvco/f
+       gives about 3.9 MHz at ss and +10% about 2.65 dB.
+     - serious
+     - Kvco/f within -5% and +4% of its code-128 value, and the loop table
+       redone for 2.4 pF.
+     - Not yet run: the drift bench's gain change on the new ring
+       (tracking_gain in signoff/pending).
+   * - 36
+     - The sign-off took 226 CPU-minutes against the 160 that CI on two
+       cores allows. The flow and its router fault took 79 of them, the
+       loop bench 44 and the div bench 12, and the 64-entry profile table
+       was about half of the logic's cells.
+     - serious
+     - A budget per bench from the measured figures. The half profile
+       table, a layout fault shown before detailed routing, the loop bench
+       with no repeated runs, and the div bench near 2 CPU-minutes a
+       corner.
+     - COVERAGE36

@@ -38,7 +38,7 @@ make test
 
 The first command measures the blocks on transistors at the corner, fits the Verilog-A oscillator, pump and filter to them, and runs the model with the logic through d_cosim: cold starts at 2.4, 3.0 and 3.6 GHz, phase steps and one modulation period at ±0.5%. It takes about 3 minutes. The second runs the Python tests and the logic testbenches. Each command builds what it needs first (the Python environment, the OpenVAF models and the logic image). `make help` lists every target.
 
-You need ngspice 45 with OSDI and d_cosim (Icarus and Verilator) support and its shared library libngspice with sharedspice.h, OpenVAF, Icarus Verilog, Verilator, gcc and g++, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The power bench and the flow read the kit's low-threshold Liberty files of the OpenROAD flow under `$FLOW_HOME/platforms/asap7/lib/NLDM`. The Python packages (numpy, scipy, control, matplotlib, pytest) are installed into `.venv` from requirements.txt.
+You need ngspice 45 with OSDI and d_cosim (Icarus and Verilator) support and its shared library libngspice with sharedspice.h, OpenVAF, Icarus Verilog, Verilator, gcc and g++, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The power bench and the flow read the kit's low-threshold Liberty files of the OpenROAD flow under `$FLOW_HOME/platforms/asap7/lib/NLDM`. The Python packages (numpy, scipy, control, matplotlib, pytest) are installed into `.venv` from requirements.txt. The layout plot needs a Python with the klayout module, named by PYTHON_EXE (default /opt/eda/bin/python).
 
 The sign-off needs the `signoff` command, which judges every row of the specification against the benches. It is not part of this repository or of any package registry. It is installed with the design machines' tools under /opt/signoff (signoff 1.6c, with its manual in /opt/signoff/doc and `signoff help`), and linked as /usr/local/bin/signoff. `signoff run signoff/ravspread.toml` runs every bench at the corners of the specification, and .ci/run runs it on every landing. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
