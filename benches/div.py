@@ -17,8 +17,8 @@ import ngrun  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "div.sp"
 MARGIN = 0.20
-WARMUP = [8] * 3
-TAIL = [8, 8]
+WARMUP = [4]
+TAIL = [4, 4]
 SEED = 20260
 SWING = 0.8
 TOLERANCE = 0.5
@@ -32,8 +32,9 @@ TAIL_TIME = 0.4e-9
 # under these figures reaches the latest stop short of divided edges, so it fails.
 LOWEST_GHZ = {"tt": 3.5, "ss": 2.7, "ff": 4.3}
 
-# Cap the step, because trap stopped on the divider's edges at 6 ps at tt and at 4 ps at ff
-STEP_PS = {"tt": 5, "ss": 5, "ff": 3}
+# Cap the step near three quarters of the cap at which trap stopped on the divider's
+# edges: 6 ps at tt, 8 ps at ss and 4 ps at ff
+STEP_PS = {"tt": 5, "ss": 6, "ff": 3}
 
 
 def say(text):
@@ -113,6 +114,56 @@ def miscounts(counts, sequence, skip=len(WARMUP)):
     return errors, len(checked)
 
 
+def edge_lags(ring_edges, divided_edges):
+    """Delay of each divided edge after the last rising ring edge before it, nan before the first."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    index = np.searchsorted(ring_edges, divided_edges) - 1
+    lags = divided_edges - ring_edges[np.clip(index, 0, None)]
+    return np.where(index >= 0, lags, np.nan)
+
+
+def sweep_lags(ring_edges, divided_edges, sequence):
+    """Lag of the divided edge that closes each period of the sweep 4 to 31, in sweep order."""
+    sweep = list(range(4, 32))
+    starts = [i for i in range(len(sequence) - len(sweep) + 1) if list(sequence[i:i + len(sweep)]) == sweep]
+    if not starts:
+        raise ValueError("the sequence holds no sweep of moduli 4 to 31")
+    closing = np.arange(starts[0], starts[0] + len(sweep)) + 1
+    if len(divided_edges) <= closing[-1]:
+        raise ValueError(f"only {len(divided_edges)} divided edges, short of the sweep's end")
+    lags = edge_lags(ring_edges, divided_edges)[closing]
+    if not np.all(np.isfinite(lags)):
+        raise ValueError("a divided edge of the sweep comes before the ring's first edge")
+    return lags
+
+
+def read_sequence(path):
+    """The moduli of a d_state table that state_file wrote, without its final row."""
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 10 or words[8] != "->" or not all(word in ("0s", "1s") for word in words[1:7]):
+            raise ValueError(f"{path} holds a row that is not a state row: {line!r}")
+        bits = [int(word[0]) for word in words[1:7]]
+        rows[int(words[0])] = (sum(bit << place for place, bit in enumerate(bits[:5])), bits[5])
+    if not rows or sorted(rows) != list(range(len(rows))):
+        raise ValueError(f"{path} holds no numbered state rows")
+    return [value for index, (value, last) in sorted(rows.items()) if not last]
+
+
+def compare_runs(folder, other, vdd):
+    """Ring frequency of each run and the largest difference of the sweep edges' lags, in ps."""
+    found = []
+    for run in (Path(folder), Path(other)):
+        ring_edges, divided_edges = read_run(run / "div.txt", vdd)
+        late = ring_edges[ring_edges >= STARTUP]
+        frequency = (late.size - 1) / (late[-1] - late[0])
+        found.append((frequency, sweep_lags(ring_edges, divided_edges, read_sequence(run / "sequence.txt"))))
+    (frequency, lags), (other_frequency, other_lags) = found
+    return frequency, other_frequency, float(np.max(np.abs(lags - other_lags))) * 1e12
+
+
 def read_run(path, vdd):
     """Rising edges of the ring and of the divided clock from the deck's wrdata file."""
     waves = edges.read_columns(path, ["ring", "fb"])
@@ -177,8 +228,19 @@ def main():
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--hold", type=int, default=1, help="divided periods each modulus of the sweep is held")
     parser.add_argument("--random", type=int, default=10, help="length of the modulator-like sequence")
+    parser.add_argument("--compare", nargs=2, metavar="RUN", help="compare two run folders and run nothing")
     args = parser.parse_args()
     changes = dict(item.split("=", 1) for item in args.at)
+
+    # compare two earlier runs of the same corner
+    if args.compare:
+        try:
+            first, second, difference = compare_runs(*args.compare, ngrun.corner(args.corner, changes)["vdd"])
+        except (OSError, ValueError) as problem:
+            sys.exit(f"div: {problem}")
+        say(f"ring at {first / 1e9:.4f} and {second / 1e9:.4f} GHz, "
+            f"sweep edges' lag differs by {difference:.2f} ps at most")
+        return
 
     # prepare the run folder and the sequence
     if "SIGNOFF_DIR" in os.environ:
@@ -210,12 +272,14 @@ def main():
     except ValueError as problem:
         sys.exit(f"div: {problem}")
     late = ring_edges[ring_edges >= STARTUP]
+    lags = edge_lags(ring_edges, divided_edges)[len(WARMUP):] * 1e12
     say(f"ring at {(late.size - 1) / (late[-1] - late[0]) / 1e9:.3f} GHz, "
         f"{divided_edges.size} divided edges for {len(sequence)} moduli, "
         f"run ended at {end * 1e9:.2f} ns, {after * 1e12:.0f} ps after the last")
     for j, modulus, count in errors[:20]:
         say(f"period {j} counted {count:.2f} ring periods, modulus {modulus}")
-    say(f"{checked} divided periods checked, moduli {min(sequence[len(WARMUP):])} to {max(sequence)}")
+    say(f"{checked} divided periods checked, moduli {min(sequence[len(WARMUP):])} to {max(sequence)}, "
+        f"divided edges {np.nanmin(lags):.1f} to {np.nanmax(lags):.1f} ps after their ring edge")
     print(f"modulus_errors = {len(errors)}")
 
 

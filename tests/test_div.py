@@ -95,7 +95,8 @@ def test_a_sequence_read_one_period_off_miscounts_throughout():
 def test_the_sequence_covers_every_modulus():
     sequence = div.build_sequence()
     assert set(range(4, 32)) <= set(sequence[len(div.WARMUP):])
-    assert all(6 <= value <= 18 for value in sequence[len(div.WARMUP) + 28:])
+    seeded = sequence[len(div.WARMUP) + 28:-len(div.TAIL)]
+    assert len(seeded) == 10 and all(6 <= value <= 18 for value in seeded)
     assert sequence == div.build_sequence()
 
 
@@ -200,3 +201,65 @@ def test_a_run_that_ends_long_after_or_before_the_last_divided_edge_fails():
     for end in (3e-9 + 2 * div.TAIL_TIME, 2.9e-9):
         with pytest.raises(ValueError, match="tail"):
             div.check_ending(end, divided, 10e-9)
+
+
+def test_lags_read_each_divided_edge_after_its_ring_edge():
+    ring = ring_edges(100, wobble=0)
+    fb = divided_edges(ring, [7, 9, 12], delay=60e-12)
+    assert div.edge_lags(ring, fb) == pytest.approx([60e-12] * 4, abs=1e-15)
+    assert np.isnan(div.edge_lags(ring, [ring[0] - 1e-12, ring[5] + 1e-12])[0])
+
+
+def test_sweep_lags_follow_the_sweep_wherever_it_starts():
+    for warmup in ([4], [8, 8, 8]):
+        sequence = warmup + list(range(4, 32)) + [9, 4, 4]
+        ring = ring_edges(sum(sequence) + 10, wobble=0)
+        fb = divided_edges(ring, sequence, delay=50e-12)
+        fb[len(warmup) + 1 + 5] += 7e-12
+        lags = div.sweep_lags(ring, fb, sequence)
+        assert lags.size == 28
+        assert lags[5] == pytest.approx(57e-12, abs=1e-15)
+        assert np.delete(lags, 5) == pytest.approx([50e-12] * 27, abs=1e-15)
+
+
+def test_a_sequence_without_the_sweep_or_its_edges_fails():
+    ring = ring_edges(600)
+    with pytest.raises(ValueError, match="no sweep"):
+        div.sweep_lags(ring, ring[::20], [4] + list(range(4, 31)) + [4])
+    with pytest.raises(ValueError, match="short of"):
+        div.sweep_lags(ring, ring[:40:4], div.build_sequence())
+
+
+def test_the_state_file_reads_back_as_its_sequence(tmp_path):
+    sequence = div.build_sequence()
+    path = tmp_path / "sequence.txt"
+    path.write_text(div.state_file(sequence))
+    assert div.read_sequence(path) == sequence
+    path.write_text(div.state_file(sequence).replace("1s", "x", 1))
+    with pytest.raises(ValueError):
+        div.read_sequence(path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        div.read_sequence(path)
+
+
+def test_two_runs_compare_by_their_sweeps(tmp_path):
+    found = []
+    for name, warmup, shift in (("first", [4], 0.0), ("second", [8, 8, 8], 3e-12)):
+        sequence = warmup + list(range(4, 32)) + [12, 6] + [4, 4]
+        ring = ring_edges(sum(sequence) + 10, wobble=0, start=div.STARTUP + 0.2e-9)
+        fb = divided_edges(ring, sequence, delay=60e-12 + shift)
+        stop = ring[-1] + 0.5e-9
+        time, ring_wave = square(ring, stop, 100e-12)
+        _, fb_wave = square(fb, stop, 150e-12)
+        run = tmp_path / name
+        run.mkdir()
+        np.savetxt(run / "div.txt", np.column_stack([time, ring_wave, time, fb_wave]))
+        (run / "sequence.txt").write_text(div.state_file(sequence))
+        found.append(run)
+    first, second, difference = div.compare_runs(*found, VDD)
+    assert first == pytest.approx(5e9, rel=1e-3) and second == pytest.approx(5e9, rel=1e-3)
+    assert difference == pytest.approx(3.0, abs=0.05)
+    (found[1] / "sequence.txt").unlink()
+    with pytest.raises(OSError):
+        div.compare_runs(*found, VDD)
