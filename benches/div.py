@@ -17,8 +17,8 @@ import ngrun  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "div.sp"
 MARGIN = 0.20
-WARMUP = [4]
-TAIL = [4, 4]
+WARMUP = [8] * 3
+TAIL = [8, 8]
 SEED = 20260
 SWING = 0.8
 TOLERANCE = 0.5
