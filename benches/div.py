@@ -36,6 +36,10 @@ LOWEST_GHZ = {"tt": 3.5, "ss": 2.7, "ff": 4.3}
 # edges: 6 ps at tt, 8 ps at ss and 4 ps at ff
 STEP_PS = {"tt": 5, "ss": 6, "ff": 3}
 
+# Keep 5 ps at ss away from its own corner values, because at -40 C the ring runs
+# 17% faster and the 6 ps cap stopped there
+CROSSING_STEP_PS = {"tt": 5, "ss": 5, "ff": 3}
+
 
 def say(text):
     print(f"div: {text}", flush=True)
@@ -197,10 +201,21 @@ def check_ending(end, divided_edges, stop):
     return after
 
 
-def simulate(folder, process, stop):
+def step_cap(found):
+    """Step cap in seconds: the corner's own, or the crossing cap when any of its values is moved."""
+    process = found.get("process", found["name"])
+    if process not in STEP_PS:
+        raise ValueError(f"no step cap for process {process}")
+    own = ngrun.corner(found["name"]) if found["name"] in ngrun.corners() else {}
+    at_own = own.get("process") == process and all(
+        key in own and key in found and abs(float(found[key]) - float(own[key])) <= 1e-9 * abs(float(own[key]))
+        for key in ("temp", "vdd", "rscale", "cscale", "cwire"))
+    return (STEP_PS if at_own else CROSSING_STEP_PS)[process] * 1e-12
+
+
+def simulate(folder, step, stop):
     """Run the deck with trap, and again at shorter caps while it stops on the time step, last with Gear order 2."""
     base = DECK.read_text()
-    step = STEP_PS[process] * 1e-12
     attempts = [("trap", step), ("trap", step * 0.75), ("gear maxord=2", step * 0.375)]
     for number, (method, cap) in enumerate(attempts):
         text = with_params(base, {"margin": MARGIN, "stop": stop, "step": cap, "tail": TAIL_TIME})
@@ -253,6 +268,7 @@ def main():
     sequence = build_sequence(args.hold, args.random)
     try:
         stop = latest_stop(sequence, process)
+        step = step_cap(found)
     except ValueError as problem:
         sys.exit(f"div: {problem}")
     (folder / "sequence.txt").write_text(state_file(sequence))
@@ -260,7 +276,7 @@ def main():
         f"{stop * 1e9:.1f} ns at the latest")
 
     # run the deck
-    simulate(folder, process, stop)
+    simulate(folder, step, stop)
 
     # count every divided period in ring periods
     try:

@@ -263,3 +263,16 @@ def test_two_runs_compare_by_their_sweeps(tmp_path):
     (found[1] / "sequence.txt").unlink()
     with pytest.raises(OSError):
         div.compare_runs(*found, VDD)
+
+
+def test_the_step_cap_is_the_corner_own_and_falls_back_at_a_crossing():
+    from benches import ngrun
+    assert div.step_cap(ngrun.corner("ss")) == pytest.approx(6e-12)
+    assert div.step_cap(ngrun.corner("tt")) == pytest.approx(5e-12)
+    assert div.step_cap(ngrun.corner("ff")) == pytest.approx(3e-12)
+    assert div.step_cap(ngrun.corner("ss", {"temp": -40})) == pytest.approx(5e-12)
+    assert div.step_cap(ngrun.corner("ff", {"temp": 125, "vdd": 0.665})) == pytest.approx(3e-12)
+    assert div.step_cap(ngrun.corner("ss", {"rscale": 0.8, "cscale": 0.8})) == pytest.approx(5e-12)
+    assert div.step_cap(ngrun.corner("ss", {"cwire": 3e-16})) == pytest.approx(5e-12)
+    with pytest.raises(ValueError):
+        div.step_cap({"name": "ss", "process": "nokit", "temp": 125, "vdd": 0.665})
