@@ -1,11 +1,18 @@
 Divider bench cost with the ring as its source
 ==============================================
 
-Driven by the ring at band 0, the div bench cost 555 CPU seconds at tt, 796 at
-ss and 836 at ff (div bench, standalone runs, schematic), against a plan of 2
-CPU-minutes a corner. The planted fault of crossed modulus bits reruns it at
-every corner, so each second counts twice. After the changes below it cost 505,
-601 and 639 CPU seconds in the runs listed at the end, with 11% fewer time
+At commit 4e602df the div bench cost 188, 199 and 250 CPU seconds at tt, ss
+and ff (last table), against the plan's 120 a corner and against 227, 220 and
+255 at commit 860f413 on the same machine. Only the ss run changed, through a
+longer step cap. The plan's figure is not reached, and the reasons are given
+under Where the time goes. The machine's load moves these figures by about 15%,
+so the time points and Newton iterations are the figures to compare.
+
+Before that, driven by the ring at band 0, the div bench cost 555 CPU seconds
+at tt, 796 at ss and 836 at ff (div bench, standalone runs, schematic), against
+a plan of 2 CPU-minutes a corner. The planted fault of crossed modulus bits
+then reran it at every corner, so each second counted twice. After the changes
+below it cost 505, 601 and 639 CPU seconds in the earlier runs, with 11% fewer time
 points at every corner. Every divided period still counted right at each
 corner, and the planted fault gave 18 miscounts at tt, as before. The trap runs
 at tt stop on the time step from time to time, which costs more than the change
@@ -75,8 +82,8 @@ repeated at three quarters of the cap, so it costs what the stopped attempt
 took and about a third more again. The ss runs at 5 ps and the ff run at 3 ps ran
 through.
 
-Runs
-----
+Earlier runs
+------------
 
 The figures come from the div bench, `benches/div.py --corner X`, run
 standalone beside other simulations on the shared machine (schematic). The
@@ -100,3 +107,89 @@ CPU seconds that the bench no longer makes. The fault's CPU figure after the
 change adds its stopped 5 ps attempt (292 CPU seconds) to its 3.75 ps run, and
 its time points are those of the 3.75 ps run. Every run ended 0.44 to 0.45 ns
 after its last divided edge, with 43 divided edges for 43 moduli.
+
+Where the time goes
+-------------------
+
+Nearly all of the bench's CPU time is spent evaluating the transistors. In a 4
+ns run of the deck at tt with ``rusage all``, loading the matrix took 92% of the
+analysis time, factoring 4%, the truncation error 2% and solving 1%, and the
+operating point took 1.7 CPU seconds. The deck holds no kit cell and saves only
+the ring, fb and the end flag, so output costs nothing measurable. Each time
+point takes 4.05 Newton iterations at tt and 3.8 to 3.9 at ss and ff, and each
+iteration evaluates 435 BSIM-CMG instances (306 in the divider) in 1.5 to 2.1
+ms. The step cap alone sets the time points, because trap's error estimate with
+the default chgtol never asks for a shorter step.
+
+The row needs every modulus 4 to 31 and ten seeded moduli, 610 ring periods,
+and the warm-up and the checked tail add 32. At 2 CPU-minutes and about 7.4 ms a
+point, the tt run would need a mean step near 8 ps. Caps of 6 ps at tt, 8 ps at
+ss and 4 ps at ff already stop trap on the divider's edges, and no tolerance,
+integration method, shunt or solver lifted that limit. Truncation-error control
+with a chgtol low enough to see the divider chose steps near 2 ps. Both are in
+the note on the divider bench's step caps. The warm-up cannot be shortened
+either (see the note on the warm-up of a single modulus). Reaching the plan's
+figure therefore needs fewer transistors in the deck, fewer Newton iterations a
+point or a simulator that recovers from a failed solve, and none of these is in
+the bench's hands.
+
+Step cap at ss
+--------------
+
+At ss the ring runs at 3.82 GHz, 263 ps a period, and its edges are slower than
+at tt. A short run stopped at an 8 ps cap and ran at 7 ps, and the bench now
+caps the step at 6 ps there, against 5 ps before. The ss run took 17% fewer time
+points and 13% fewer Newton iterations. Against the 5 ps run it read the ring
+0.037% slower and every checked divided edge within 1.06 ps of its delay after
+its ring edge, with every period counted right. The caps at tt and ff stay where
+they were, at 5 and 3 ps. At a crossing that moves any of the corner's values
+the ss cap stays at 5 ps, because the ring at ss and -40 C runs 17% faster and 6
+ps stopped there (see the note on the ss step cap at the cold crossing).
+
+Runs
+----
+
+The figures come from ``signoff sim signoff/ravspread.toml div --corner X -j
+1`` at commits 860f413 (before) and 4e602df (after), each on one core of the
+shared machine beside other simulations (schematic). The CPU seconds are those
+that the bench prints for ngspice. The CI run of 41d3644 gave 207, 238 and 267
+CPU seconds for the same deck.
+
+======  ==========  ==========  ===========  ===========  ===========  ===========
+corner  CPU s       CPU s       time points  time points  iterations   iterations
+        before      after       before       after        before       after
+======  ==========  ==========  ===========  ===========  ===========  ===========
+tt      227         188         26,513       26,513       107,497      107,497
+ss      220         199         34,014       28,348       127,592      111,402
+ff      255         250         36,019       36,019       137,034      137,034
+======  ==========  ==========  ===========  ===========  ===========  ===========
+
+Every run counted 39 divided periods with no miscount and ended 0.44 to 0.45 ns
+after its 43rd divided edge. The tt and ff runs repeat the runs before them
+point for point, so their CPU figures differ by the machine's load alone. The
+same decks at commit 11a1811 took 195, 192 and 228 CPU seconds.
+
+Planted fault
+-------------
+
+The bench still fails when the divider miscounts. The fault of crossed register
+outputs for modulus bits 0 and 1 (the patch tests/faults/modulus_bits_crossed.patch
+of commit 389eae4, which the sign-off no longer runs) was applied to a copy of
+commit 11a1811, and ``signoff sim signoff/ravspread.toml div --corner X -j 1``
+in that copy missed the row with 18 miscounts at tt and at ss. Every modulus
+whose two low bits differ counted as the other of its pair, 5 as 6 and 6 as 5
+and so on, in the sweep and in the seeded stretch. At ss the 6 ps cap ran
+through in 209 CPU seconds. At tt the 5 ps attempt stopped after 4 CPU seconds
+and the 3.75 ps run took 260.
+
+Crossings
+---------
+
+At commit 4e602df the bench met the row with no miscount at the two crossings
+of temperature and supply, run as ``signoff sim signoff/ravspread.toml div
+--corner ss --at temp=-40 -j 1`` and ``--corner ff --at temp=125 --at
+vdd=0.665`` (schematic). At ss and -40 C the ring ran at 4.486 GHz and the 5 ps
+cap took 29,033 points and 215 CPU seconds. At ff, 125 C and 0.665 V the ring
+ran at 4.682 GHz and the 3 ps cap took 46,248 points and 328 CPU seconds, which
+makes that crossing the bench's most costly run. The crossings of the passives
+were not run.
