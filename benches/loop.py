@@ -30,6 +30,7 @@ AIM_PPM = 200
 AIM_TRIES = 3
 RING_STEPS = [5e-12, 4e-12, 3e-12]
 SOLVER = {"klu": True}
+REPEATS = []
 SETTLE_STEPS = [7e-12, 6e-12, 5e-12, 4e-12, 3e-12]
 # Start ff at the caps that completed there. Its ring runs stopped at 5 and 4 ps and its settling run at 6 ps in
 # every ff loop run so far, and each stopped attempt cost up to 300 CPU seconds. A 0.4 us ff settling run completed
@@ -170,7 +171,7 @@ def open_loop(folder, found, band, code, vctrl, vtop, vbp, step, line=None):
     pump off."""
     values = {**bits("band", band, 5), **bits("icp", code, 3), "vbp0": vbp, "vtop0": vtop, "vctrl0": vctrl,
               "refstart": OPEN_REFERENCE, "step": step, **(line or LINE)}
-    log, seconds = run_deck("loop_open.sp", folder, values)
+    log, seconds = run_guarded("loop_open.sp", folder, values, step)
     supply = ngrun.measures(log).get("vtop")
     waves = waveforms(folder)
     vdd = found["vdd"]
@@ -236,22 +237,33 @@ def retry_on_time_step(failure):
         raise failure
 
 
-def steps(found, run, caps):
-    """The step caps to try in turn for one kind of run at this corner, longest first.
+def repeat(text):
+    """Say plainly that a run is repeated, and count it."""
+    REPEATS.append(text)
+    print(f"loop: REPEATED RUN: {text}", flush=True)
 
-    Each cap is tried with KLU and then with the default sparse solver. At ff the loop decks with the window
-    comparators stopped at their initial time point with KLU after a singular matrix in the operating point,
-    and ran with the default solver."""
+
+def run_guarded(name, folder, values, cap):
+    """Run one loop deck with KLU, and once more with the default solver if it stops on the time step.
+
+    The repeat is a guard only. A stop on the time step of the second run goes to the caller, which moves to the
+    next shorter cap."""
+    try:
+        return run_deck(name, folder, values)
+    except ngrun.SimulationFailed as failure:
+        retry_on_time_step(failure)
+    repeat(f"{name} stopped on the time step with KLU at the {cap * 1e12:g} ps cap and runs again without KLU")
+    SOLVER["klu"] = False
+    try:
+        return run_deck(name, folder, values)
+    finally:
+        SOLVER["klu"] = True
+
+
+def steps(found, run, caps):
+    """The step caps to try in turn for one kind of run at this corner, longest first."""
     first = FIRST_STEP.get(found["process"], {}).get(run, caps[0])
-    for cap in caps:
-        if cap > first:
-            continue
-        for klu in (True, False):
-            SOLVER["klu"] = klu
-            if not klu:
-                print(f"loop: repeating the {run} run at {cap * 1e12:g} ps without KLU", flush=True)
-            yield cap
-    SOLVER["klu"] = True
+    return [cap for cap in caps if cap <= first]
 
 
 def settle(folder, found, band, code, shape, vctrl, stop):
@@ -270,12 +282,12 @@ def settle(folder, found, band, code, shape, vctrl, stop):
     # repeat a run that stops at the next shorter step cap
     for step in steps(found, "settle", SETTLE_STEPS):
         try:
-            _, seconds = run_deck("loop_settle.sp", folder, values | {"maxstep": step})
+            _, seconds = run_guarded("loop_settle.sp", folder, values | {"maxstep": step}, step)
             break
         except ngrun.SimulationFailed as failure:
             retry_on_time_step(failure)
-            print(f"loop: the settling run stopped on the time step with its cap at {step * 1e12:g} ps, so it is repeated "
-                  f"at the next shorter cap", flush=True)
+            repeat(f"the settling run stopped on the time step with its cap at {step * 1e12:g} ps and runs again at "
+                   f"the next shorter cap")
     else:
         fail(f"the settling run stopped at every step cap of {[value * 1e12 for value in SETTLE_STEPS]} ps")
     print(f"loop: settling run took {seconds:.0f} CPU seconds", flush=True)
@@ -297,7 +309,7 @@ def check_cycles(folder, found, band, code, vctrl, vtop, vbp, opened, step):
     stop = opened["first_edge"] + CYCLES * PERIOD + CHECK_MARGIN
     values = {**bits("band", band, 5), **bits("icp", code, 3), **LINE, "vbp0": vbp, "vtop0": vtop, "vctrl0": vctrl,
               "refstart": start, "stop": stop, "step": step}
-    _, seconds = run_deck("loop_transistor.sp", folder, values)
+    _, seconds = run_guarded("loop_transistor.sp", folder, values, step)
     waves = waveforms(folder)
     feedback = edges.crossings(*waves["fb"], vdd / 2)
     feedback = feedback[feedback > 0.2e-9]
@@ -368,13 +380,17 @@ def transistor_runs(folder, found, band, code, shape, vctrl):
             break
         except ngrun.SimulationFailed as failure:
             retry_on_time_step(failure)
-            print(f"loop: the ring runs stopped on the time step at {step * 1e12:g} ps steps, so they are repeated from "
-                  f"the aim at the next shorter step", flush=True)
+            repeat(f"the ring runs stopped on the time step at {step * 1e12:g} ps steps and run again from the aim at "
+                   f"the next shorter step")
     else:
         fail(f"the ring runs stopped at every step of {[value * 1e12 for value in RING_STEPS]} ps")
     judge_check(checked["counts"], checked["lag"], checked["charge"])
 
     settled = settle(folder, found, band, code, shape, vctrl, SETTLE_STOP)
+    if REPEATS:
+        print(f"loop: {len(REPEATS)} run(s) were repeated: " + "; ".join(REPEATS), flush=True)
+    else:
+        print("loop: every run completed on its first attempt", flush=True)
     print("loop: phase error per cycle, transistor run (ps): "
           + " ".join(f"{value * 1e12:+.1f}" for value in checked["errors"]), flush=True)
     print("loop: phase error per cycle, settling run (ps): "

@@ -262,19 +262,45 @@ def test_pump_charge_adds_both_capacitors():
 
 def test_step_caps_start_lower_at_ff_only():
     def caps(process, run, given):
-        return [cap for cap in bench.steps({"process": process}, run, given) if bench.SOLVER["klu"]]
+        return list(bench.steps({"process": process}, run, given))
     assert caps("ff", "ring", bench.RING_STEPS) == [3e-12]
     assert caps("ff", "settle", bench.SETTLE_STEPS) == [5e-12, 4e-12, 3e-12]
     assert caps("tt", "ring", bench.RING_STEPS) == bench.RING_STEPS
     assert caps("ss", "settle", bench.SETTLE_STEPS) == bench.SETTLE_STEPS
 
 
-def test_each_cap_is_tried_with_klu_and_then_without(tmp_path, monkeypatch):
-    tried = [(cap, bench.SOLVER["klu"]) for cap in bench.steps({"process": "ff"}, "ring", bench.RING_STEPS)]
-    assert tried == [(3e-12, True), (3e-12, False)]
-    assert bench.SOLVER["klu"]
+def test_a_stop_is_run_once_more_without_klu_and_counted(tmp_path, monkeypatch):
+    from benches import ngrun
+    solvers = []
 
-    # Strip klu from the options line only while the solver is switched off
+    def stops_once(name, folder, values):
+        solvers.append(bench.SOLVER["klu"])
+        if len(solvers) == 1:
+            raise ngrun.SimulationFailed("deck failed: ['doAnalyses: TRAN:  Timestep too small; initial timepoint']")
+        return "log", 1.0
+
+    monkeypatch.setattr(bench, "run_deck", stops_once)
+    monkeypatch.setattr(bench, "REPEATS", [])
+    assert bench.run_guarded("loop_settle.sp", tmp_path, {}, 7e-12) == ("log", 1.0)
+    print(f"solvers tried {solvers}, repeats {bench.REPEATS}")
+    assert solvers == [True, False] and bench.SOLVER["klu"]
+    assert len(bench.REPEATS) == 1 and "loop_settle.sp" in bench.REPEATS[0]
+
+    # a run that completes is not repeated, and any other failure ends the bench
+    solvers.clear()
+    monkeypatch.setattr(bench, "run_deck", lambda name, folder, values: solvers.append(1) or ("log", 1.0))
+    bench.run_guarded("loop_open.sp", tmp_path, {}, 5e-12)
+    assert solvers == [1] and len(bench.REPEATS) == 1
+
+    def crashes(name, folder, values):
+        raise ngrun.SimulationFailed("deck failed: ['Error: unable to open cells.spice']")
+    monkeypatch.setattr(bench, "run_deck", crashes)
+    with pytest.raises(ngrun.SimulationFailed):
+        bench.run_guarded("loop_open.sp", tmp_path, {}, 5e-12)
+    assert len(bench.REPEATS) == 1 and bench.SOLVER["klu"]
+
+
+def test_klu_is_stripped_only_while_switched_off(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.param stop=1n\n.options klu method=trap gmin=1e-10\n")
     written = []
@@ -322,3 +348,13 @@ def test_transistor_decks_hold_code_128(deck):
     high = sorted(line for line, source in driven.items() if source == "a_codehi")
     assert high == sorted(f"tseg{seg}" for seg in range(8))
     assert "vcodehi a_codehi 0 {vdd}" in text and "vcodelo a_codelo 0 0" in text
+
+
+@pytest.mark.parametrize("deck", ["loop_settle.sp", "loop_transistor.sp"])
+def test_detector_starts_from_a_nodeset(deck):
+    text = (ROOT / "benches" / deck).read_text().replace("\n+", " ")
+    suggested = [line for line in text.split("\n") if line.startswith(".nodeset") and "xpfd.ust)=0" in line]
+    forced = [line for line in text.split("\n") if line.startswith(".ic") and "xpfd." in line]
+    print(f"{deck}: {len(suggested)} detector nodeset lines, {len(forced)} detector .ic lines")
+    assert len(suggested) == 1 and not forced
+    assert all(f"xpfd.{node})=" in suggested[0] for node in ("ust", "dst", "uarm", "darm", "rst"))
