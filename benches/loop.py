@@ -30,6 +30,7 @@ AIM_PPM = 200
 AIM_TRIES = 3
 RING_STEPS = [5e-12, 4e-12, 3e-12]
 SOLVER = {"klu": True}
+HINT_RAW = "hint.raw"
 REPEATS = []
 SETTLE_STEPS = [7e-12, 6e-12, 5e-12, 4e-12, 3e-12]
 # Start ff at the caps that completed there. Its ring runs stopped at 5 and 4 ps and its settling run at 6 ps in
@@ -69,19 +70,78 @@ def set_params(text, values):
     return text
 
 
+def without_klu(text):
+    return re.sub(r"(?m)^(\.options\b.*?)\bklu\b ?", r"\1", text)
+
+
+def hint_deck(text):
+    """The deck cut to its operating point under the default solver, which writes every vector to an ASCII raw
+    file."""
+    text = re.sub(r"(?m)^\.meas\b.*\n", "", without_klu(text))
+    text, runs = re.subn(r"(?m)^\.tran\b.*$", ".tran 1f 1f", text)
+    text, blocks = re.subn(r"(?ms)^\.control\b.*?^\.endc\b",
+                           f".control\nset filetype=ascii\nrun\nwrite {HINT_RAW}\n.endc", text)
+    if runs != 1 or blocks != 1:
+        raise ValueError("the deck has no single .tran line and .control block")
+    return text
+
+
+def first_point(raw):
+    """Node voltages at the first point of an ASCII raw file, without the devices' internal nodes."""
+    header, _, body = raw.partition("Values:")
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+(\S+)\s*$", header.partition("Variables:")[2])
+    words = body.split()
+    if not names or len(words) < len(names) + 1:
+        raise ValueError("the raw file holds no whole first point")
+    voltages = {}
+    for (name, kind), word in zip(names, words[1:]):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and "#" not in node[1]:
+            voltages[node[1]] = float(word)
+    if not voltages:
+        raise ValueError("the raw file holds no node voltage")
+    return voltages
+
+
+def with_nodesets(text, voltages):
+    """The deck with a .nodeset for every node in voltages that its .ic and .nodeset lines leave free."""
+    joined = text.replace("\n+", " ")
+    given = {name.lower() for line in joined.split("\n") if re.match(r"\.(ic|nodeset)\b", line, re.I)
+             for name in re.findall(r"v\(([^)]+)\)\s*=", line)}
+    pairs = [f"v({node})={value:.6g}" for node, value in voltages.items() if node.lower() not in given]
+    lines = "".join(".nodeset " + " ".join(pairs[index:index + 6]) + "\n" for index in range(0, len(pairs), 6))
+    text, count = re.subn(r"(?m)^(?=\.options\b)", lambda match: lines, text, count=1)
+    if count != 1:
+        raise ValueError("the deck has no .options line")
+    return text
+
+
+def hinted(text, name, folder):
+    """The KLU deck started from the operating point that the default solver finds.
+
+    With KLU the operating point's first Newton solve met a singular matrix at a device's internal node and gmin
+    stepping failed in some decks, with every voltage near its solution. Given every node as a nodeset, KLU
+    starts at the solution."""
+    ngrun.run(folder / f"hint_{name}", folder, text=hint_deck(text))
+    return with_nodesets(text, first_point((folder / HINT_RAW).read_text()))
+
+
 def run_deck(name, folder, values, log_name=None):
     """Run benches/NAME in the folder with its params set; returns the log and the CPU seconds it took."""
     deck = BENCHES / name
     text = set_params(deck.read_text(), values)
-    if not SOLVER["klu"]:
-        text = re.sub(r"(?m)^(\.options\b.*?)\bklu\b ?", r"\1", text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    if not SOLVER["klu"]:
+        text = without_klu(text)
+    elif re.search(r"(?m)^\.options\b.*\bklu\b", text) and re.search(r"(?m)^\.tran\b", text):
+        text = hinted(text, name, folder)
+    hint = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = ngrun.run(folder / (log_name or name), folder, text=text)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     counts = dict(re.findall(r"(?m)^(Transient iterations|Accepted timepoints|Rejected timepoints) = (\d+)", log))
     if counts:
-        print(f"loop: {name} took {seconds:.0f} CPU seconds, " + ", ".join(f"{value} {key.lower()}"
-                                                                         for key, value in counts.items()), flush=True)
+        print(f"loop: {name} took {seconds:.0f} CPU seconds ({hint:.0f} for its operating point hint), "
+              + ", ".join(f"{value} {key.lower()}" for key, value in counts.items()), flush=True)
     return log, seconds
 
 

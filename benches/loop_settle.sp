@@ -126,8 +126,8 @@ ccopy_lo copy_lo 0 {cline}
 + v(a_m1)=0 v(a_m0)=0 v(bias_en)={vdd} v(pump_en)={vdd} v(force_en)=0 v(force_sel1)=0
 + v(force_sel0)={vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd}
 .ic v(vctrl)={vctrl0} v(xlpf.c1top)={vctrl0} v(bank)=0 v(held)=12 v(phase)=0 v(slip)={slip0}
-* start the detector clear as a nodeset, as in the transistor runs
-.nodeset v(xpfd.ust)=0 v(xpfd.ustb)={vdd} v(xpfd.dst)=0 v(xpfd.dstb)={vdd}
+* clear the detector and leave it unarmed, as in the transistor runs
+.ic v(xpfd.ust)=0 v(xpfd.ustb)={vdd} v(xpfd.dst)=0 v(xpfd.dstb)={vdd}
 + v(xpfd.uarm)=0 v(xpfd.uarmb)={vdd} v(xpfd.darm)=0 v(xpfd.darmb)={vdd} v(xpfd.rst)=0
 
 .options klu method=trap gmin=1e-10 rshunt=1e10 abstol=1e-10

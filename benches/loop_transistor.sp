@@ -162,12 +162,10 @@ ctree clk_out 0 20f
 + v(a_m1)=0 v(m1)=0 v(a_m0)=0 v(m0)=0
 .ic v(xtop.vctrl)={vctrl0} v(xtop.xlpf.c1top)={vctrl0} v(xtop.xvco.a1)={vdd} v(xtop.xvco.vtop)={vtop0}
 + v(xtop.xvco.vbp)={vbp0} v(xtop.xvco.hf1)={(vdd+vtop0)/2}
-* Start the detector clear, with its feedback side unarmed, as a nodeset. The
-* divided clock starts high here, and an armed feedback side set dn at once and
-* pulled vctrl down 13 mV before the first reference edge. The reference side
-* arms in the operating point, because its input is low. Forcing both arm
-* latches with .ic against their inputs failed the operating point with KLU.
-.nodeset v(xtop.xpfd.ust)=0 v(xtop.xpfd.ustb)={vdd} v(xtop.xpfd.dst)=0 v(xtop.xpfd.dstb)={vdd}
+* Clear the detector and leave both sides unarmed, so each arms once its input
+* is low. The divided clock starts high here, and an armed feedback side set dn
+* at once and pulled vctrl down 13 mV before the first reference edge.
+.ic v(xtop.xpfd.ust)=0 v(xtop.xpfd.ustb)={vdd} v(xtop.xpfd.dst)=0 v(xtop.xpfd.dstb)={vdd}
 + v(xtop.xpfd.uarm)=0 v(xtop.xpfd.uarmb)={vdd} v(xtop.xpfd.darm)=0 v(xtop.xpfd.darmb)={vdd} v(xtop.xpfd.rst)=0
 .ic v(xtop.xmmd.xc0.qm)=0 v(xtop.xmmd.xc0.mm)=0 v(xtop.xmmd.xc1.qm)=0 v(xtop.xmmd.xc1.mm)=0
 + v(xtop.xmmd.xc2.qm)=0 v(xtop.xmmd.xc2.mm)=0 v(xtop.xmmd.xc3.qm)=0 v(xtop.xmmd.xc3.mm)=0

@@ -350,11 +350,88 @@ def test_transistor_decks_hold_code_128(deck):
     assert "vcodehi a_codehi 0 {vdd}" in text and "vcodelo a_codelo 0 0" in text
 
 
-@pytest.mark.parametrize("deck", ["loop_settle.sp", "loop_transistor.sp"])
-def test_detector_starts_from_a_nodeset(deck):
-    text = (ROOT / "benches" / deck).read_text().replace("\n+", " ")
-    suggested = [line for line in text.split("\n") if line.startswith(".nodeset") and "xpfd.ust)=0" in line]
-    forced = [line for line in text.split("\n") if line.startswith(".ic") and "xpfd." in line]
-    print(f"{deck}: {len(suggested)} detector nodeset lines, {len(forced)} detector .ic lines")
-    assert len(suggested) == 1 and not forced
-    assert all(f"xpfd.{node})=" in suggested[0] for node in ("ust", "dst", "uarm", "darm", "rst"))
+
+# Operating point hint for the KLU runs
+
+RAW = """Title: hint
+Plotname: Transient Analysis
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vctrl)\tvoltage
+\t2\tv(n.xtop.xpfd.nr8n#di)\tvoltage
+\t3\ti(vsup)\tcurrent
+\t4\tv(xtop.xpfd.ust)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t3.500000e-01
+\t1.000000e-03
+\t-2.000000e-04
+\t7.000000e-01
+ 1\t1.000000e-15
+\t3.600000e-01
+\t2.000000e-03
+\t-3.000000e-04
+\t6.000000e-01
+"""
+
+
+def test_hint_deck_keeps_only_the_operating_point():
+    deck = ("title\n.options klu method=trap gmin=1e-10\n.meas tran vtop avg v(top) from=1n to=5n\n"
+            ".tran 5p 40n 0 5p\n.control\nsave v(a)\nrun\nwrdata loop.dat v(a)\n.endc\n.end\n")
+    text = bench.hint_deck(deck)
+    print(text)
+    assert ".options method=trap gmin=1e-10" in text and "klu" not in text
+    assert ".meas" not in text and ".tran 1f 1f\n" in text and "wrdata" not in text
+    assert f"write {bench.HINT_RAW}" in text and "set filetype=ascii" in text
+    with pytest.raises(ValueError):
+        bench.hint_deck("title\n.options klu\n.tran 5p 40n\n.end\n")
+
+
+def test_first_point_reads_node_voltages_only():
+    voltages = bench.first_point(RAW)
+    print(voltages)
+    assert voltages == {"vctrl": 0.35, "xtop.xpfd.ust": 0.7}
+
+
+@pytest.mark.parametrize("raw", [RAW.split("Values:")[0], RAW.replace("Variables:", "Names:"),
+                                 RAW.replace("7.000000e-01", "garbled"), RAW[:RAW.index("\t3.500000e-01") + 14]])
+def test_first_point_refuses_a_garbled_raw_file(raw):
+    with pytest.raises(ValueError):
+        bench.first_point(raw)
+
+
+def test_nodesets_leave_given_nodes_alone():
+    deck = ".ic v(xtop.xpfd.UST)=0\n+ v(b)=1\n.options klu method=trap\n.tran 5p 40n\n"
+    text = bench.with_nodesets(deck, {"vctrl": 0.35, "xtop.xpfd.ust": 0.7, "b": 0.2, "c": 0.1})
+    print(text)
+    assert text.index(".nodeset v(vctrl)=0.35 v(c)=0.1\n") < text.index(".options klu")
+    assert text.count(".nodeset") == 1
+    with pytest.raises(ValueError):
+        bench.with_nodesets(".tran 5p 40n\n", {"vctrl": 0.35})
+
+
+def test_run_deck_hints_only_klu_transients(tmp_path, monkeypatch):
+    decks = {"tran.sp": "t\n.ic v(a)=0\n.options klu method=trap\n.tran 5p 40n\n.control\nrun\n.endc\n",
+             "op.sp": "t\n.options klu\n.control\nop\n.endc\n"}
+    for name, text in decks.items():
+        (tmp_path / name).write_text(text)
+    runs = []
+
+    def fake_run(path, folder, text):
+        runs.append((path.name, text))
+        (folder / bench.HINT_RAW).write_text(RAW)
+        return ""
+
+    monkeypatch.setattr(bench, "BENCHES", tmp_path)
+    monkeypatch.setattr(bench.ngrun, "run", fake_run)
+    bench.run_deck("tran.sp", tmp_path, {})
+    assert [name for name, _ in runs] == ["hint_tran.sp", "tran.sp"]
+    assert ".nodeset v(vctrl)=0.35 v(xtop.xpfd.ust)=0.7\n.options klu" in runs[1][1]
+    runs.clear()
+    bench.run_deck("op.sp", tmp_path, {})
+    bench.SOLVER["klu"] = False
+    bench.run_deck("tran.sp", tmp_path, {})
+    bench.SOLVER["klu"] = True
+    assert [name for name, _ in runs] == ["op.sp", "tran.sp"] and ".nodeset" not in runs[1][1]
