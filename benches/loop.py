@@ -75,9 +75,8 @@ def without_klu(text):
 
 
 def hint_deck(text):
-    """The deck cut to its operating point under the default solver, which writes every vector to an ASCII raw
-    file."""
-    text = re.sub(r"(?m)^\.meas\b.*\n", "", without_klu(text))
+    """The deck cut to its operating point, which writes every vector to an ASCII raw file."""
+    text = re.sub(r"(?m)^\.meas\b.*\n", "", text)
     text, runs = re.subn(r"(?m)^\.tran\b.*$", ".tran 1f 1f", text)
     text, blocks = re.subn(r"(?ms)^\.control\b.*?^\.endc\b",
                            f".control\nset filetype=ascii\nrun\nwrite {HINT_RAW}\n.endc", text)
@@ -117,13 +116,21 @@ def with_nodesets(text, voltages):
 
 
 def hinted(text, name, folder):
-    """The KLU deck started from the operating point that the default solver finds.
+    """The KLU deck started from its operating point, found first with the default solver and then with KLU.
 
-    With KLU the operating point's first Newton solve met a singular matrix at a device's internal node and gmin
-    stepping failed in some decks, with every voltage near its solution. Given every node as a nodeset, KLU
-    starts at the solution."""
-    ngrun.run(folder / f"hint_{name}", folder, text=hint_deck(text))
-    return with_nodesets(text, first_point((folder / HINT_RAW).read_text()))
+    The first Newton solve of these operating points meets a singular matrix at a device's internal node, and gmin
+    stepping then fails in some decks with KLU and in others with the default solver. Given every node as a
+    nodeset, KLU starts at the solution."""
+    for solver, deck in (("the default solver", without_klu(text)), ("KLU", text)):
+        (folder / HINT_RAW).unlink(missing_ok=True)
+        try:
+            ngrun.run(folder / f"hint_{name}", folder, text=hint_deck(deck))
+        except ngrun.SimulationFailed as failure:
+            retry_on_time_step(failure)
+            print(f"loop: the operating point of {name} did not converge with {solver}", flush=True)
+            continue
+        return with_nodesets(text, first_point((folder / HINT_RAW).read_text()))
+    return text
 
 
 def run_deck(name, folder, values, log_name=None):

@@ -382,7 +382,7 @@ def test_hint_deck_keeps_only_the_operating_point():
             ".tran 5p 40n 0 5p\n.control\nsave v(a)\nrun\nwrdata loop.dat v(a)\n.endc\n.end\n")
     text = bench.hint_deck(deck)
     print(text)
-    assert ".options method=trap gmin=1e-10" in text and "klu" not in text
+    assert ".options klu method=trap gmin=1e-10" in text
     assert ".meas" not in text and ".tran 1f 1f\n" in text and "wrdata" not in text
     assert f"write {bench.HINT_RAW}" in text and "set filetype=ascii" in text
     with pytest.raises(ValueError):
@@ -428,6 +428,7 @@ def test_run_deck_hints_only_klu_transients(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.ngrun, "run", fake_run)
     bench.run_deck("tran.sp", tmp_path, {})
     assert [name for name, _ in runs] == ["hint_tran.sp", "tran.sp"]
+    assert ".options method=trap" in runs[0][1]
     assert ".nodeset v(vctrl)=0.35 v(xtop.xpfd.ust)=0.7\n.options klu" in runs[1][1]
     runs.clear()
     bench.run_deck("op.sp", tmp_path, {})
@@ -435,3 +436,32 @@ def test_run_deck_hints_only_klu_transients(tmp_path, monkeypatch):
     bench.run_deck("tran.sp", tmp_path, {})
     bench.SOLVER["klu"] = True
     assert [name for name, _ in runs] == ["op.sp", "tran.sp"] and ".nodeset" not in runs[1][1]
+
+
+def test_hint_falls_back_to_klu_and_then_to_no_hint(tmp_path, monkeypatch):
+    from benches import ngrun
+    deck = "t\n.options klu method=trap\n.tran 5p 40n\n.control\nrun\n.endc\n"
+    solvers = []
+
+    def sparse_fails(path, folder, text):
+        solvers.append("klu" if ".options klu" in text else "sparse")
+        if solvers[-1] == "sparse":
+            raise ngrun.SimulationFailed("hint failed: ['doAnalyses: TRAN:  Timestep too small; initial timepoint']")
+        (folder / bench.HINT_RAW).write_text(RAW)
+        return ""
+
+    monkeypatch.setattr(bench.ngrun, "run", sparse_fails)
+    text = bench.hinted(deck, "deck.sp", tmp_path)
+    print(solvers)
+    assert solvers == ["sparse", "klu"] and ".nodeset v(vctrl)=0.35" in text
+
+    def both_fail(path, folder, text):
+        raise ngrun.SimulationFailed("hint failed: ['doAnalyses: TRAN:  Timestep too small; initial timepoint']")
+    monkeypatch.setattr(bench.ngrun, "run", both_fail)
+    assert bench.hinted(deck, "deck.sp", tmp_path) == deck
+
+    def crashes(path, folder, text):
+        raise ngrun.SimulationFailed("hint failed: ['Error: unable to open cells.spice']")
+    monkeypatch.setattr(bench.ngrun, "run", crashes)
+    with pytest.raises(ngrun.SimulationFailed):
+        bench.hinted(deck, "deck.sp", tmp_path)
