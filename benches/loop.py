@@ -31,6 +31,7 @@ AIM_TRIES = 3
 RING_STEPS = [5e-12, 4e-12, 3e-12]
 SOLVER = {"klu": True}
 HINT_RAW = "hint.raw"
+HINT_SOLVER = {}
 REPEATS = []
 SETTLE_STEPS = [7e-12, 6e-12, 5e-12, 4e-12, 3e-12]
 # Start ff at the caps that completed there. Its ring runs stopped at 5 and 4 ps and its settling run at 6 ps in
@@ -120,8 +121,11 @@ def hinted(text, name, folder):
 
     The first Newton solve of these operating points meets a singular matrix at a device's internal node, and gmin
     stepping then fails in some decks with KLU and in others with the default solver. Given every node as a
-    nodeset, KLU starts at the solution."""
-    for solver, deck in (("the default solver", without_klu(text)), ("KLU", text)):
+    nodeset, KLU starts at the solution. A failed search costs more than a solved one, so the solver that solved
+    the deck last is tried first."""
+    solvers = [("the default solver", without_klu(text)), ("KLU", text)]
+    solvers.sort(key=lambda solver: solver[0] != HINT_SOLVER.get(name))
+    for solver, deck in solvers:
         (folder / HINT_RAW).unlink(missing_ok=True)
         try:
             ngrun.run(folder / f"hint_{name}", folder, text=hint_deck(deck))
@@ -129,6 +133,7 @@ def hinted(text, name, folder):
             retry_on_time_step(failure)
             print(f"loop: the operating point of {name} did not converge with {solver}", flush=True)
             continue
+        HINT_SOLVER[name] = solver
         return with_nodesets(text, first_point((folder / HINT_RAW).read_text()))
     return text
 

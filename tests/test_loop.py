@@ -451,9 +451,16 @@ def test_hint_falls_back_to_klu_and_then_to_no_hint(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(bench.ngrun, "run", sparse_fails)
+    monkeypatch.setattr(bench, "HINT_SOLVER", {})
     text = bench.hinted(deck, "deck.sp", tmp_path)
     print(solvers)
     assert solvers == ["sparse", "klu"] and ".nodeset v(vctrl)=0.35" in text
+
+    # the next hint of the same deck starts with KLU, another deck with the default solver
+    solvers.clear()
+    bench.hinted(deck, "deck.sp", tmp_path)
+    bench.hinted(deck, "other.sp", tmp_path)
+    assert solvers == ["klu", "sparse", "klu"]
 
     def both_fail(path, folder, text):
         raise ngrun.SimulationFailed("hint failed: ['doAnalyses: TRAN:  Timestep too small; initial timepoint']")
