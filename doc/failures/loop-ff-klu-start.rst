@@ -22,10 +22,12 @@ The decks that start the ring from its running state (loop_open.sp,
 loop_transistor.sp and power.sp) now also start that node halfway between vdd
 and vtop. With it the failed decks started with KLU and without it, with
 trapezoidal and Gear integration, and the loop bench at ff ran to the end
-(``signoff sim signoff/ravspread.toml loop --corner ff``, schematic). The
-loop bench still tries each step cap once more without KLU after a time-step
-stop.
+(``signoff sim signoff/ravspread.toml loop --corner ff``, schematic).
 
 In the CI run of 41d3644 the aiming runs at ff started with KLU, but the
 ten-cycle transistor run at ff and the settling run at ss each stopped once on
-the time step with KLU and ran without it at the same cap.
+the time step with KLU and ran without it at the same cap. Both stops were
+again in the operating point, and the note "Loop decks' operating point with
+KLU" gives their cause and fix. Every KLU run of the loop bench now starts
+from the operating point that the default solver finds, and a run that stops
+is repeated once without KLU as a guard only.
