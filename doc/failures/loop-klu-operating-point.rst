@@ -70,6 +70,8 @@ saying whether any run was repeated.
 
 With this start the loop bench ran every run on its first attempt at tt, ss
 and ff (``signoff sim signoff/ravspread.toml loop --corner X -j 2`` at
-3b01494, schematic), with the figures of the CI run of 41d3644 to the
-printed digits. It took 743, 667 and 974 CPU seconds at tt, ss and ff,
+3b01494, schematic). Its figures are those of the README's table from the
+CI run of 41d3644 to the printed digits, except the model agreement at ff,
+5.65% against 5.7%, where the CI run's ten-cycle run had run without KLU. It
+took 743, 667 and 974 CPU seconds at tt, ss and ff,
 against 734, 743 and 1,168 in that CI run.
