@@ -30,6 +30,9 @@ AIM_PPM = 200
 AIM_TRIES = 3
 RING_STEPS = [5e-12, 4e-12, 3e-12]
 SOLVER = {"klu": True}
+HINT_RAW = "hint.raw"
+HINT_SOLVER = {}
+REPEATS = []
 SETTLE_STEPS = [7e-12, 6e-12, 5e-12, 4e-12, 3e-12]
 # Start ff at the caps that completed there. Its ring runs stopped at 5 and 4 ps and its settling run at 6 ps in
 # every ff loop run so far, and each stopped attempt cost up to 300 CPU seconds. A 0.4 us ff settling run completed
@@ -68,19 +71,89 @@ def set_params(text, values):
     return text
 
 
+def without_klu(text):
+    return re.sub(r"(?m)^(\.options\b.*?)\bklu\b ?", r"\1", text)
+
+
+def hint_deck(text):
+    """The deck cut to its operating point, which writes every vector to an ASCII raw file."""
+    text = re.sub(r"(?m)^\.meas\b.*\n", "", text)
+    text, runs = re.subn(r"(?m)^\.tran\b.*$", ".tran 1f 1f", text)
+    text, blocks = re.subn(r"(?ms)^\.control\b.*?^\.endc\b",
+                           f".control\nset filetype=ascii\nrun\nwrite {HINT_RAW}\n.endc", text)
+    if runs != 1 or blocks != 1:
+        raise ValueError("the deck has no single .tran line and .control block")
+    return text
+
+
+def first_point(raw):
+    """Node voltages at the first point of an ASCII raw file, without the devices' internal nodes."""
+    header, _, body = raw.partition("Values:")
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+(\S+)\s*$", header.partition("Variables:")[2])
+    words = body.split()
+    if not names or len(words) < len(names) + 1:
+        raise ValueError("the raw file holds no whole first point")
+    voltages = {}
+    for (name, kind), word in zip(names, words[1:]):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and "#" not in node[1]:
+            voltages[node[1]] = float(word)
+    if not voltages:
+        raise ValueError("the raw file holds no node voltage")
+    return voltages
+
+
+def with_nodesets(text, voltages):
+    """The deck with a .nodeset for every node in voltages that its .ic and .nodeset lines leave free."""
+    joined = text.replace("\n+", " ")
+    given = {name.lower() for line in joined.split("\n") if re.match(r"\.(ic|nodeset)\b", line, re.I)
+             for name in re.findall(r"v\(([^)]+)\)\s*=", line)}
+    pairs = [f"v({node})={value:.6g}" for node, value in voltages.items() if node.lower() not in given]
+    lines = "".join(".nodeset " + " ".join(pairs[index:index + 6]) + "\n" for index in range(0, len(pairs), 6))
+    text, count = re.subn(r"(?m)^(?=\.options\b)", lambda match: lines, text, count=1)
+    if count != 1:
+        raise ValueError("the deck has no .options line")
+    return text
+
+
+def hinted(text, name, folder):
+    """The KLU deck started from its operating point, found first with the default solver and then with KLU.
+
+    The first Newton solve of these operating points meets a singular matrix at a device's internal node, and gmin
+    stepping then fails in some decks with KLU and in others with the default solver. Given every node as a
+    nodeset, KLU starts at the solution. A failed search costs more than a solved one, so the solver that solved
+    the deck last is tried first."""
+    solvers = [("the default solver", without_klu(text)), ("KLU", text)]
+    solvers.sort(key=lambda solver: solver[0] != HINT_SOLVER.get(name))
+    for solver, deck in solvers:
+        (folder / HINT_RAW).unlink(missing_ok=True)
+        try:
+            ngrun.run(folder / f"hint_{name}", folder, text=hint_deck(deck))
+        except ngrun.SimulationFailed as failure:
+            retry_on_time_step(failure)
+            print(f"loop: the operating point of {name} did not converge with {solver}", flush=True)
+            continue
+        HINT_SOLVER[name] = solver
+        return with_nodesets(text, first_point((folder / HINT_RAW).read_text()))
+    return text
+
+
 def run_deck(name, folder, values, log_name=None):
     """Run benches/NAME in the folder with its params set; returns the log and the CPU seconds it took."""
     deck = BENCHES / name
     text = set_params(deck.read_text(), values)
-    if not SOLVER["klu"]:
-        text = re.sub(r"(?m)^(\.options\b.*?)\bklu\b ?", r"\1", text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    if not SOLVER["klu"]:
+        text = without_klu(text)
+    elif re.search(r"(?m)^\.options\b.*\bklu\b", text) and re.search(r"(?m)^\.tran\b", text):
+        text = hinted(text, name, folder)
+    hint = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = ngrun.run(folder / (log_name or name), folder, text=text)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     counts = dict(re.findall(r"(?m)^(Transient iterations|Accepted timepoints|Rejected timepoints) = (\d+)", log))
     if counts:
-        print(f"loop: {name} took {seconds:.0f} CPU seconds, " + ", ".join(f"{value} {key.lower()}"
-                                                                         for key, value in counts.items()), flush=True)
+        print(f"loop: {name} took {seconds:.0f} CPU seconds ({hint:.0f} for its operating point hint), "
+              + ", ".join(f"{value} {key.lower()}" for key, value in counts.items()), flush=True)
     return log, seconds
 
 
@@ -170,7 +243,7 @@ def open_loop(folder, found, band, code, vctrl, vtop, vbp, step, line=None):
     pump off."""
     values = {**bits("band", band, 5), **bits("icp", code, 3), "vbp0": vbp, "vtop0": vtop, "vctrl0": vctrl,
               "refstart": OPEN_REFERENCE, "step": step, **(line or LINE)}
-    log, seconds = run_deck("loop_open.sp", folder, values)
+    log, seconds = run_guarded("loop_open.sp", folder, values, step)
     supply = ngrun.measures(log).get("vtop")
     waves = waveforms(folder)
     vdd = found["vdd"]
@@ -236,22 +309,33 @@ def retry_on_time_step(failure):
         raise failure
 
 
-def steps(found, run, caps):
-    """The step caps to try in turn for one kind of run at this corner, longest first.
+def repeat(text):
+    """Say plainly that a run is repeated, and count it."""
+    REPEATS.append(text)
+    print(f"loop: REPEATED RUN: {text}", flush=True)
 
-    Each cap is tried with KLU and then with the default sparse solver. At ff the loop decks with the window
-    comparators stopped at their initial time point with KLU after a singular matrix in the operating point,
-    and ran with the default solver."""
+
+def run_guarded(name, folder, values, cap):
+    """Run one loop deck with KLU, and once more with the default solver if it stops on the time step.
+
+    The repeat is a guard only. A stop on the time step of the second run goes to the caller, which moves to the
+    next shorter cap."""
+    try:
+        return run_deck(name, folder, values)
+    except ngrun.SimulationFailed as failure:
+        retry_on_time_step(failure)
+    repeat(f"{name} stopped on the time step with KLU at the {cap * 1e12:g} ps cap and runs again without KLU")
+    SOLVER["klu"] = False
+    try:
+        return run_deck(name, folder, values)
+    finally:
+        SOLVER["klu"] = True
+
+
+def steps(found, run, caps):
+    """The step caps to try in turn for one kind of run at this corner, longest first."""
     first = FIRST_STEP.get(found["process"], {}).get(run, caps[0])
-    for cap in caps:
-        if cap > first:
-            continue
-        for klu in (True, False):
-            SOLVER["klu"] = klu
-            if not klu:
-                print(f"loop: repeating the {run} run at {cap * 1e12:g} ps without KLU", flush=True)
-            yield cap
-    SOLVER["klu"] = True
+    return [cap for cap in caps if cap <= first]
 
 
 def settle(folder, found, band, code, shape, vctrl, stop):
@@ -270,12 +354,12 @@ def settle(folder, found, band, code, shape, vctrl, stop):
     # repeat a run that stops at the next shorter step cap
     for step in steps(found, "settle", SETTLE_STEPS):
         try:
-            _, seconds = run_deck("loop_settle.sp", folder, values | {"maxstep": step})
+            _, seconds = run_guarded("loop_settle.sp", folder, values | {"maxstep": step}, step)
             break
         except ngrun.SimulationFailed as failure:
             retry_on_time_step(failure)
-            print(f"loop: the settling run stopped on the time step with its cap at {step * 1e12:g} ps, so it is repeated "
-                  f"at the next shorter cap", flush=True)
+            repeat(f"the settling run stopped on the time step with its cap at {step * 1e12:g} ps and runs again at "
+                   f"the next shorter cap")
     else:
         fail(f"the settling run stopped at every step cap of {[value * 1e12 for value in SETTLE_STEPS]} ps")
     print(f"loop: settling run took {seconds:.0f} CPU seconds", flush=True)
@@ -297,7 +381,7 @@ def check_cycles(folder, found, band, code, vctrl, vtop, vbp, opened, step):
     stop = opened["first_edge"] + CYCLES * PERIOD + CHECK_MARGIN
     values = {**bits("band", band, 5), **bits("icp", code, 3), **LINE, "vbp0": vbp, "vtop0": vtop, "vctrl0": vctrl,
               "refstart": start, "stop": stop, "step": step}
-    _, seconds = run_deck("loop_transistor.sp", folder, values)
+    _, seconds = run_guarded("loop_transistor.sp", folder, values, step)
     waves = waveforms(folder)
     feedback = edges.crossings(*waves["fb"], vdd / 2)
     feedback = feedback[feedback > 0.2e-9]
@@ -368,13 +452,17 @@ def transistor_runs(folder, found, band, code, shape, vctrl):
             break
         except ngrun.SimulationFailed as failure:
             retry_on_time_step(failure)
-            print(f"loop: the ring runs stopped on the time step at {step * 1e12:g} ps steps, so they are repeated from "
-                  f"the aim at the next shorter step", flush=True)
+            repeat(f"the ring runs stopped on the time step at {step * 1e12:g} ps steps and run again from the aim at "
+                   f"the next shorter step")
     else:
         fail(f"the ring runs stopped at every step of {[value * 1e12 for value in RING_STEPS]} ps")
     judge_check(checked["counts"], checked["lag"], checked["charge"])
 
     settled = settle(folder, found, band, code, shape, vctrl, SETTLE_STOP)
+    if REPEATS:
+        print(f"loop: {len(REPEATS)} run(s) were repeated: " + "; ".join(REPEATS), flush=True)
+    else:
+        print("loop: every run completed on its first attempt", flush=True)
     print("loop: phase error per cycle, transistor run (ps): "
           + " ".join(f"{value * 1e12:+.1f}" for value in checked["errors"]), flush=True)
     print("loop: phase error per cycle, settling run (ps): "

@@ -262,19 +262,45 @@ def test_pump_charge_adds_both_capacitors():
 
 def test_step_caps_start_lower_at_ff_only():
     def caps(process, run, given):
-        return [cap for cap in bench.steps({"process": process}, run, given) if bench.SOLVER["klu"]]
+        return list(bench.steps({"process": process}, run, given))
     assert caps("ff", "ring", bench.RING_STEPS) == [3e-12]
     assert caps("ff", "settle", bench.SETTLE_STEPS) == [5e-12, 4e-12, 3e-12]
     assert caps("tt", "ring", bench.RING_STEPS) == bench.RING_STEPS
     assert caps("ss", "settle", bench.SETTLE_STEPS) == bench.SETTLE_STEPS
 
 
-def test_each_cap_is_tried_with_klu_and_then_without(tmp_path, monkeypatch):
-    tried = [(cap, bench.SOLVER["klu"]) for cap in bench.steps({"process": "ff"}, "ring", bench.RING_STEPS)]
-    assert tried == [(3e-12, True), (3e-12, False)]
-    assert bench.SOLVER["klu"]
+def test_a_stop_is_run_once_more_without_klu_and_counted(tmp_path, monkeypatch):
+    from benches import ngrun
+    solvers = []
 
-    # Strip klu from the options line only while the solver is switched off
+    def stops_once(name, folder, values):
+        solvers.append(bench.SOLVER["klu"])
+        if len(solvers) == 1:
+            raise ngrun.SimulationFailed("deck failed: ['doAnalyses: TRAN:  Timestep too small; initial timepoint']")
+        return "log", 1.0
+
+    monkeypatch.setattr(bench, "run_deck", stops_once)
+    monkeypatch.setattr(bench, "REPEATS", [])
+    assert bench.run_guarded("loop_settle.sp", tmp_path, {}, 7e-12) == ("log", 1.0)
+    print(f"solvers tried {solvers}, repeats {bench.REPEATS}")
+    assert solvers == [True, False] and bench.SOLVER["klu"]
+    assert len(bench.REPEATS) == 1 and "loop_settle.sp" in bench.REPEATS[0]
+
+    # a run that completes is not repeated, and any other failure ends the bench
+    solvers.clear()
+    monkeypatch.setattr(bench, "run_deck", lambda name, folder, values: solvers.append(1) or ("log", 1.0))
+    bench.run_guarded("loop_open.sp", tmp_path, {}, 5e-12)
+    assert solvers == [1] and len(bench.REPEATS) == 1
+
+    def crashes(name, folder, values):
+        raise ngrun.SimulationFailed("deck failed: ['Error: unable to open cells.spice']")
+    monkeypatch.setattr(bench, "run_deck", crashes)
+    with pytest.raises(ngrun.SimulationFailed):
+        bench.run_guarded("loop_open.sp", tmp_path, {}, 5e-12)
+    assert len(bench.REPEATS) == 1 and bench.SOLVER["klu"]
+
+
+def test_klu_is_stripped_only_while_switched_off(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.param stop=1n\n.options klu method=trap gmin=1e-10\n")
     written = []
@@ -322,3 +348,127 @@ def test_transistor_decks_hold_code_128(deck):
     high = sorted(line for line, source in driven.items() if source == "a_codehi")
     assert high == sorted(f"tseg{seg}" for seg in range(8))
     assert "vcodehi a_codehi 0 {vdd}" in text and "vcodelo a_codelo 0 0" in text
+
+
+
+# Operating point hint for the KLU runs
+
+RAW = """Title: hint
+Plotname: Transient Analysis
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vctrl)\tvoltage
+\t2\tv(n.xtop.xpfd.nr8n#di)\tvoltage
+\t3\ti(vsup)\tcurrent
+\t4\tv(xtop.xpfd.ust)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t3.500000e-01
+\t1.000000e-03
+\t-2.000000e-04
+\t7.000000e-01
+ 1\t1.000000e-15
+\t3.600000e-01
+\t2.000000e-03
+\t-3.000000e-04
+\t6.000000e-01
+"""
+
+
+def test_hint_deck_keeps_only_the_operating_point():
+    deck = ("title\n.options klu method=trap gmin=1e-10\n.meas tran vtop avg v(top) from=1n to=5n\n"
+            ".tran 5p 40n 0 5p\n.control\nsave v(a)\nrun\nwrdata loop.dat v(a)\n.endc\n.end\n")
+    text = bench.hint_deck(deck)
+    print(text)
+    assert ".options klu method=trap gmin=1e-10" in text
+    assert ".meas" not in text and ".tran 1f 1f\n" in text and "wrdata" not in text
+    assert f"write {bench.HINT_RAW}" in text and "set filetype=ascii" in text
+    with pytest.raises(ValueError):
+        bench.hint_deck("title\n.options klu\n.tran 5p 40n\n.end\n")
+
+
+def test_first_point_reads_node_voltages_only():
+    voltages = bench.first_point(RAW)
+    print(voltages)
+    assert voltages == {"vctrl": 0.35, "xtop.xpfd.ust": 0.7}
+
+
+@pytest.mark.parametrize("raw", [RAW.split("Values:")[0], RAW.replace("Variables:", "Names:"),
+                                 RAW.replace("7.000000e-01", "garbled"), RAW[:RAW.index("\t3.500000e-01") + 14]])
+def test_first_point_refuses_a_garbled_raw_file(raw):
+    with pytest.raises(ValueError):
+        bench.first_point(raw)
+
+
+def test_nodesets_leave_given_nodes_alone():
+    deck = ".ic v(xtop.xpfd.UST)=0\n+ v(b)=1\n.options klu method=trap\n.tran 5p 40n\n"
+    text = bench.with_nodesets(deck, {"vctrl": 0.35, "xtop.xpfd.ust": 0.7, "b": 0.2, "c": 0.1})
+    print(text)
+    assert text.index(".nodeset v(vctrl)=0.35 v(c)=0.1\n") < text.index(".options klu")
+    assert text.count(".nodeset") == 1
+    with pytest.raises(ValueError):
+        bench.with_nodesets(".tran 5p 40n\n", {"vctrl": 0.35})
+
+
+def test_run_deck_hints_only_klu_transients(tmp_path, monkeypatch):
+    decks = {"tran.sp": "t\n.ic v(a)=0\n.options klu method=trap\n.tran 5p 40n\n.control\nrun\n.endc\n",
+             "op.sp": "t\n.options klu\n.control\nop\n.endc\n"}
+    for name, text in decks.items():
+        (tmp_path / name).write_text(text)
+    runs = []
+
+    def fake_run(path, folder, text):
+        runs.append((path.name, text))
+        (folder / bench.HINT_RAW).write_text(RAW)
+        return ""
+
+    monkeypatch.setattr(bench, "BENCHES", tmp_path)
+    monkeypatch.setattr(bench.ngrun, "run", fake_run)
+    bench.run_deck("tran.sp", tmp_path, {})
+    assert [name for name, _ in runs] == ["hint_tran.sp", "tran.sp"]
+    assert ".options method=trap" in runs[0][1]
+    assert ".nodeset v(vctrl)=0.35 v(xtop.xpfd.ust)=0.7\n.options klu" in runs[1][1]
+    runs.clear()
+    bench.run_deck("op.sp", tmp_path, {})
+    bench.SOLVER["klu"] = False
+    bench.run_deck("tran.sp", tmp_path, {})
+    bench.SOLVER["klu"] = True
+    assert [name for name, _ in runs] == ["op.sp", "tran.sp"] and ".nodeset" not in runs[1][1]
+
+
+def test_hint_falls_back_to_klu_and_then_to_no_hint(tmp_path, monkeypatch):
+    from benches import ngrun
+    deck = "t\n.options klu method=trap\n.tran 5p 40n\n.control\nrun\n.endc\n"
+    solvers = []
+
+    def sparse_fails(path, folder, text):
+        solvers.append("klu" if ".options klu" in text else "sparse")
+        if solvers[-1] == "sparse":
+            raise ngrun.SimulationFailed("hint failed: ['doAnalyses: TRAN:  Timestep too small; initial timepoint']")
+        (folder / bench.HINT_RAW).write_text(RAW)
+        return ""
+
+    monkeypatch.setattr(bench.ngrun, "run", sparse_fails)
+    monkeypatch.setattr(bench, "HINT_SOLVER", {})
+    text = bench.hinted(deck, "deck.sp", tmp_path)
+    print(solvers)
+    assert solvers == ["sparse", "klu"] and ".nodeset v(vctrl)=0.35" in text
+
+    # the next hint of the same deck starts with KLU, another deck with the default solver
+    solvers.clear()
+    bench.hinted(deck, "deck.sp", tmp_path)
+    bench.hinted(deck, "other.sp", tmp_path)
+    assert solvers == ["klu", "sparse", "klu"]
+
+    def both_fail(path, folder, text):
+        raise ngrun.SimulationFailed("hint failed: ['doAnalyses: TRAN:  Timestep too small; initial timepoint']")
+    monkeypatch.setattr(bench.ngrun, "run", both_fail)
+    assert bench.hinted(deck, "deck.sp", tmp_path) == deck
+
+    def crashes(path, folder, text):
+        raise ngrun.SimulationFailed("hint failed: ['Error: unable to open cells.spice']")
+    monkeypatch.setattr(bench.ngrun, "run", crashes)
+    with pytest.raises(ngrun.SimulationFailed):
+        bench.hinted(deck, "deck.sp", tmp_path)
