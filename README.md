@@ -145,7 +145,9 @@ The planted fault tests/faults/track_wrong_way.patch makes the tracker step the 
 
 ## Sign-off run time
 
-The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 7 ps (5 ps at ff), and a run that stops is repeated at the next shorter cap.
+The loop bench runs the model bench's block benches and fit, and then three transistor runs; the model's cold starts, phase steps, spread and the divider's count at the ring's top are the model bench's and are not run again. An open-loop run of the whole loop aims vctrl so that the ring inside the loop runs within 200 ppm of 3.0 GHz. The ten-cycle run on transistors alone starts from there with the reference 100 ps early and must show 12 output cycles in every divided cycle and a pump charge of the sign of the phase error. The settling run keeps bias, detector, pump and filter on transistors with the oscillator and divider fitted at the corner, and runs 0.4 us from the same step. The ring runs cap the step at 5 ps (3 ps at ff) and the settling run at 7 ps (5 ps at ff). Each KLU run starts from its own operating point, found first with the default solver (or with KLU where that fails) and given as nodesets, so that its first Newton solve starts at the solution and needs no gmin stepping (doc/failures/loop-klu-operating-point.rst). A run that still stops is repeated once without KLU and then at the next shorter cap, and the bench prints each repeat as REPEATED RUN.
+
+The div bench runs every modulus from 4 to 31 and ten seeded moduli back to back in one transient, 610 ring periods in all, with its step capped at 5 ps (6 ps at ss at the corner's own values, 3 ps at ff). About 92% of its time goes to the 435 transistors at about four Newton iterations a time point, and longer caps stop trap on the divider's edges, so it stays near 3.3 CPU-minutes a corner against the plan's 2 (doc/failures/div-bench-cost.rst).
 
 The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 41d3644 with an empty HOME and CI=true on the 8-core machine, so that `signoff run` ran with `-j 8`. The model, loop, pump, budget, power, div, drift and flow figures are those that each bench prints for its own simulations and tools, the osc figures are ngspice's, and the logic and tracking figures Icarus's. A fault reruns its row's bench on a patched copy, and its figure is read from that rerun's log in the same way.
 
