@@ -59,6 +59,7 @@ ACTIVITY_SKIP = 200
 REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$")
 POWER_TOTAL = re.compile(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 ANNOTATED = re.compile(r"(?m)^power: (\S+) of (\S+) nets annotated$")
+THROUGH_REGISTERS = re.compile(r"(?m)^power: (\S+) of them through the outputs of registers$")
 
 
 class BenchFailed(SystemExit):
@@ -155,17 +156,20 @@ def report_total(text):
 
 
 def annotated_nets(text):
-    """Named nets of the activity that were found on the netlist, and all named nets, from the OpenSTA log."""
+    """Named signals of the activity found on the netlist, all named signals, and those found as registers."""
     found = ANNOTATED.search(text)
-    if found is None:
-        fail("OpenSTA did not report the annotated nets")
+    registers = THROUGH_REGISTERS.search(text)
+    if found is None or registers is None:
+        fail("OpenSTA did not report the annotated nets and registers")
     try:
-        annotated, named = int(found[1]), int(found[2])
+        annotated, named, through = int(found[1]), int(found[2]), int(registers[1])
     except ValueError:
-        fail(f"OpenSTA's count of annotated nets is garbled: {found[0]}")
+        fail(f"OpenSTA's count of annotated nets is garbled: {found[0]} / {registers[0]}")
     if not 0 < annotated <= named:
         fail(f"OpenSTA annotated {annotated} of {named} named nets; the activity did not reach the netlist")
-    return annotated, named
+    if not 0 <= through <= annotated:
+        fail(f"OpenSTA found {through} of {annotated} annotated signals as registers, more than it annotated")
+    return annotated, named, through
 
 
 # Loop run
@@ -476,9 +480,10 @@ def logic_power(folder):
                POWER_SPEF=str(layout["spef"]), POWER_ACTIVITY=str(activity), POWER_PERIOD_NS=f"{PERIOD * 1e9:g}")
     text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "benches" / "power.tcl")], folder,
                     "sta.log", env)
-    annotated, named = annotated_nets(text)
+    annotated, named, through = annotated_nets(text)
     say(f"logic: toggles counted over {length / PERIOD:.0f} reference cycles of the logic in Icarus with spread on, "
-        f"{annotated} of {named} named nets found on the flow's netlist; the other nets, among them those that the "
+        f"{annotated} of {named} named signals found on the flow's netlist ({through} of them as the registers that "
+        f"drive a renamed net); the other nets, among them those that the "
         f"flow added (buffers, hold cells, the clock tree), are propagated by OpenSTA from these and the clocks")
     return report_total(text), text
 

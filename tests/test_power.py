@@ -1,5 +1,7 @@
 """Power bench measures"""
 
+import os
+
 import numpy as np
 import pytest
 
@@ -205,12 +207,19 @@ def test_opensta_total():
 
 
 def test_annotated_nets_on_the_routed_netlist():
-    log = "Clock Period Waveform\npower: 1496 of 2203 nets annotated\n" + REPORT
-    assert power.annotated_nets(log) == (1496, 2203)
+    log = ("Clock Period Waveform\npower: 1496 of 2203 nets annotated\n"
+           "power: 770 of them through the outputs of registers\n" + REPORT)
+    assert power.annotated_nets(log) == (1496, 2203, 770)
 
     # a missing or garbled count, or one that found nothing, fails
     with pytest.raises(power.BenchFailed, match="did not report"):
         power.annotated_nets(REPORT)
+    with pytest.raises(power.BenchFailed, match="did not report"):
+        power.annotated_nets(log.replace("power: 770 of them through the outputs of registers\n", ""))
+    with pytest.raises(power.BenchFailed, match="garbled"):
+        power.annotated_nets(log.replace("770 of them", "7x0 of them"))
+    with pytest.raises(power.BenchFailed, match="more than it annotated"):
+        power.annotated_nets(log.replace("770 of them", "1500 of them"))
     with pytest.raises(power.BenchFailed, match="garbled"):
         power.annotated_nets(log.replace("1496 of", "14g6 of"))
     with pytest.raises(power.BenchFailed, match="did not reach"):
@@ -287,3 +296,64 @@ def test_deck_writes_the_columns_in_the_bench_order():
                            "i(vtree)"]
     assert power.COLUMNS[4:] == ["bias", "pfd", "ring", "outbuf", "div", "track", "refdrv", "tree"]
     assert "xtrack vdd_track vss vctrl track_en ref_clk vc_hi vc_mid vc_lo track" in text
+
+
+NETLIST = """module ravspread_logic (ref_clk, fb_clk, d, q);
+  input ref_clk;
+  input fb_clk;
+  input d;
+  output q;
+  wire _1_;
+  DFFHQNx1_ASAP7_75t_L \\held.bit[0]$_DFF_P_  (.CLK(ref_clk), .D(d), .QN(_1_));
+  INVx1_ASAP7_75t_L _2_ (.A(_1_), .Y(q));
+endmodule
+"""
+
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "ravspread_logic"
+*DATE "none"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "none"
+*DESIGN_FLOW "none"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*D_NET q 1.0
+*CONN
+*P q O
+*I _2_:Y O
+*CAP
+1 q 1.0
+*END
+"""
+
+
+def sta_power(folder, activity):
+    (folder / "logic.v").write_text(NETLIST)
+    (folder / "logic.spef").write_text(SPEF)
+    (folder / "activity.tcl").write_text(activity)
+    env = dict(os.environ, POWER_LIBERTY=" ".join(str(path) for path in power.liberty_files()),
+               POWER_NETLIST=str(folder / "logic.v"), POWER_SPEF=str(folder / "logic.spef"),
+               POWER_ACTIVITY=str(folder / "activity.tcl"), POWER_PERIOD_NS="4")
+    text = power.run_tool(["sta", "-no_init", "-no_splash", "-exit", str(power.ROOT / "benches" / "power.tcl")],
+                          folder, "sta.log", env)
+    return power.annotated_nets(text), power.report_total(text)
+
+
+def test_register_outputs_take_the_counted_activity(tmp_path):
+    # a signal that names no net is found as the register that holds it
+    idle_folder, busy_folder = tmp_path / "idle", tmp_path / "busy"
+    idle_folder.mkdir()
+    busy_folder.mkdir()
+    idle, idle_total = sta_power(idle_folder, "power_activity {held.bit[0]} 0 0.5\npower_activity {nothing} 0 0.5\n")
+    busy, busy_total = sta_power(busy_folder, "power_activity {held.bit[0]} 0.5 0.5\npower_activity {nothing} 0 0.5\n")
+    assert idle == busy == (1, 2, 1)
+
+    # the inverter behind the register's renamed output follows the counted toggles
+    assert busy_total > idle_total * 1.2
