@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from benches import ngrun  # noqa: E402
+from benches import ngrun, runs  # noqa: E402
 from model import bench as blocks  # noqa: E402
 from model.loop import FILTER_C1, FILTER_C2, FILTER_R, REFERENCE_HZ, Loop  # noqa: E402
 
@@ -685,7 +685,7 @@ def plot(f, terms, total, path, run_name, result):
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"Estimated phase noise at 3.0 GHz, ss, spread off, N = 12\n"
-                   f"schematic .noise and ISF, run {run_name}", fontsize=9)
+                   f"schematic .noise and ISF, run {run_name}, commit {runs.head_commit()}", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from benches import runs
 from model import profile
 from model.loop import FILTER_C1, FILTER_C2, FILTER_R, REFERENCE_HZ, Loop
 
@@ -277,7 +278,8 @@ def plot(cases, found, path=PLOT):
     axes.set_ylim(-15, 4)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("Closed-loop response (model, model.corners)", fontsize=9)
+    axes.set_title(f"Closed-loop response, loop analysis (python -m model.corners), commit {runs.head_commit()}, model",
+                   fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
