@@ -64,7 +64,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | logic through the stock OpenROAD flow | 0 violations after detailed routing, worst setup slack +0.104 ns (SS Liberty corner), worst hold slack +0.015 ns (FF Liberty corner), with ref_clk at 4 ns, fb_clk at 1.0 ns and a 5% derate | | | flow bench, sign-off run | routed logic with extracted parasitics |
 | logic's size | 12,724 cells, 1,737 um2 of standard cells in a core of 3,664 um2 | | | flow bench, sign-off run | routed logic |
 | estimated analog area | 23,120 um2, of which C1 alone 16,000 | | | `make area` | estimate from the schematics' fins, capacitors and resistors (doc/datasheet.rst) |
-| bring-up at 3.0 GHz with ±0.5% spread | lock 5.04 us after enable, band 11, code 3, spread followed for 2,058 cycles with lock held | | | `make bringup FOUT=3.0e9 SPREAD=0.5` | model, with the logic built by Verilator |
+| bring-up at 3.0 GHz with ±0.5% spread | lock 5.03 us after enable, band 11, code 3, spread followed for 12,336 cycles with lock held, deviation 1.0014% peak to peak against 1.0000%, period 32.258 us against 32.256 us | | | `make bringup FOUT=3.0e9 SPREAD=0.5` at 65770a2 | model, with the logic built by Verilator |
 | lock from a 100 ps step, last 50 of 100 cycles | 13.7 ps, 40.9 ppm | 11.1 ps, 49.1 ppm | 10.2 ps, 44.4 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
 | model against the ten-cycle transistor run | 5.4% (settling run 4.5%) | 2.6% (settling run 2.5%) | 5.7% (settling run 6.7%) | loop bench, sign-off run | model and schematic |
 | ten cycles on transistors alone | 12 output cycles in every divided cycle, +17.4 fC | 12 in every cycle, +16.6 fC | 12 in every cycle, +20.7 fC | loop bench, sign-off run | schematic |
@@ -190,9 +190,9 @@ The planted layout fault tests/faults/modulus_ref_period.patch writes the modulu
 
 ## Bring-up driver
 
-`make bringup FOUT=3.0e9 SPREAD=0.5` builds bringup/bringup.c with gcc and the logic with Verilator (ngspice's vlnggen), fits the model's blocks at CORNER, solves the profile table for the ratio and spread, and runs the driver. The driver checks FOUT and SPREAD before anything is written, loads the model deck through libngspice, and drives the register bus through external sources of the simulation, so that its accesses fall on the reference clock's edges of the model run. It writes RATIO_INT, RATIO_FRAC and the table, sets CONTROL.enable, polls STATUS until lock or cal_fail, reads RESULT, then sets spread_en and keeps polling. A FOUT outside 2.4 to 3.6 GHz, a SPREAD outside 0 to 1%, a number it cannot read, or a missing or garbled table ends it with an error and exit status 2 before ngspice is loaded.
+`make bringup FOUT=3.0e9 SPREAD=0.5` builds bringup/bringup.c with gcc, checks FOUT and SPREAD before anything else is built or written, builds the logic with Verilator (ngspice's vlnggen), fits the model's blocks at CORNER, solves the profile table for the ratio and spread, and runs the driver. The driver loads the model deck through libngspice and drives the register bus through external sources of the simulation, so that its accesses fall on the reference clock's edges of the model run. It writes RATIO_INT, RATIO_FRAC and the 32 table entries, sets CONTROL.enable, polls STATUS until lock or cal_fail, reads RESULT, then sets spread_en and keeps polling for 12,288 reference cycles, one and a half modulation periods and the 0.5 us averaging window, with the output phase kept every nanosecond in phase.txt of the run folder. bringup/run.py reads the peak-to-peak deviation and the modulation period from that record, with the output frequency averaged over 0.5 us as the model bench reads it, and prints them against the programmed values. A FOUT outside 2.4 to 3.6 GHz, a FOUT below 1 MHz (taken as typed in GHz, for example 3.0 where 3.0e9 is meant), a SPREAD outside 0 to 1%, a number it cannot read, or a missing or garbled table ends it with an error and exit status 2 before ngspice is loaded.
 
-At tt (`make bringup FOUT=3.0e9 SPREAD=0.5`, model) the lock line rose 5.038 us after enable, the poll saw lock at 5.518 us, RESULT read band 11 and pump code 3, and over the 2,058 reference cycles after spread_en the mean output offset between polls rose from +0.029% to +0.475% along the triangle's slope, with lock held and loss_seen clear. The driver's run took 14.4 CPU seconds for 13.75 us of simulated time, and the fit 62 CPU seconds. The same command locked at ss and ff. tests/test_bringup.py runs the driver on the model with fitted values typed from a tt run, and every refused input.
+At tt (`make bringup FOUT=3.0e9 SPREAD=0.5` at commit 65770a2, model) the lock line rose 5.034 us after enable, the poll saw lock at 5.390 us, and RESULT read band 11 and pump code 3. Spread started at 5.40 us, and the driver followed it for 12,336 reference cycles with lock held and loss_seen clear. The measured peak-to-peak deviation was 1.0014% against the programmed 1.0000% (+0.14%), and the modulation period 32.258 us (31.000 kHz) against 32.256 us (31.002 kHz), an error of +0.008%. The driver's run took 77.6 CPU seconds for 54.75 us of simulated time, and the fit 47.0 CPU seconds. The same command had locked at ss and ff with the 64-entry table and the shorter polling; those corners were not run again. tests/test_bringup.py runs the driver on the model over the whole period with fitted values typed from a tt run, reads synthetic phase records of known deviation and period, and checks every refused input.
 
 ## Whole transistor loop
 
