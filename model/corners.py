@@ -278,7 +278,7 @@ def plot(cases, found, path=PLOT):
     axes.set_ylim(-15, 4)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Closed-loop response, loop analysis (python -m model.corners), commit {runs.head_commit()}, model",
+    axes.set_title(f"Closed-loop response\nloop analysis (python -m model.corners), commit {runs.head_commit()}, model",
                    fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
