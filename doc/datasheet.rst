@@ -372,33 +372,32 @@ Plots
 
 .. figure:: plots/vco_tuning_tt.png
 
-   Output frequency against vctrl for every band at tt, from an osc bench run
-   at commit fc5720d, drawn by benches/plot_tuning.py (schematic). The
-   oscillator's control lines have since been restored inside the block. The
-   sign-off run of 56769d8 read the same span at tt, 1.50 to 4.92 GHz.
+   Output frequency against vctrl for every band at tt, each band numbered,
+   from the osc bench at commit 1a6f8ff (``signoff sim signoff/ravspread.toml
+   osc --corner tt``), drawn by benches/plot_tuning.py (schematic).
 
 .. figure:: plots/loop_lock.png
 
    Lock from a 100 ps phase step at 3.0 GHz, the settling run beside the model
-   from the same start (loop bench at tt in the sign-off run of 56769d8, drawn
-   by benches/plot_lock.py). The settling run keeps pump, detector, bias and
+   from the same start (loop bench at tt in the CI run of 65770a2, drawn by
+   benches/plot_lock.py). The settling run keeps pump, detector, bias and
    filter on transistors with the fitted oscillator and divider.
 
 .. figure:: plots/model_lock.png
 
-   Cold start to 3.0 GHz with calibration and lock (run model-tt of
-   ``model/bench.py --corner tt --plots``, model).
+   Cold start to 3.0 GHz with calibration and lock (``model/bench.py --corner
+   tt --plots`` at commit 65770a2, model).
 
 .. figure:: plots/phase_noise_budget.png
 
-   Phase noise at 3.0 GHz by source at ss (run budget-ss of
-   ``benches/budget.py --corner ss --plot``, an estimate from the schematic).
+   Phase noise at 3.0 GHz by source at ss (``benches/budget.py --corner ss
+   --plot`` at commit a3652d0, an estimate from the schematic).
 
 .. figure:: plots/logic_layout.png
 
    The logic after detailed routing in the stock OpenROAD flow, M2 to M7
-   and the cell outlines (``.venv/bin/python flow/run.py --out
-   build/flow_trk`` on the logic of 147614c, drawn by flow/plot_layout.py).
+   and the cell outlines (flow bench in the CI run of 65770a2, drawn by
+   ``make layout-plot``).
 
 Open items
 ==========

@@ -100,7 +100,7 @@ The model bench fits the gain of each operating band over the gain taps' span, b
 
 The pump bench runs the divided clock at zero offset and removes the drift, so its spur bounds the locked spur from above. Runs at the offset that nulls the net charge read the ripple more than 20 dB lower (tt, nominal and seed 2).
 
-The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt in the sign-off run, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model). The model's cold start, spread and phase steps at tt are in doc/plots/model_lock.png, model_spread.png and model_steps.png (`model/bench.py --corner tt --plots`, model).
+The lock transient of the settling run beside the model's from the same start is plotted in doc/plots/loop_lock.png (loop bench at tt in the CI run of 65770a2, drawn by `benches/plot_lock.py`, which runs the loop bench's own model deck for the settling run's length; schematic and model). The model's cold start, spread and phase steps at tt are in doc/plots/model_lock.png, model_spread.png and model_steps.png (`model/bench.py --corner tt --plots` at commit 65770a2, model), and the tuning curves of every band at tt in doc/plots/vco_tuning_tt.png (osc bench at commit 1a6f8ff, schematic).
 
 ## Calibration
 
