@@ -252,28 +252,30 @@ Stretch rows are printed and gate nothing.
 Power
 =====
 
-The power at 3.0 GHz with +-0.5% spread at tt was 3.860 mW against the
-specification's 12 mW (power bench, sign-off run of 41d3644). The analog
+The power at 3.0 GHz with +-0.5% spread at tt was 3.541 mW against the
+specification's 12 mW (power bench, sign-off run of 35dd226). The analog
 blocks' shares are from the schematic, averaged over three whole reference
 cycles. The logic's share is an estimate from OpenSTA at TT on the flow's
 netlist after global routing, with its clock tree, buffers and hold cells, the
 parasitics estimated from the global routes and the toggles of an Icarus run
-of the logic with spread on. On a development run of the flow with the logic of 6c3e98f,
-before the drift tracker, the same estimate read 1.275 mW from the global
-routes and 1.249 mW from the detailed-routed layout with extracted
-parasitics.
+of the logic with spread on. A counted signal whose net the flow renamed is
+taken from the register that holds it, and the rest of the netlist's activity
+is propagated by OpenSTA. On a development run of the flow with the logic of
+6c3e98f, before the drift tracker and with the activity found by net names
+alone, the estimate read 1.275 mW from the global routes and 1.249 mW from the
+detailed-routed layout with extracted parasitics.
 
 ===============================  ======
 Block                            mW
 ===============================  ======
 ring oscillator                  2.380
-logic                            1.339
+logic                            1.021
 pump, bias and filter            0.082
 output buffer and its load       0.042
 divider                          0.011
 window comparators               0.003
 detector                         0.002
-total                            3.860
+total                            3.541
 ===============================  ======
 
 Area
@@ -299,8 +301,8 @@ kit cells, capacitors and resistors. It assumes the following:
 .. include:: datasheet_area.rst
 
 The logic was placed and routed by the stock OpenROAD flow (flow bench,
-sign-off run of 41d3644): 12,724 cells with 1,737 um2 of standard cells in a
-core of 3,664 um2. That is a layout, not an estimate.
+sign-off run of 35dd226): 9,875 cells with 1,341 um2 of standard cells in a
+core of 2,803 um2. That is a layout, not an estimate.
 
 The loop filter's C1 dominates the estimate, and the ring's area is mostly its
 bias filter, supply and bank capacitors.

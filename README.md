@@ -44,7 +44,7 @@ The sign-off needs the `signoff` command, which judges every row of the specific
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 41d3644 with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints. The CI run of 2674623 on a clean clone (exit 0, 44 minutes, SIGNOFF OPEN with 23 of 25 rows and 4 of 5 faults) changed no circuit after 41d3644 and printed the same figures; the datasheet's row tables name that run.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 35dd226 with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints. That run exited 0 after 36 minutes on 8 cores with SIGNOFF OPEN, 23 of the 25 rows met and 4 of the 5 faults caught, and the datasheet's row tables come from it. Figures of other runs name those runs.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
@@ -54,21 +54,21 @@ Every figure names the run that made it and whether it comes from the schematic 
 | lock time from enable, worst of 2.4, 3.0 and 3.6 GHz | 5.05 us | 5.31 us | 5.04 us | model bench, sign-off run | model |
 | bandwidth after trim, lowest and highest sampled Icp x R | 5.88 to 6.92 MHz | 5.04 to 5.81 MHz | 6.62 to 7.48 MHz | model bench, sign-off run | model |
 | peaking after trim | 1.37 dB | 1.58 dB | 1.61 dB | model bench, sign-off run | model |
-| deviation error at ±0.5% | 0.17% | 0.11% | 0.26% | model bench, sign-off run | model |
-| modulation frequency error | 0.017% | 0.038% | 0.037% | model bench, sign-off run | model |
+| deviation error at ±0.5% | 0.17% | 0.04% | 0.26% | model bench, sign-off run | model |
+| modulation frequency error | 0.005% | 0.031% | 0.047% | model bench, sign-off run | model |
 | fundamental peak reduction, 1 MHz RBW | 13.9 dB | 13.9 dB | 13.9 dB | model bench, sign-off run | model |
 | reference spur at 3.0 GHz, worst of the nominal circuit and ten seeded threshold-offset samples | -71.8 dBc | -73.6 dBc | -68.5 dBc | pump bench, sign-off run | schematic detector, pump and bias, with the ring's gain from the same bench |
 | estimated random jitter, 10 kHz to 100 MHz, spread off, N = 12 | | 2.25 ps (0.026 ps of it from the tracking DAC) | | budget bench, sign-off run (doc/noise_budget.rst) | estimate from .noise and the ring's impulse sensitivity on the schematic |
-| power at 3.0 GHz with ±0.5% spread | 3.860 mW: ring 2.380, logic 1.339, pump, bias and filter 0.082, output buffer and load 0.042, divider 0.011, window comparators 0.003, detector 0.002 | | | power bench, sign-off run | schematic analog blocks, averaged over three whole reference cycles; the logic's share an estimate from OpenSTA at TT on the flow's netlist after global routing, with parasitics estimated from the global routes and the toggles of an Icarus run with spread on (254 of 2,435 named nets found on that netlist, the rest propagated) |
-| the logic's power from the detailed-routed layout with extracted parasitics | 1.249 mW, against 1.275 mW from the global routes of the same run | | | a development run of the flow with the settings of 6c3e98f, OpenSTA with the power bench's activity | routed logic |
-| logic through the stock OpenROAD flow | 0 violations after detailed routing, worst setup slack +0.104 ns (SS Liberty corner), worst hold slack +0.015 ns (FF Liberty corner), with ref_clk at 4 ns, fb_clk at 1.0 ns and a 5% derate | | | flow bench, sign-off run | routed logic with extracted parasitics |
-| logic's size | 12,724 cells, 1,737 um2 of standard cells in a core of 3,664 um2 | | | flow bench, sign-off run | routed logic |
+| power at 3.0 GHz with ±0.5% spread | 3.541 mW: ring 2.380, logic 1.021, pump, bias and filter 0.082, output buffer and load 0.042, divider 0.011, window comparators 0.003, detector 0.002 | | | power bench, sign-off run | schematic analog blocks, averaged over three whole reference cycles; the logic's share an estimate from OpenSTA at TT on the flow's netlist after global routing, with parasitics estimated from the global routes and the toggles of an Icarus run with spread on (1,128 of 2,975 counted signals found on that netlist, 770 of them as the registers that drive a renamed net, the rest propagated) |
+| the logic's power from the detailed-routed layout with extracted parasitics | 1.249 mW, against 1.275 mW from the global routes of the same run, with the 64-entry table and the activity found by net names alone | | | a development run of the flow with the settings of 6c3e98f, OpenSTA with the power bench's activity | routed logic |
+| logic through the stock OpenROAD flow | 0 violations after detailed routing, worst setup slack +0.151 ns (SS Liberty corner), worst hold slack +0.015 ns (FF Liberty corner), with ref_clk at 4 ns, fb_clk at 1.0 ns and a 5% derate | | | flow bench, sign-off run | routed logic with extracted parasitics |
+| logic's size | 9,875 cells, 1,341 um2 of standard cells in a core of 2,803 um2 (12,724 cells in 1,737 um2 with the 64-entry table in the CI run of 41d3644) | | | flow bench, sign-off run | routed logic |
 | estimated analog area | 23,120 um2, of which C1 alone 16,000 | | | `make area` | estimate from the schematics' fins, capacitors and resistors (doc/datasheet.rst) |
 | bring-up at 3.0 GHz with ±0.5% spread | lock 5.03 us after enable, band 11, code 3, spread followed for 12,336 cycles with lock held, deviation 1.0014% peak to peak against 1.0000%, period 32.258 us against 32.256 us | | | `make bringup FOUT=3.0e9 SPREAD=0.5` at 65770a2 | model, with the logic built by Verilator |
 | lock from a 100 ps step, last 50 of 100 cycles | 13.7 ps, 40.9 ppm | 11.1 ps, 49.1 ppm | 10.2 ps, 44.4 ppm | loop bench, settling run, sign-off run | schematic pump, detector, bias and filter with the fitted oscillator and divider |
-| model against the ten-cycle transistor run | 5.4% (settling run 4.5%) | 2.6% (settling run 2.5%) | 5.7% (settling run 6.7%) | loop bench, sign-off run | model and schematic |
+| model against the ten-cycle transistor run | 5.4% (settling run 4.5%) | 2.6% (settling run 2.5%) | 5.6% (settling run 6.7%) | loop bench, sign-off run | model and schematic |
 | ten cycles on transistors alone | 12 output cycles in every divided cycle, +17.4 fC | 12 in every cycle, +16.6 fC | 12 in every cycle, +20.7 fC | loop bench, sign-off run | schematic |
-| logic bench | 25 cases passed, 0 failures | | | logic bench, sign-off run | logic in Icarus |
+| logic bench | 26 cases passed, 0 failures | | | logic bench, sign-off run | logic in Icarus |
 | unknown outputs after reset | 0 | | | reset bench, sign-off run | logic in Icarus |
 | Icp x R over 30 seeded samples, against the corner's nominal | -6.1% to +2.8% | -5.8% to +2.7% | -6.1% to +2.8% | `make pump-mismatch` | schematic |
 | loop analysis at those extremes | 5.03 to 7.33 MHz, 1.44 dB | 4.62 to 6.44 MHz, 1.88 dB | 5.39 to 8.17 MHz, 1.81 dB | `make pump-mismatch` | model |
@@ -88,9 +88,13 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Kvco with the code tracked, against calibration, and the loop analysis at the rising gain and the seeded Icp x R extremes | x0.737 to x1.921; 10.18 to 10.58 MHz, up to 2.58 dB | x0.740 to x1.839; up to 9.03 MHz, 3.31 to 3.51 dB | x0.728 to x1.832; 10.99 to 11.52 MHz, up to 1.57 dB | drift bench, as above | schematic, and the loop analysis model |
 | code steps over codes 116 to 139, 20 seeded threshold samples | | 0.184 to 0.494%, no reversal | 0.193 to 0.513%, no reversal | `make trk-mismatch` (doc/tracking_records.rst) | schematic |
 | ring supply sensitivity at a held band, code 128, band 11, vctrl 0.35 V | +147 %/V static, 18.6 %/V at 1 MHz, 18.4 %/V at 10 MHz | | | `make pushing` (doc/tracking_records.rst) | schematic |
-| drift_hold: losses of lock on the crossed 400 us ramps with ±1% spread and a 20 mV droop | 18 in all: 10 on the ss ramp and 8 on the tt warming ramp, none on the ff and tt cooling ramps or in their droops | | | tracking bench, `.venv/bin/python benches/tracking.py` | model, with the drift bench's figures of each corner |
+| drift_hold: losses of lock on the crossed 400 us ramps with ±1% spread and a 20 mV droop | 18 in all: 10 on the ss ramp and 8 on the tt warming ramp, none on the ff and tt cooling ramps or in their droops, and none in short_interval (a warming of 22.6 C in 20 us at tt with TRACK_INTERVAL written as 16) | | | tracking bench, sign-off run | model, with the drift bench's figures of each corner |
 | crossings: ss at -40 C, ff at 125 C and 0.665 V, the passives at 0.8 at ss and 1.2 at ff | | every row met; the detector's pulse is 67.1 and 36.6 ps at the passives crossings, and still outlasts the pump's switching and meets the ripple allocation there (doc/pfd_reset_pulse.rst) | | `make crossings` (doc/crossings.rst) | schematic, the loop analysis model |
 | every bench at its worst corner with the wire load doubled to 0.30 fF | | every row met; the settling run's phase error moved most (10.9 to 8.5 ps at tt), and range_low's margin at ff grew from 83 to 84 MHz | | `make wireload` (doc/wire_load.rst) | schematic, and the model fitted at that load |
+
+The profile table now holds the first half of the period, 32 entries that the logic plays negated for the second half, and the solver fits those 32 entries directly. The model rows stayed met at every corner (sign-off run). The logic fell from 12,724 to 9,875 cells and from 1,737 to 1,341 um2 of standard cells (flow bench, CI runs of 41d3644 and 35dd226), and spread_profile from 7,470 to 4,470 cells in the flow's synthesis step with the hierarchy kept (7,470 at 860f413 and 4,470 at ac4fd28). The flow bench fell from 2,571 to 1,850 CPU seconds, and the power bench's flow to global routing from 448 CPU seconds (`signoff sim` of the power bench at 860f413 on the 8-core machine) to 356 (sign-off run).
+
+The power bench also changed how it finds the counted toggles on the flow's netlist. The flow renames most register outputs, so a counted signal that names no net is now taken from the register that holds it, and 1,128 of the 2,975 counted signals reach the netlist against 358 by net names alone. With net names alone the half table had raised the logic's estimate from 1.339 to 1.425 mW, because OpenSTA propagated a high activity into the slope multiplier behind the profile's difference register. With the registers annotated, OpenSTA gave 1.021 mW with the half table and 1.409 mW with the 64-entry table, on the power bench's saved runs at tt of 734d50d and 860f413 (`sta` with benches/power.tcl of 564afa8). The sign-off run's power is 3.541 mW at 3.0 GHz.
 
 The tracking DAC and the track block changed the ring's bias reference and put the comparators on vctrl and on the reference clock. Each bench of the sign-off was run again at tt on the circuits of this commit before it landed (`signoff sim signoff/ravspread.toml BENCH --corner tt`, the budget bench at ss). Every row met before stayed met. The osc bench gave 1.4965 to 4.9214 GHz and a smallest overlap of 6.085%, the div bench 0 miscounts, the model bench a lock time of 5.05 us, 5.88 to 6.92 MHz and 1.37 dB, the budget bench 2.247 ps at ss (0.026 ps of it from the DAC), and the loop bench 13.47 ps and 40.2 ppm over the settling run's last cycles, with the model within 6.7% of the ten-cycle run. The reference spur rose from -81.2 to -71.8 dBc, because the comparators move 0.18 fC on and off vctrl within each reference cycle even with their 100 kOhm input filter, and the power at 3.0 GHz rose from 3.681 to 3.861 mW (ring 2.381 mW, with a larger reference diode, logic 1.339 mW, comparators 0.003 mW). The settling run's reference now drives a copy of the comparators' clock load on the divided clock's side too, so that both edges see the same delay (doc/failures/loop-settling-reference-load.rst).
 
@@ -149,34 +153,34 @@ The loop bench runs the model bench's block benches and fit, and then three tran
 
 The div bench runs every modulus from 4 to 31 and ten seeded moduli back to back in one transient, 610 ring periods in all, with its step capped at 5 ps (6 ps at ss at the corner's own values, 3 ps at ff). About 92% of its time goes to the 435 transistors at about four Newton iterations a time point, and longer caps stop trap on the divider's edges, so it stays near 3.3 CPU-minutes a corner against the plan's 2 (doc/failures/div-bench-cost.rst).
 
-The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 41d3644 with an empty HOME and CI=true on the 8-core machine, so that `signoff run` ran with `-j 8`. The model, loop, pump, budget, power, div, drift and flow figures are those that each bench prints for its own simulations and tools, the osc figures are ngspice's, and the logic and tracking figures Icarus's. A fault reruns its row's bench on a patched copy, and its figure is read from that rerun's log in the same way.
+The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 35dd226 with an empty HOME and CI=true on the 8-core machine, so that `signoff run` ran with `-j 8`. The model, loop, pump, budget, power, div, drift and flow figures are those that each bench prints for its own simulations and tools, the osc figures are ngspice's, and the logic and tracking figures Icarus's. A fault reruns its row's bench on a patched copy, and its figure is read from that rerun's log in the same way.
 
-| bench | tt | ss | ff | runs at | sum |
-|---|---|---|---|---|---|
-| osc | 94 | 95 | 87 | every corner | 276 |
-| div | 207 | 238 | 267 | every corner | 712 |
-| model | 147 | 144 | 168 | every corner | 459 |
-| loop, block benches, fit and transistor runs | 734 | 743 | 1,168 | every corner | 2,645 |
-| pump | 69 | 66 | 72 | every corner | 207 |
-| budget | | 158 | | ss | 158 |
-| power, with the flow to global routing | 626 | | | tt | 626 |
-| drift | 618 | 535 | 825 | every corner | 1,978 |
-| logic | 41 | | | tt, no corners | 41 |
-| reset | 1 | | | tt, no corners | 1 |
-| tracking | 385 | | | tt, no corners | 385 |
-| flow | 2,571 | | | tt, no corners | 2,571 |
-| logic fault (logic bench, sixth_step_farther) | 47 | | | once | 47 |
-| pump trim fault (model bench, pump_trim_reversed) | 177 | 154 | 196 | every corner | 528 |
-| band bits fault (osc bench, band_bits_crossed) | 105 | 112 | 115 | every corner | 332 |
-| tracker fault (tracking bench, track_wrong_way) | 426 | | | once | 426 |
-| router fault (flow bench, router_one_pass) | 2,170 | | | once | 2,170 |
-| total | | | | | 13,561 CPU seconds, 226.0 CPU-minutes |
+| bench | tt | ss | ff | runs at | sum | plan's budget |
+|---|---|---|---|---|---|---|
+| osc | 92 | 99 | 86 | every corner | 277 | 300 |
+| div | 207 | 203 | 264 | every corner | 674 | 360 |
+| model | 151 | 145 | 180 | every corner | 476 | 480 |
+| loop, block benches, fit and transistor runs | 715 | 704 | 978 | every corner | 2,397 | 1,800 |
+| pump | 83 | 96 | 102 | every corner | 281 | 420, with budget |
+| budget | | 174 | | ss | 174 | |
+| power, with the flow to global routing | 544 | | | tt | 544 | 480 |
+| drift | 586 | 497 | 773 | every corner | 1,856 | 900 |
+| logic | 97 | | | tt, no corners | 97 | 480, with reset and tracking |
+| reset | 1 | | | tt, no corners | 1 | |
+| tracking | 465 | | | tt, no corners | 465 | |
+| flow | 1,904 | | | tt, no corners | 1,904 | 2,040 |
+| logic fault (logic bench, sixth_step_farther) | 101 | | | once | 101 | 1,380, the four faults of logic and circuits |
+| pump trim fault (model bench, pump_trim_reversed) | 164 | 186 | 194 | every corner | 544 | |
+| band bits fault (osc bench, band_bits_crossed) | 118 | 128 | 118 | every corner | 364 | |
+| tracker fault (tracking bench, track_wrong_way) | 571 | | | once | 571 | |
+| layout fault (flow bench, modulus_ref_period) | 169 | | | once | 169 | 480 |
+| total | | | | | 10,893 CPU seconds, 181.6 CPU-minutes (the sum of the unrounded figures) | 9,120, 152 CPU-minutes |
 
-The whole CI run took 49 minutes of wall time on 8 cores, and 222 CPU-minutes of user time in all, tests and builds included. The total is over the 160 CPU-minutes that the whole sign-off may take, and on a 2-core machine it would take about 115 minutes, close to the CI's 120, so signoff_cpu stays in signoff/pending. The flow and its planted fault take 79 CPU-minutes of it. The drift bench (33 CPU-minutes over its three corners, against the plan's 3 a corner) and the tracking bench and its fault (14 CPU-minutes) are new. The flow bench fell from 4,740 to 2,571 CPU seconds and its fault from 3,791 to 2,170 since the CI run of 6c3e98f, because the logic now maps to 12,724 cells against 14,305 (doc/failures/signoff-cpu-flow.rst). In this run the loop bench repeated its ten-cycle transistor run at ff and its settling run at ss once without KLU after a time-step stop with it, and both then ran (doc/failures/loop-ff-klu-start.rst).
+The whole CI run took 36 minutes of wall time on 8 cores, with 180 CPU-minutes of user time and 5 of system time in all, tests and builds included. The CI run of 65770a2, whose code differs only in the power bench's annotation and two plot titles, gave 174.7 CPU-minutes for the same benches and faults while the machine was otherwise idle. Against the CI run of 41d3644 (226.0 CPU-minutes) the half table took the flow from 2,571 to 1,904 CPU seconds, the layout fault that stops after clock tree synthesis replaced the router fault's 2,170 with 169, and the loop bench no longer repeats a run. The total is still over the 160 CPU-minutes that the whole sign-off may take, so signoff_cpu stays in signoff/pending. Without the drift bench, whose share belongs to the new ring, it would be 150.6 CPU-minutes. The loop bench stays over its budget of 600 CPU seconds a corner, because its 0.4 us settling run alone takes 360 to 530 CPU seconds at its step cap, and longer caps stopped on the time step. The div bench stays over its budget of 120 a corner, as above. In this run the tracking bench and the tracker's fault were about 80 and 145 CPU seconds longer than in the CI run of 41d3644, because they now run the short_interval case.
 
 ## Release
 
-No release run was made for 41d3644. Its CI run ended SIGNOFF OPEN with 23 of the 25 rows met and the rows drift_range and drift_hold failed on their figures, so `signoff run signoff/ravspread.toml --release`, in which nothing may be open, cannot pass. Only SIGNOFF PASS is signed off, so no release is cut.
+No release run was made for 35dd226. Its CI run ended SIGNOFF OPEN with 23 of the 25 rows met, the rows drift_range and drift_hold failed on their figures, and 4 of the 5 faults caught (track_wrong_way cannot be counted while drift_hold fails without it), so `signoff run signoff/ravspread.toml --release`, in which nothing may be open, cannot pass. Only SIGNOFF PASS is signed off, so no release is cut.
 
 ## Logic through the OpenROAD flow
 
