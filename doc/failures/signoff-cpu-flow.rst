@@ -58,3 +58,15 @@ of its 1,024 data flops, because the kit's flip-flops have no enable. Latches
 or gated write clocks for each entry would remove them, but the flow's timing
 checks have not been set up for either. The item stays open as signoff_cpu
 with the figures of the last CI run in the README.
+
+Half table and a layout fault before routing
+--------------------------------------------
+
+The solver's profiles are antisymmetric over half a period, so the table now
+holds 32 entries and the logic plays them negated for the second half. In the
+CI run of 35dd226 the logic mapped to 9,875 cells against 12,724, and the flow
+bench took 1,904 CPU seconds against 2,571. The router fault, which reran the
+whole flow, was replaced by a constraint slip that the flow shows after clock
+tree synthesis (doc/failures/flow-layout-fault.rst), at 169 CPU seconds
+against 2,170. The whole sign-off still took 181.6 CPU-minutes, 30.9 of them
+in the drift bench, so signoff_cpu stays open with those figures.
