@@ -116,7 +116,7 @@ After calibration the band is held, and the ring's frequency at a held band foll
 
 The tracker holds lock only as far as the code reaches, and the present DAC reaches x0.68 to x0.74 of the middle code's frequency at code 0 but only x1.10 to x1.12 at code 255 (drift bench, tt, ss and ff, schematic), against the x1.32 to x1.37 that a part needs when it is calibrated cold at high supply and warms to 125 C at low supply. The fixed head of the ring runs in triode at code 128, so more reference current gives it little more current (doc/failures/tracking-dac-head-range.rst). The rows drift_range and drift_hold are therefore open, with their figures below and in signoff/pending. The control path's current does not follow the code either, so Kvco changes by x0.73 to x1.92 once the code is tracked, and the loop analysis at the high end misses the bandwidth and peaking rows (doc/drift_range.rst).
 
-The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run (`benches/tracking.py` on a copy with the patch applied, model) on a copy of 4dbba71 passed 1 of 9 cases against 7 of 9 for the product, and lost lock on every ramp, in near_tap and in short_interval, with drift_losses 23 against the product's 18. The sign-off cannot count the fault as caught while the row fails without it, so it is listed as ravspread:faults:track_wrong_way in signoff/pending until drift_hold is met.
+The planted fault tests/faults/track_wrong_way.patch makes the tracker step the wrong way, and the sign-off reruns the tracking bench on a patched copy and expects drift_hold to fail. While drift_hold already misses on the product, that verdict alone shows nothing about the fault. The patched copy's run in the sign-off run (the tracking bench on a copy with the patch applied, model) passed 1 of 9 cases against 7 of 9 for the product, and lost lock on every ramp, in near_tap and in short_interval, with drift_losses 23 against the product's 18. The sign-off cannot count the fault as caught while the row fails without it, so it is listed as ravspread:faults:track_wrong_way in signoff/pending until drift_hold is met.
 
 ## Make targets
 
