@@ -107,6 +107,18 @@ module logic_bench_tb;
     bus_sel = 1'b0;
   endtask
 
+  // Sample the combinational read data at the rising edge, ahead of a clear on read
+  task automatic read_on_edge(input logic [6:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    bus_sel = 1'b1;
+    bus_write = 1'b0;
+    bus_addr = addr;
+    @(posedge ref_clk);
+    data = bus_rdata;
+    @(negedge ref_clk);
+    bus_sel = 1'b0;
+  endtask
+
   task automatic cycles(input int count);
     repeat (count) @(posedge ref_clk);
   endtask
@@ -469,15 +481,7 @@ module logic_bench_tb;
     check(mean > 0.50 * model.supply && mean < 0.60 * model.supply,
           $sformatf("mean vctrl %.3f V over the last spread period, between the middle and the upper tap", mean));
 
-    // Sample STATUS on the rising edge whose read clears track_end
-    @(negedge ref_clk);
-    bus_sel = 1'b1;
-    bus_write = 1'b0;
-    bus_addr = STATUS;
-    @(posedge ref_clk);
-    status = bus_rdata;
-    @(negedge ref_clk);
-    bus_sel = 1'b0;
+    read_on_edge(STATUS, status);
     check(status[7] == 1'b0, $sformatf("STATUS.track_end clear (0x%04h)", status));
     check(requests == 0 && calibrations == 0,
           $sformatf("no recalibration request (%0d cycles) and no new calibration (%0d)", requests, calibrations));
