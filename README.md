@@ -94,7 +94,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 The profile table now holds the first half of the period, 32 entries that the logic plays negated for the second half, and the solver fits those 32 entries directly. The model rows stayed met at every corner (sign-off run). The logic fell from 12,724 to 9,875 cells and from 1,737 to 1,341 um2 of standard cells (flow bench, CI runs of 41d3644 and 35dd226), and spread_profile from 7,470 to 4,470 cells in the flow's synthesis step with the hierarchy kept (7,470 at 860f413 and 4,470 at ac4fd28). The flow bench fell from 2,571 to 1,850 CPU seconds, and the power bench's flow to global routing from 448 CPU seconds (`signoff sim` of the power bench at 860f413 on the 8-core machine) to 356 (sign-off run).
 
-The power bench also changed how it finds the counted toggles on the flow's netlist. The flow renames most register outputs, so a counted signal that names no net is now taken from the register that holds it, and 1,128 of the 2,975 counted signals reach the netlist against 358 by net names alone. With net names alone the half table had raised the logic's estimate from 1.339 to 1.425 mW, because OpenSTA propagated a high activity into the slope multiplier behind the profile's difference register. With the registers annotated, OpenSTA gave 1.021 mW with the half table and 1.409 mW with the 64-entry table, on the power bench's saved runs at tt of 734d50d and 860f413 (`sta` with benches/power.tcl of 564afa8). The sign-off run's power is 3.541 mW at 3.0 GHz.
+The power bench also changed how it finds the counted toggles on the flow's netlist. The flow renames most register outputs, so a counted signal that names no net is now taken from the register that holds it, and 1,128 of the 2,975 counted signals reach the netlist against 358 by net names alone. With net names alone the half table had raised the logic's estimate from 1.339 to 1.425 mW, because OpenSTA propagated a high activity into the slope multiplier behind the profile's difference register. With the registers annotated, OpenSTA gave 1.021 mW with the half table and 1.409 mW with the 64-entry table, on the power bench's saved runs at tt of a5011f3 and 860f413 (`sta` with benches/power.tcl of 564afa8). The sign-off run's power is 3.541 mW at 3.0 GHz.
 
 The tracking DAC and the track block changed the ring's bias reference and put the comparators on vctrl and on the reference clock. Each bench of the sign-off was run again at tt on the circuits of this commit before it landed (`signoff sim signoff/ravspread.toml BENCH --corner tt`, the budget bench at ss). Every row met before stayed met. The osc bench gave 1.4965 to 4.9214 GHz and a smallest overlap of 6.085%, the div bench 0 miscounts, the model bench a lock time of 5.05 us, 5.88 to 6.92 MHz and 1.37 dB, the budget bench 2.247 ps at ss (0.026 ps of it from the DAC), and the loop bench 13.47 ps and 40.2 ppm over the settling run's last cycles, with the model within 6.7% of the ten-cycle run. The reference spur rose from -81.2 to -71.8 dBc, because the comparators move 0.18 fC on and off vctrl within each reference cycle even with their 100 kOhm input filter, and the power at 3.0 GHz rose from 3.681 to 3.861 mW (ring 2.381 mW, with a larger reference diode, logic 1.339 mW, comparators 0.003 mW). The settling run's reference now drives a copy of the comparators' clock load on the divided clock's side too, so that both edges see the same delay (doc/failures/loop-settling-reference-load.rst).
 
