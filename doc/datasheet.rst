@@ -253,7 +253,7 @@ Power
 =====
 
 The power at 3.0 GHz with +-0.5% spread at tt was 3.541 mW against the
-specification's 12 mW (power bench, sign-off run of 35dd226). The analog
+specification's 12 mW (power bench, sign-off run of 778a6ed). The analog
 blocks' shares are from the schematic, averaged over three whole reference
 cycles. The logic's share is an estimate from OpenSTA at TT on the flow's
 netlist after global routing, with its clock tree, buffers and hold cells, the
@@ -301,7 +301,7 @@ kit cells, capacitors and resistors. It assumes the following:
 .. include:: datasheet_area.rst
 
 The logic was placed and routed by the stock OpenROAD flow (flow bench,
-sign-off run of 35dd226): 9,875 cells with 1,341 um2 of standard cells in a
+sign-off run of 778a6ed): 9,875 cells with 1,341 um2 of standard cells in a
 core of 2,803 um2. That is a layout, not an estimate.
 
 The loop filter's C1 dominates the estimate, and the ring's area is mostly its

@@ -511,13 +511,13 @@ made.
        table, a layout fault shown before detailed routing, the loop bench
        with no repeated runs, and the div bench near 2 CPU-minutes a
        corner.
-     - CI run of 35dd226 (README, Sign-off run time): 181.6 CPU-minutes,
-       of which the drift bench 30.9. The half table took the logic from
-       12,724 to 9,875 cells and the flow bench from 2,571 to 1,904 CPU
+     - CI run of 778a6ed (README, Sign-off run time): 172.1 CPU-minutes,
+       of which the drift bench 30.7. The half table took the logic from
+       12,724 to 9,875 cells and the flow bench from 2,571 to 1,815 CPU
        seconds. The layout fault, the modulus output delay written with the
        reference period, stopped the flow after clock tree synthesis with
        -1.24 ns of setup slack in 169 CPU seconds, caught by flow_setup,
        where the router fault took 2,170. Every loop run completed on its
-       first attempt, but the loop bench (2,397 CPU seconds) and the div
-       bench (674) stay over their budgets, and the total stays over 160
+       first attempt, but the loop bench (2,235 CPU seconds) and the div
+       bench (636) stay over their budgets, and the total stays over 160
        (signoff_cpu in signoff/pending).

@@ -64,9 +64,9 @@ Half table and a layout fault before routing
 
 The solver's profiles are antisymmetric over half a period, so the table now
 holds 32 entries and the logic plays them negated for the second half. In the
-CI run of 35dd226 the logic mapped to 9,875 cells against 12,724, and the flow
-bench took 1,904 CPU seconds against 2,571. The router fault, which reran the
+CI run of 778a6ed the logic mapped to 9,875 cells against 12,724, and the flow
+bench took 1,815 CPU seconds against 2,571. The router fault, which reran the
 whole flow, was replaced by a constraint slip that the flow shows after clock
 tree synthesis (doc/failures/flow-layout-fault.rst), at 169 CPU seconds
-against 2,170. The whole sign-off still took 181.6 CPU-minutes, 30.9 of them
+against 2,170. The whole sign-off still took 172.1 CPU-minutes, 30.7 of them
 in the drift bench, so signoff_cpu stays open with those figures.

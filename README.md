@@ -44,7 +44,7 @@ The sign-off needs the `signoff` command, which judges every row of the specific
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 35dd226 with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints. That run exited 0 after 36 minutes on 8 cores with SIGNOFF OPEN, 23 of the 25 rows met and 4 of the 5 faults caught, and the datasheet's row tables come from it. Figures of other runs name those runs.
+Every figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off figures are those of `signoff run signoff/ravspread.toml` on a clean clone of commit 778a6ed with `.ci/run` (named the sign-off run below). Rows that are not met or not built yet are in signoff/pending, which CI prints. That run exited 0 after 33 minutes on 8 cores with SIGNOFF OPEN, 23 of the 25 rows met and 4 of the 5 faults caught, and the datasheet's row tables come from it. Figures of other runs name those runs.
 
 | quantity | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | crossings: ss at -40 C, ff at 125 C and 0.665 V, the passives at 0.8 at ss and 1.2 at ff | | every row met; the detector's pulse is 67.1 and 36.6 ps at the passives crossings, and still outlasts the pump's switching and meets the ripple allocation there (doc/pfd_reset_pulse.rst) | | `make crossings` (doc/crossings.rst) | schematic, the loop analysis model |
 | every bench at its worst corner with the wire load doubled to 0.30 fF | | every row met; the settling run's phase error moved most (10.9 to 8.5 ps at tt), and range_low's margin at ff grew from 83 to 84 MHz | | `make wireload` (doc/wire_load.rst) | schematic, and the model fitted at that load |
 
-The profile table now holds the first half of the period, 32 entries that the logic plays negated for the second half, and the solver fits those 32 entries directly. The model rows stayed met at every corner (sign-off run). The logic fell from 12,724 to 9,875 cells and from 1,737 to 1,341 um2 of standard cells (flow bench, CI runs of 41d3644 and 35dd226), and spread_profile from 7,470 to 4,470 cells in the flow's synthesis step with the hierarchy kept (7,470 at 860f413 and 4,470 at ac4fd28). The flow bench fell from 2,571 to 1,850 CPU seconds, and the power bench's flow to global routing from 448 CPU seconds (`signoff sim` of the power bench at 860f413 on the 8-core machine) to 356 (sign-off run).
+The profile table now holds the first half of the period, 32 entries that the logic plays negated for the second half, and the solver fits those 32 entries directly. The model rows stayed met at every corner (sign-off run). The logic fell from 12,724 to 9,875 cells and from 1,737 to 1,341 um2 of standard cells (flow bench, CI runs of 41d3644 and 778a6ed), and spread_profile from 7,470 to 4,470 cells in the flow's synthesis step with the hierarchy kept (7,470 at 860f413 and 4,470 at ac4fd28). The flow bench fell from 2,571 to 1,815 CPU seconds, and the power bench's flow to global routing from 448 CPU seconds (`signoff sim` of the power bench at 860f413 on the 8-core machine) to 316 (sign-off run).
 
 The power bench also changed how it finds the counted toggles on the flow's netlist. The flow renames most register outputs, so a counted signal that names no net is now taken from the register that holds it, and 1,128 of the 2,975 counted signals reach the netlist against 358 by net names alone. With net names alone the half table had raised the logic's estimate from 1.339 to 1.425 mW, because OpenSTA propagated a high activity into the slope multiplier behind the profile's difference register. With the registers annotated, OpenSTA gave 1.021 mW with the half table and 1.409 mW with the 64-entry table, on the power bench's saved runs at tt of a5011f3 and 860f413 (`sta` with benches/power.tcl of 564afa8). The sign-off run's power is 3.541 mW at 3.0 GHz.
 
@@ -153,34 +153,34 @@ The loop bench runs the model bench's block benches and fit, and then three tran
 
 The div bench runs every modulus from 4 to 31 and ten seeded moduli back to back in one transient, 610 ring periods in all, with its step capped at 5 ps (6 ps at ss at the corner's own values, 3 ps at ff). About 92% of its time goes to the 435 transistors at about four Newton iterations a time point, and longer caps stop trap on the divider's edges, so it stays near 3.3 CPU-minutes a corner against the plan's 2 (doc/failures/div-bench-cost.rst).
 
-The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 35dd226 with an empty HOME and CI=true on the 8-core machine, so that `signoff run` ran with `-j 8`. The model, loop, pump, budget, power, div, drift and flow figures are those that each bench prints for its own simulations and tools, the osc figures are ngspice's, and the logic and tracking figures Icarus's. A fault reruns its row's bench on a patched copy, and its figure is read from that rerun's log in the same way.
+The table gives each bench's CPU time in the last whole CI run, `.ci/run` on a clean clone of commit 778a6ed with an empty HOME and CI=true on the 8-core machine, so that `signoff run` ran with `-j 8`. The model, loop, pump, budget, power, div, drift and flow figures are those that each bench prints for its own simulations and tools, the osc figures are ngspice's, and the logic and tracking figures Icarus's. A fault reruns its row's bench on a patched copy, and its figure is read from that rerun's log in the same way.
 
 | bench | tt | ss | ff | runs at | sum | plan's budget |
 |---|---|---|---|---|---|---|
-| osc | 92 | 99 | 86 | every corner | 277 | 300 |
-| div | 207 | 203 | 264 | every corner | 674 | 360 |
-| model | 151 | 145 | 180 | every corner | 476 | 480 |
-| loop, block benches, fit and transistor runs | 715 | 704 | 978 | every corner | 2,397 | 1,800 |
-| pump | 83 | 96 | 102 | every corner | 281 | 420, with budget |
-| budget | | 174 | | ss | 174 | |
-| power, with the flow to global routing | 544 | | | tt | 544 | 480 |
-| drift | 586 | 497 | 773 | every corner | 1,856 | 900 |
-| logic | 97 | | | tt, no corners | 97 | 480, with reset and tracking |
+| osc | 101 | 93 | 87 | every corner | 281 | 300 |
+| div | 192 | 205 | 240 | every corner | 636 | 360 |
+| model | 145 | 143 | 159 | every corner | 448 | 480 |
+| loop, block benches, fit and transistor runs | 679 | 660 | 896 | every corner | 2,235 | 1,800 |
+| pump | 75 | 74 | 82 | every corner | 231 | 420, with budget |
+| budget | | 154 | | ss | 154 | |
+| power, with the flow to global routing | 501 | | | tt | 501 | 480 |
+| drift | 575 | 492 | 773 | every corner | 1,840 | 900 |
+| logic | 92 | | | tt, no corners | 92 | 480, with reset and tracking |
 | reset | 1 | | | tt, no corners | 1 | |
-| tracking | 465 | | | tt, no corners | 465 | |
-| flow | 1,904 | | | tt, no corners | 1,904 | 2,040 |
-| logic fault (logic bench, sixth_step_farther) | 101 | | | once | 101 | 1,380, the four faults of logic and circuits |
-| pump trim fault (model bench, pump_trim_reversed) | 164 | 186 | 194 | every corner | 544 | |
-| band bits fault (osc bench, band_bits_crossed) | 118 | 128 | 118 | every corner | 364 | |
-| tracker fault (tracking bench, track_wrong_way) | 571 | | | once | 571 | |
+| tracking | 466 | | | tt, no corners | 466 | |
+| flow | 1,815 | | | tt, no corners | 1,815 | 2,040 |
+| logic fault (logic bench, sixth_step_farther) | 99 | | | once | 99 | 1,380, the four faults of logic and circuits |
+| pump trim fault (model bench, pump_trim_reversed) | 157 | 140 | 217 | every corner | 514 | |
+| band bits fault (osc bench, band_bits_crossed) | 106 | 118 | 99 | every corner | 323 | |
+| tracker fault (tracking bench, track_wrong_way) | 525 | | | once | 525 | |
 | layout fault (flow bench, modulus_ref_period) | 169 | | | once | 169 | 480 |
-| total | | | | | 10,893 CPU seconds, 181.6 CPU-minutes (the sum of the unrounded figures) | 9,120, 152 CPU-minutes |
+| total | | | | | 10,329 CPU seconds, 172.1 CPU-minutes (the sum of the unrounded figures) | 9,120, 152 CPU-minutes |
 
-The whole CI run took 36 minutes of wall time on 8 cores, with 180 CPU-minutes of user time and 5 of system time in all, tests and builds included. The CI run of 65770a2, whose code differs only in the power bench's annotation and two plot titles, gave 174.7 CPU-minutes for the same benches and faults while the machine was otherwise idle. Against the CI run of 41d3644 (226.0 CPU-minutes) the half table took the flow from 2,571 to 1,904 CPU seconds, the layout fault that stops after clock tree synthesis replaced the router fault's 2,170 with 169, and the loop bench no longer repeats a run. The total is still over the 160 CPU-minutes that the whole sign-off may take, so signoff_cpu stays in signoff/pending. Without the drift bench, whose share belongs to the new ring, it would be 150.6 CPU-minutes. The loop bench stays over its budget of 600 CPU seconds a corner, because its 0.4 us settling run alone takes 360 to 530 CPU seconds at its step cap, and longer caps stopped on the time step. The div bench stays over its budget of 120 a corner, as above. In this run the tracking bench and the tracker's fault were about 80 and 145 CPU seconds longer than in the CI run of 41d3644, because they now run the short_interval case.
+The whole CI run took 33 minutes of wall time on 8 cores, with 171 CPU-minutes of user time and 5 of system time in all, tests and builds included. The CI runs of 65770a2 and 35dd226, whose code differs from 778a6ed only in the power bench's annotation, two plot titles and one task of the logic bench, gave 174.7 and 181.6 CPU-minutes for the same benches and faults, so the figures move by a few percent from run to run. Against the CI run of 41d3644 (226.0 CPU-minutes) the half table took the flow from 2,571 to 1,815 CPU seconds, the layout fault that stops after clock tree synthesis replaced the router fault's 2,170 with 169, and the loop bench no longer repeats a run. The total is still over the 160 CPU-minutes that the whole sign-off may take, so signoff_cpu stays in signoff/pending. Without the drift bench, whose share belongs to the new ring, it would be 141.5 CPU-minutes. The loop bench stays over its budget of 600 CPU seconds a corner, because its 0.4 us settling run alone takes 360 to 530 CPU seconds at its step cap, and longer caps stopped on the time step. The div bench stays over its budget of 120 a corner, as above. The tracking bench and the tracker's fault were about 80 and 100 CPU seconds longer than in the CI run of 41d3644, because they now run the short_interval case.
 
 ## Release
 
-No release run was made for 35dd226. Its CI run ended SIGNOFF OPEN with 23 of the 25 rows met, the rows drift_range and drift_hold failed on their figures, and 4 of the 5 faults caught (track_wrong_way cannot be counted while drift_hold fails without it), so `signoff run signoff/ravspread.toml --release`, in which nothing may be open, cannot pass. Only SIGNOFF PASS is signed off, so no release is cut.
+No release run was made for 778a6ed. Its CI run ended SIGNOFF OPEN with 23 of the 25 rows met, the rows drift_range and drift_hold failed on their figures, and 4 of the 5 faults caught (track_wrong_way cannot be counted while drift_hold fails without it), so `signoff run signoff/ravspread.toml --release`, in which nothing may be open, cannot pass. Only SIGNOFF PASS is signed off, so no release is cut.
 
 ## Logic through the OpenROAD flow
 
